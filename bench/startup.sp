@@ -1,0 +1,62 @@
+kohl-sink start-up: code 63 high range after each power-up order
+.include ../spice/dac_core.spice
+.include fixture.spice
+.param vddl=1.2
+.option method=gear reltol=1e-4
+
+* POWER-UP TIMES
+* Reference run: supplies and reference up within the first microsecond. The other runs
+* are AVDD first, DVDD first and a late reference, with 10 us ramps, the late one starting
+* at 20 us. Reset is released and code 63 high range clocked in once DVDD is valid.
+.param avdd_on=1n dvdd_on=1n ref_on=1n ramp=1u release=12u load=13u
+
+* SUPPLIES AND LOAD
+vavdd avdd 0 pwl(0 0 {avdd_on} 0 {avdd_on + ramp} {vdd})
+vdvdd dvdd 0 pwl(0 0 {dvdd_on} 0 {dvdd_on + ramp} {vddl})
+xled iout led_load
+isink iref 0 pwl(0 0 {ref_on} 0 {ref_on + ramp} 10u)
+rshunt iref 0 100meg
+
+* SEQUENCE
+vreset reset 0 pwl(0 1 {release} 1 {release + 0.1n} 0)
+vcode code 0 pwl(0 0 {load - 10n} 0 {load - 9.9n} 63)
+vrange range 0 pwl(0 0 {load - 10n} 0 {load - 9.9n} 1)
+vclock clock 0 pwl(0 0 {load} 0 {load + 0.1n} 1 {load + 25n} 1 {load + 25.1n} 0)
+
+xdut code range clock reset iout iref avdd dvdd gate gate driven_core
+
+.control
+tran 10n 80u
+meas tran settled find i(xled.vled) at=80u
+set settled = "$&settled"
+
+alterparam avdd_on=1n dvdd_on=20u ref_on=1n ramp=10u release=32u load=33u
+reset
+tran 10n 80u
+meas tran avdd_first find i(xled.vled) at=80u
+meas tran unpowered min i(xled.vled) from=10u to=20u
+set avdd_first = "$&avdd_first"
+set unpowered = "$&unpowered"
+
+alterparam avdd_on=20u dvdd_on=1n ref_on=1n ramp=10u release=12u load=13u
+reset
+tran 10n 80u
+meas tran dvdd_first find i(xled.vled) at=80u
+set dvdd_first = "$&dvdd_first"
+
+alterparam avdd_on=1n dvdd_on=1n ref_on=20u ramp=10u release=12u load=13u
+reset
+tran 10n 80u
+meas tran late_reference find i(xled.vled) at=80u
+
+* Runs keep their figures in variables, because each run opens a plot of its own.
+let lsb = 6.4008e-3 / 63
+let error_lsb = max(abs(($avdd_first) - ($settled)), max(abs(($dvdd_first) - ($settled)), abs(late_reference - ($settled)))) / lsb
+* The LED supply source sees the sink current as negative.
+let reference_error_pct = 100 * (-($settled) / 6.4008e-3 - 1)
+let led_unpowered_ua = -1e6 * ($unpowered)
+print error_lsb
+print reference_error_pct
+print led_unpowered_ua
+.endc
+.end

@@ -1,0 +1,60 @@
+# kohl-sink
+
+kohl-sink is a hard IP block on IHP SG13G2: a 6-bit unary current-steering sink DAC that pulls the cathode current of the LED in a wrist-worn heart-rate and oxygen-saturation monitor. It has two full-scale ranges, 1.6 mA (LSB 25.4 uA) and 6.4 mA (LSB 101.6 uA). Its main figure is integral nonlinearity before trim, because the heart-rate and oxygen ratios rest on LED steps that track each other in both ranges.
+
+Sixty-three equal sg13_hv cascoded unit sinks are steered by NMOS differential pairs either to the summing node or to AVDD. A gain-boosted output cascode holds the summing node at a fixed voltage, so every unit sees the same drain voltage whatever the LED does. The range is set by the bias alone: a PMOS mirror with switched parallel legs feeds a master diode that replicates the unit, so both ranges use the same unit array.
+
+## Block diagram
+
+```
+ DVDD (1.2 V) domain                      AVDD (3.3 V) domain
+                                                                        dump to AVDD
+ CODE[5:0] --+                                                              ^
+ RANGE ------+-> code_logic --therm[62:0]--> driver_bank --steering-->  unit_array --SUM--> out_stage --> IOUT --> LED
+ CLK --------+   (register,   range_q        (63 switch_driver,         (63 unit_cell,      (output cascode,
+ RST_N ------+    decoder)                    range_latch,              dummies,            folded-cascode
+                                              clock buffer)             common centroid)    booster)
+                                                    ^ VGOFF, hold        ^ VBN, VCAS          ^ VSUM, ibo
+ IREF (10 uA out) ---> range_bias: PMOS cascode mirror, legs 1 or 4 -> master diode, replicas, power guard
+```
+
+## Ports
+
+| port | direction | domain | function |
+|---|---|---|---|
+| IOUT | output | 1.0 to 3.0 V | sink output to the LED cathode |
+| IREF | current | AVDD | 10 uA leaves this pin into the reference sink |
+| CODE[5:0] | input | DVDD | DAC code, captured on CLK rising |
+| RANGE | input | DVDD | 0 selects 1.6 mA, 1 selects 6.4 mA, captured with CODE |
+| CLK | input | DVDD | up to 20 MHz; code and range reach the switches together on the next falling edge |
+| RST_N | input | DVDD | asynchronous; low clears the code register and the driver registers (code 0, low range) |
+| AVDD, AVSS | supply | 3.0 to 3.6 V | analog supply; dump current returns to AVDD |
+| DVDD, DVSS | supply | 1.08 to 1.32 V | logic and driver registers |
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+Two commands on a fresh machine, from the repository root:
+
+- `make dac` builds everything from source and runs the main job, the whole DAC at typical with its logic through every code up and down in both ranges, and draws its transfer curve into `doc/transfer_tt.png`.
+- `bash .ci/run` installs what the project needs and runs the tests: the unit tests of the measurement scripts (`make unit`) and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`.
+
+The project needs the `signoff` command installed on the machine. It is the project's sign-off, and only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the pending list, `signoff/pending`, which CI prints.
+
+The other tools are used where the machine image has them: ngspice 45, xschem, Icarus Verilog, Yosys (with read_slang) and the IHP SG13G2 PDK under `$PDK_ROOT`. Debian's tcl, tcllib and gnuplot are installed by `.ci/run`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf cells as xschem schematics with symbols |
+| spice/ | hand-written and typed-out SPICE above the leaves (unit_array, driver_bank, dac_core, kohl_sink) |
+| rtl/ | code_logic in SystemVerilog |
+| bench/ | ngspice testbenches, one deck a bench |
+| scripts/ | measurements (INL and DNL, code errors) and plots, in Tcl |
+| tests/ | tcltest tests of the measurements, their inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, unit sizing, design notes |
