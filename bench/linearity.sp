@@ -1,5 +1,5 @@
-kohl-sink linearity: quasi-static code ramp in both ranges, IOUT held at 2.0 V
-.include ../spice/dac_core.spice
+kohl-sink linearity: code ramp in both ranges, IOUT held at 2.0 V
+.include ../spice/dac_analog.spice
 .include fixture.spice
 .param vddl=1.2 rangebit=0
 
@@ -9,24 +9,19 @@ vdvdd dvdd 0 {vddl}
 vout iout 0 2.0
 xref iref ref_sink
 
-* CODE LOADING
-* Each code k takes four sweep points: data at k-0.75, clock high at k-0.5, clock low at
-* k-0.25, settled at k. The first point holds reset, so every register starts cleared.
-vstep step 0 0
-bcode code 0 v = 'max(floor(v(step) + 0.751), 0)'
-bclock clock 0 v = '(v(step) - floor(v(step)) > 0.4 && v(step) - floor(v(step)) < 0.6) ? 1 : 0'
-breset reset 0 v = 'v(step) < -0.9 ? 1 : 0'
+* CODE RAMP
+* The code moves in quarters, and the rows at whole codes are the settled codes.
+vcode code 0 0
 vrange range 0 {rangebit}
-
-xdut code range clock reset iout iref avdd dvdd gate gate driven_core
+xdut code range iout iref avdd dvdd gate gate static_core
 
 .control
-dc vstep -1 63 0.25
+dc vcode 0 63.05 0.25
 let sink = -i(vout)
 wrdata sweep_low.txt sink
 alterparam rangebit=1
 reset
-dc vstep -1 63 0.25
+dc vcode 0 63.05 0.25
 let sink = -i(vout)
 wrdata sweep_high.txt sink
 .endc

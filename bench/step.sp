@@ -34,12 +34,12 @@ meas tran tail_dump find v(xdut.xcore.tail0) at=0.95u
 meas tran tail_steer find v(xdut.xcore.tail0) at=2.95u
 meas tran tail_min_up min v(xdut.xcore.tail0) from=1.03u to=1.2u
 meas tran tail_min_down min v(xdut.xcore.tail0) from=3.03u to=3.2u
-meas tran vcas_rest find v(xdut.xcore.vcas) at=0.95u
-meas tran vcas_top max v(xdut.xcore.vcas) from=1.03u to=2.9u
-meas tran vcas_bottom min v(xdut.xcore.vcas) from=1.03u to=2.9u
-meas tran vbn_rest find v(xdut.xcore.vbn) at=0.95u
-meas tran vbn_top max v(xdut.xcore.vbn) from=1.03u to=2.9u
-meas tran vbn_bottom min v(xdut.xcore.vbn) from=1.03u to=2.9u
+meas tran vcas_rest find v(xdut.xcore.xanalog.vcas) at=0.95u
+meas tran vcas_top max v(xdut.xcore.xanalog.vcas) from=1.03u to=2.9u
+meas tran vcas_bottom min v(xdut.xcore.xanalog.vcas) from=1.03u to=2.9u
+meas tran vbn_rest find v(xdut.xcore.xanalog.vbn) at=0.95u
+meas tran vbn_top max v(xdut.xcore.xanalog.vbn) from=1.03u to=2.9u
+meas tran vbn_bottom min v(xdut.xcore.xanalog.vbn) from=1.03u to=2.9u
 let tail_swing_low_v = abs(tail_steer - tail_dump)
 let tail_min_low_v = min(tail_min_up, tail_min_down)
 let vcas_kick_low_mv = 1e3 * max(vcas_top - vcas_rest, vcas_rest - vcas_bottom)
@@ -63,12 +63,12 @@ meas tran tail_dump find v(xdut.xcore.tail0) at=0.95u
 meas tran tail_steer find v(xdut.xcore.tail0) at=2.95u
 meas tran tail_min_up min v(xdut.xcore.tail0) from=1.03u to=1.2u
 meas tran tail_min_down min v(xdut.xcore.tail0) from=3.03u to=3.2u
-meas tran vcas_rest find v(xdut.xcore.vcas) at=0.95u
-meas tran vcas_top max v(xdut.xcore.vcas) from=1.03u to=2.9u
-meas tran vcas_bottom min v(xdut.xcore.vcas) from=1.03u to=2.9u
-meas tran vbn_rest find v(xdut.xcore.vbn) at=0.95u
-meas tran vbn_top max v(xdut.xcore.vbn) from=1.03u to=2.9u
-meas tran vbn_bottom min v(xdut.xcore.vbn) from=1.03u to=2.9u
+meas tran vcas_rest find v(xdut.xcore.xanalog.vcas) at=0.95u
+meas tran vcas_top max v(xdut.xcore.xanalog.vcas) from=1.03u to=2.9u
+meas tran vcas_bottom min v(xdut.xcore.xanalog.vcas) from=1.03u to=2.9u
+meas tran vbn_rest find v(xdut.xcore.xanalog.vbn) at=0.95u
+meas tran vbn_top max v(xdut.xcore.xanalog.vbn) from=1.03u to=2.9u
+meas tran vbn_bottom min v(xdut.xcore.xanalog.vbn) from=1.03u to=2.9u
 let tail_swing_high_v = abs(tail_steer - tail_dump)
 let tail_min_high_v = min(tail_min_up, tail_min_down)
 let vcas_kick_high_mv = 1e3 * max(vcas_top - vcas_rest, vcas_rest - vcas_bottom)
