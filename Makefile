@@ -24,14 +24,17 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # fails where they differ from their generators.
 generated:
 	tclsh spice/top.tcl
+	tclsh spice/unit_array.tcl
 	tclsh bench/fixture.tcl
 	tclsh bench/sequences.tcl
 	@git diff --quiet -- spice bench || { git diff --stat -- spice bench; echo "generated files differ from their generators"; exit 1; }
 
 # LOGIC
-build/cosim/code_logic.vvp: rtl/code_logic.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+build/cosim/code_logic_pins.v: scripts/cosim_pins.tcl
+	tclsh $< $@
+
+build/cosim/code_logic.vvp: build/cosim/code_logic_pins.v rtl/code_logic.sv
+	iverilog -g2012 -o $@ $^
 
 rtl: build/rtl/code_logic.json
 

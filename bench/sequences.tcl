@@ -58,8 +58,8 @@ proc deck {path title period steps {parked {}}} {
         "xdut iout iref code0 code1 code2 code3 code4 code5 range_pin clk_pin rst_n_pin avdd 0 dvdd 0 kohl_sink" \
         "" \
         ".control" \
-        "tran 1n [format %.9g $time]" \
-        "let led = -i(xled.vled)" \
+        "tran 1n [format %.9g $time] 0 50n" \
+        "let led = -i(v.xled.vled)" \
         "echo \"# range code current\" > samples.txt"]
     foreach sample $samples {
         lassign $sample range code at

@@ -26,28 +26,28 @@ vclock clock 0 pwl(0 0 {load} 0 {load + 0.1n} 1 {load + 25n} 1 {load + 25.1n} 0)
 xdut code range clock reset iout iref avdd dvdd gate gate driven_core
 
 .control
-tran 10n 80u
-meas tran settled find i(xled.vled) at=80u
+tran 10n 80u 0 200n
+meas tran settled find i(v.xled.vled) at=80u
 set settled = "$&settled"
 
 alterparam avdd_on=1n dvdd_on=20u ref_on=1n ramp=10u release=32u load=33u
 reset
-tran 10n 80u
-meas tran avdd_first find i(xled.vled) at=80u
-meas tran unpowered min i(xled.vled) from=10u to=20u
+tran 10n 80u 0 200n
+meas tran avdd_first find i(v.xled.vled) at=80u
+meas tran unpowered min i(v.xled.vled) from=10u to=20u
 set avdd_first = "$&avdd_first"
 set unpowered = "$&unpowered"
 
 alterparam avdd_on=20u dvdd_on=1n ref_on=1n ramp=10u release=12u load=13u
 reset
-tran 10n 80u
-meas tran dvdd_first find i(xled.vled) at=80u
+tran 10n 80u 0 200n
+meas tran dvdd_first find i(v.xled.vled) at=80u
 set dvdd_first = "$&dvdd_first"
 
 alterparam avdd_on=1n dvdd_on=1n ref_on=20u ramp=10u release=12u load=13u
 reset
-tran 10n 80u
-meas tran late_reference find i(xled.vled) at=80u
+tran 10n 80u 0 200n
+meas tran late_reference find i(v.xled.vled) at=80u
 
 * Runs keep their figures in variables, because each run opens a plot of its own.
 let lsb = 6.4008e-3 / 63

@@ -21,11 +21,11 @@ vclock clock 0 pwl(0 0 210n 0 210.1n 1 235n 1 235.1n 0 1.01u 0 1.0101u 1 1.035u 
 
 xdut code range clock reset iout iref avdd dvdd gate gate driven_core
 
-.tran 0.5n 5u
+.tran 0.5n 5u 0 50n
 .control
 run
 let halflsb = 12.7e-6
-let led = i(xled.vled)
+let led = i(v.xled.vled)
 meas tran final find led at=2.95u
 let band = abs(led - final) - halflsb
 meas tran last_out when band=0 cross=last from=1.035u to=2.95u
@@ -54,7 +54,7 @@ alterparam rangebit=1
 reset
 run
 let halflsb = 50.8e-6
-let led = i(xled.vled)
+let led = i(v.xled.vled)
 meas tran final find led at=2.95u
 let band = abs(led - final) - halflsb
 meas tran last_out when band=0 cross=last from=1.035u to=2.95u

@@ -19,11 +19,11 @@ vclock clock 0 pwl(0 0 210n 0 210.1n 1 235n 1 235.1n 0)
 
 xdut code range clock reset iout iref avdd dvdd gate gate driven_core
 
-.tran 1n 3u
+.tran 1n 3u 0 50n
 .control
 run
 meas tran iavdd avg i(vavdd) from=2u to=3u
-meas tran iled avg i(xled.vled) from=2u to=3u
+meas tran iled avg i(v.xled.vled) from=2u to=3u
 let iavdd_ua = -1e6 * iavdd
 let iout_ma = -1e3 * iled
 print iavdd_ua

@@ -56,6 +56,29 @@ set core [list $banner "" \
     ".ends dac_core"]
 write_file [file join $here dac_core.spice] $core
 
+# LOGIC CO-SIMULATION
+# code_logic runs in Icarus through d_cosim. Its outputs leave through dac_bridge at the
+# logic supply level with 0.2 ns edges, as a standard-cell output would.
+set digital_inputs {clk rst_n code0 code1 code2 code3 code4 code5 range}
+set digital_outputs [concat [bits therm] range_q]
+proc digital {names} {
+    set found {}
+    foreach name $names {
+        lappend found d_$name
+    }
+    return [join $found]
+}
+set logic [list $banner "" \
+    ".subckt logic_cosim $digital_inputs [bits therm] range_q dvdd dvss" \
+    "aadc \[$digital_inputs\] \[[digital $digital_inputs]\] logic_in" \
+    "alogic \[[digital $digital_inputs]\] \[[digital $digital_outputs]\] null logic_rtl" \
+    "adac \[[digital $digital_outputs]\] \[$digital_outputs\] logic_out" \
+    ".model logic_in adc_bridge in_low={vddl / 2} in_high={vddl / 2} rise_delay=1e-12 fall_delay=1e-12" \
+    ".model logic_rtl d_cosim simulation=\"ivlng\" sim_args=\[\"\$ROOT/build/cosim/code_logic.vvp\"\] delay=1e-12" \
+    ".model logic_out dac_bridge out_low=0 out_high={vddl} out_undef={vddl / 2} t_rise=0.2n t_fall=0.2n" \
+    ".ends logic_cosim"]
+write_file [file join $here logic_cosim.spice] $logic
+
 # TOP LEVEL
 set top [list $banner "" \
     ".include logic_cosim.spice" \
