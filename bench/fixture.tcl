@@ -17,15 +17,19 @@ line "* BENCH LED"
 line ".model bench_led d(is=1.68e-17 n=2 rs=10)"
 line ".subckt led_load cathode"
 line "vled anode 0 4.0"
-line "dled anode cathode bench_led"
+line "* The LED current is read through vdiode, apart from the capacitor's charging current."
+line "vdiode anode junction 0"
+line "dled junction cathode bench_led"
 line "cled anode cathode 30p"
 line ".ends led_load"
 line ""
 
 # REFERENCE SINK
 line "* REFERENCE SINK"
+# A transistor sink cannot pull its pin below ground: the current tapers off below 0.2 V,
+# which also keeps the operating-point search away from a runaway node.
 line ".subckt ref_sink iref"
-line "isink iref 0 10u"
+line "bsink iref 0 i = '10u * min(max(v(iref) / 0.2, 0), 1)'"
 line "rshunt iref 0 100meg"
 line ".ends ref_sink"
 line ""

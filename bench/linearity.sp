@@ -1,6 +1,9 @@
 kohl-sink linearity: code ramp in both ranges, IOUT held at 2.0 V
 .include ../spice/dac_analog.spice
 .include fixture.spice
+* A 1 Tohm shunt on every node lets the operating point converge at code 0, where SUM
+* floats and the booster rails; it moves the output by less than 1e-7 LSB.
+.option rshunt=1e12
 .param vddl=1.2 rangebit=0
 
 * SUPPLIES AND LOAD

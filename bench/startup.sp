@@ -14,7 +14,9 @@ kohl-sink start-up: code 63 high range after each power-up order
 vavdd avdd 0 pwl(0 0 {avdd_on} 0 {avdd_on + ramp} {vdd})
 vdvdd dvdd 0 pwl(0 0 {dvdd_on} 0 {dvdd_on + ramp} {vddl})
 xled iout led_load
-isink iref 0 pwl(0 0 {ref_on} 0 {ref_on + ramp} 10u)
+vrefon refon 0 pwl(0 0 {ref_on} 0 {ref_on + ramp} 1)
+* The sink tapers off below 0.2 V, as a transistor sink does.
+bsink iref 0 i = '10u * v(refon) * min(max(v(iref) / 0.2, 0), 1)'
 rshunt iref 0 100meg
 
 * SEQUENCE
@@ -27,34 +29,33 @@ xdut code range clock reset iout iref avdd dvdd gate gate driven_core
 
 .control
 tran 10n 80u 0 200n
-meas tran settled find i(v.xled.vled) at=80u
+meas tran settled find i(v.xled.vdiode) at=80u
 set settled = "$&settled"
 
 alterparam avdd_on=1n dvdd_on=20u ref_on=1n ramp=10u release=32u load=33u
 reset
 tran 10n 80u 0 200n
-meas tran avdd_first find i(v.xled.vled) at=80u
-meas tran unpowered min i(v.xled.vled) from=10u to=20u
+meas tran avdd_first find i(v.xled.vdiode) at=80u
+meas tran unpowered max i(v.xled.vdiode) from=10u to=20u
 set avdd_first = "$&avdd_first"
 set unpowered = "$&unpowered"
 
 alterparam avdd_on=20u dvdd_on=1n ref_on=1n ramp=10u release=12u load=13u
 reset
 tran 10n 80u 0 200n
-meas tran dvdd_first find i(v.xled.vled) at=80u
+meas tran dvdd_first find i(v.xled.vdiode) at=80u
 set dvdd_first = "$&dvdd_first"
 
 alterparam avdd_on=1n dvdd_on=1n ref_on=20u ramp=10u release=12u load=13u
 reset
 tran 10n 80u 0 200n
-meas tran late_reference find i(v.xled.vled) at=80u
+meas tran late_reference find i(v.xled.vdiode) at=80u
 
 * Runs keep their figures in variables, because each run opens a plot of its own.
 let lsb = 6.4008e-3 / 63
 let error_lsb = max(abs(($avdd_first) - ($settled)), max(abs(($dvdd_first) - ($settled)), abs(late_reference - ($settled)))) / lsb
-* The LED supply source sees the sink current as negative.
-let reference_error_pct = 100 * (-($settled) / 6.4008e-3 - 1)
-let led_unpowered_ua = -1e6 * ($unpowered)
+let reference_error_pct = 100 * ($settled / 6.4008e-3 - 1)
+let led_unpowered_ua = 1e6 * ($unpowered)
 print error_lsb
 print reference_error_pct
 print led_unpowered_ua

@@ -25,7 +25,7 @@ xdut code range clock reset iout iref avdd dvdd gate gate driven_core
 .control
 run
 let halflsb = 12.7e-6
-let led = i(v.xled.vled)
+let led = i(v.xled.vdiode)
 meas tran final find led at=2.95u
 let band = abs(led - final) - halflsb
 meas tran last_out when band=0 cross=last from=1.035u to=2.95u
@@ -54,7 +54,7 @@ alterparam rangebit=1
 reset
 run
 let halflsb = 50.8e-6
-let led = i(v.xled.vled)
+let led = i(v.xled.vdiode)
 meas tran final find led at=2.95u
 let band = abs(led - final) - halflsb
 meas tran last_out when band=0 cross=last from=1.035u to=2.95u

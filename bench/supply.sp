@@ -23,9 +23,9 @@ xdut code range clock reset iout iref avdd dvdd gate gate driven_core
 .control
 run
 meas tran iavdd avg i(vavdd) from=2u to=3u
-meas tran iled avg i(v.xled.vled) from=2u to=3u
+meas tran iled avg i(v.xled.vdiode) from=2u to=3u
 let iavdd_ua = -1e6 * iavdd
-let iout_ma = -1e3 * iled
+let iout_ma = 1e3 * iled
 print iavdd_ua
 print iout_ma
 .endc

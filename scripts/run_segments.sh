@@ -1,0 +1,54 @@
+#!/usr/bin/env bash
+# Runs the segments of a whole-circuit sweep side by side and counts the code errors
+# of all their samples together.
+#
+# Usage: run_segments.sh BENCH_PREFIX, run by signoff as a command bench, which sets
+# SIGNOFF_HEADER (models and corner), SIGNOFF_NETLIST (the leaf blocks) and SIGNOFF_DIR.
+# Each BENCH_PREFIX_*.sp deck runs in a folder of its own under SIGNOFF_DIR.
+set -euo pipefail
+prefix=$1
+root=$(pwd)
+decks=("$prefix"_*.sp)
+[ -e "${decks[0]}" ] || { echo "run_segments: no decks match ${prefix}_*.sp"; exit 1; }
+: "${SIGNOFF_DIR:?run_segments: SIGNOFF_DIR is not set}"
+
+# DECKS
+# The leaf blocks come first, so that ngspice keeps signoff's definitions of them. The
+# co-simulation follows, in a copy that names the compiled logic by a link in the run
+# folder: ngspice lowers the case of a path in sim_args, and an unparsed d_cosim model
+# runs silently with no ports.
+pids=()
+for deck in "${decks[@]}"; do
+    name=$(basename "$deck" .sp)
+    folder="$SIGNOFF_DIR/$name"
+    mkdir -p "$folder"
+    ln -sf "$root/build/cosim/code_logic.vvp" "$folder/code_logic.vvp"
+    sed 's|\$ROOT/build/cosim/code_logic.vvp|./code_logic.vvp|' spice/logic_cosim.spice > "$folder/logic_cosim.spice"
+    grep -q 'sim_args=\["./code_logic.vvp"\]' "$folder/logic_cosim.spice" || { echo "run_segments: no d_cosim model in spice/logic_cosim.spice"; exit 1; }
+    {
+        head -n 1 "$deck"
+        echo ".include $SIGNOFF_HEADER"
+        echo ".include $SIGNOFF_NETLIST"
+        echo ".include $folder/logic_cosim.spice"
+        tail -n +2 "$deck" | sed "s|\$ROOT|$root|g"
+    } > "$folder/run.sp"
+    (cd "$folder" && exec ngspice -b run.sp > run.log 2>&1) &
+    pids+=($!)
+done
+
+# RESULTS
+status=0
+for index in "${!pids[@]}"; do
+    name=$(basename "${decks[$index]}" .sp)
+    if ! wait "${pids[$index]}"; then
+        echo "run_segments: ngspice failed on $name; see $SIGNOFF_DIR/$name/run.log"
+        status=1
+    elif grep -q -E "Timestep too small|simulation\(s\) aborted|^Error|failed!" "$SIGNOFF_DIR/$name/run.log"; then
+        echo "run_segments: $name reported an error:"
+        grep -m 3 -E "Timestep too small|simulation\(s\) aborted|^Error|failed!" "$SIGNOFF_DIR/$name/run.log"
+        status=1
+    fi
+done
+[ "$status" -eq 0 ] || exit 1
+cat "$SIGNOFF_DIR"/"$(basename "$prefix")"_*/samples.txt > "$SIGNOFF_DIR/samples.txt"
+tclsh scripts/code_errors.tcl "$SIGNOFF_DIR/samples.txt"
