@@ -5,29 +5,41 @@
 set here [file dirname [file normalize [info script]]]
 
 # One code a period: pins change at the start, CLK rises 10 ns later and falls 25 ns
-# after that, and the output is sampled 5 ns before the next change.
-proc deck {path title period steps {parked {}} {root ..}} {
+# after that, and the output is sampled 5 ns before the next change. A step out of code 0
+# is held for 2 us, because at code 0 the booster rests at its low rail and slews the
+# cascode gate back up at about 3 V/us.
+proc deck {path title period steps {change_step {}} {root ..}} {
+    set recovery 2e-6
     set start 200e-9
     set code_points [list 0 0]
     set range_points [list 0 0]
     set clock_points [list 0 0]
     set samples {}
     set time $start
+    set previous 0
+    set index 0
+    set window {}
     foreach step $steps {
         lassign $step range code
+        set hold [expr {$previous == 0 && $code != 0 ? $recovery : $period}]
+        set previous $code
+        if {$change_step ne "" && $index == $change_step} {
+            set window [list $time [expr {$time + $hold}]]
+        }
+        incr index
         set level [expr {$range eq "high" ? 1 : 0}]
         lappend code_points [format %.9g [expr {$time - 0.1e-9}]] [lindex $code_points end] [format %.9g $time] $code
         lappend range_points [format %.9g [expr {$time - 0.1e-9}]] [lindex $range_points end] [format %.9g $time] $level
         set rise [expr {$time + 10e-9}]
         lappend clock_points [format %.9g $rise] 0 [format %.9g [expr {$rise + 0.1e-9}]] 1 \
             [format %.9g [expr {$rise + 25e-9}]] 1 [format %.9g [expr {$rise + 25.1e-9}]] 0
-        lappend samples [list $range $code [expr {$time + $period - 5e-9}]]
-        set time [expr {$time + $period}]
+        lappend samples [list $range $code [expr {$time + $hold - 5e-9}]]
+        set time [expr {$time + $hold}]
     }
 
     # Reset with the clock parked high: CLK rises and stays, RST_N falls 100 ns later.
     set reset_points [list 0 1 100e-9 1 100.1e-9 0]
-    if {$parked ne ""} {
+    if {$change_step ne ""} {
         set rise [expr {$time + 10e-9}]
         lappend clock_points [format %.9g $rise] 0 [format %.9g [expr {$rise + 0.1e-9}]] 1
         set fall [expr {$time + 100e-9}]
@@ -66,8 +78,8 @@ proc deck {path title period steps {parked {}} {root ..}} {
         lappend lines "meas tran sample find led at=[format %.9g $at]" \
             "echo \"$range $code \$&sample\" >> samples.txt"
     }
-    if {$parked ne ""} {
-        lassign $parked from to
+    if {$change_step ne ""} {
+        lassign $window from to
         lappend lines "meas tran range_change_peak max led from=[format %.9g $from] to=[format %.9g $to]" \
             "let range_change_peak_ma = 1e3 * range_change_peak" \
             "print range_change_peak_ma"
@@ -97,10 +109,8 @@ foreach range {low high} {
 
 # DAC STEPS
 # A short sequence: low range codes, code 63 low to code 16 high, high range codes, and
-# a reset at code 63 with the clock parked. The fifth step is the range change.
+# a reset at code 63 with the clock parked. Step 4 (the fifth) is the range change, whose
+# peak LED current is measured.
 set steps {{low 0} {low 1} {low 32} {low 63} {high 16} {high 63} {high 1} {high 40} {high 63}}
-set period 500e-9
-set change [expr {200e-9 + 4 * $period}]
 deck [file join $here dac_steps.sp] \
-    "kohl-sink whole circuit: short code sequence, range change and parked-clock reset" $period $steps \
-    [list $change [expr {$change + $period}]]
+    "kohl-sink whole circuit: short code sequence, range change and parked-clock reset" 500e-9 $steps 4

@@ -28,11 +28,17 @@ vclock clock 0 pwl(0 0 {load} 0 {load + 0.1n} 1 {load + 25n} 1 {load + 25.1n} 0)
 xdut code range clock reset iout iref avdd dvdd gate gate driven_core
 
 .control
+* alterparam takes one parameter a line.
 tran 10n 80u 0 200n
 meas tran settled find i(v.xled.vdiode) at=80u
 set settled = "$&settled"
 
-alterparam avdd_on=1n dvdd_on=20u ref_on=1n ramp=10u release=32u load=33u
+alterparam avdd_on=1n
+alterparam dvdd_on=20u
+alterparam ref_on=1n
+alterparam ramp=10u
+alterparam release=32u
+alterparam load=33u
 reset
 tran 10n 80u 0 200n
 meas tran avdd_first find i(v.xled.vdiode) at=80u
@@ -40,13 +46,23 @@ meas tran unpowered max i(v.xled.vdiode) from=10u to=20u
 set avdd_first = "$&avdd_first"
 set unpowered = "$&unpowered"
 
-alterparam avdd_on=20u dvdd_on=1n ref_on=1n ramp=10u release=12u load=13u
+alterparam avdd_on=20u
+alterparam dvdd_on=1n
+alterparam ref_on=1n
+alterparam ramp=10u
+alterparam release=12u
+alterparam load=13u
 reset
 tran 10n 80u 0 200n
 meas tran dvdd_first find i(v.xled.vdiode) at=80u
 set dvdd_first = "$&dvdd_first"
 
-alterparam avdd_on=1n dvdd_on=1n ref_on=20u ramp=10u release=12u load=13u
+alterparam avdd_on=1n
+alterparam dvdd_on=1n
+alterparam ref_on=20u
+alterparam ramp=10u
+alterparam release=12u
+alterparam load=13u
 reset
 tran 10n 80u 0 200n
 meas tran late_reference find i(v.xled.vdiode) at=80u
