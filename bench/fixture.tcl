@@ -25,9 +25,10 @@ proc control_pins {} {
 }
 
 # BENCH LED
-# 1.8 V at 6.4 mA with n = 2 and 10 ohm of series resistance.
+# 1.8 V at 6.4 mA with n = 2 and 10 ohm of series resistance. The 1 pF of junction
+# capacitance keeps the time step finite when the output turns on hard at power-up.
 line "* BENCH LED"
-line ".model bench_led d(is=1.68e-17 n=2 rs=10)"
+line ".model bench_led d(is=1.68e-17 n=2 rs=10 cjo=1p)"
 line ".subckt led_load cathode"
 line "vled anode 0 4.0"
 line "* The LED current is read through vdiode, apart from the capacitor's charging current."
