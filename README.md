@@ -51,7 +51,26 @@ The DC and small-signal testbenches (linearity, fullscale, compliance, stability
 
 ## Results
 
-RESULTS_TABLE
+Figures from one `signoff run signoff/kohl_sink.toml` in a fresh clone on this machine (schematic netlists with estimated wire loads; nothing is extracted yet, and the real-number model does not exist yet). Worst over the five corners unless a row says otherwise.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| inl_low, 40 samples a corner | 0.5 LSB | 0.143 LSB | ff_cold | 14 of 200 runs gave no value (operating point), pending |
+| dnl_low, same samples | 0.3 LSB | 0.049 LSB | | same 14 runs, pending |
+| dnl_high, same samples | 0.3 LSB | 0.030 LSB | | same 14 runs, pending |
+| inl_low_stretch | 0.25 LSB | 0.143 LSB | ff_cold | met where measured (stretch) |
+| range_ratio | 3.92 to 4.08 | 3.980 | ff_cold | met |
+| fs_error_low | +/-5 % | +0.86 % | ff_cold | met |
+| fs_error_high | +/-5 % | +0.36 % | ff_cold | met |
+| fs_change | 0.5 % | 0.079 % | ff_cold | met |
+| booster_pm_low | 55 deg | 81.2 deg | ff_cold | met |
+| booster_pm_high | 55 deg | 82.2 deg | ff_cold | met |
+| supply_current, tt | 170 uA | 128.8 uA | tt | met |
+| settle_low, settle_high | 1 us | 0.45 us, 0.40 us | tt | met at tt (stretch) |
+| vcas_kick, vbn_kick (own rows) | 20 mV | 354 mV, 71 mV | tt | missed, pending |
+| range_change_peak (own row) | 1.7 mA | 2.36 mA | ff_cold | missed, pending |
+
+The whole-circuit rows (function_sweep at tt, function_steps), the start-up rows and the fullscale mismatch rows are held in the CI run that lands with this change; the sequence and start-up decks were corrected after the run above (a step out of code 0 is now held for the booster's 2 us recovery, and the start-up orders now really differ), so their figures from that run are not quoted here. The model, the logic bench and the flow have no bench yet and stand in `signoff/pending`, as do the layout and the parts listed there.
 
 ## Running it
 
