@@ -69,6 +69,7 @@ Figures from one `signoff run signoff/kohl_sink.toml` in a fresh clone on this m
 | settle_low, settle_high | 1 us | 0.45 us, 0.40 us | tt | met at tt (stretch) |
 | vcas_kick, vbn_kick (own rows) | 20 mV | 354 mV, 71 mV | tt | missed, pending |
 | range_change_peak (own row) | 1.7 mA | 2.36 mA | ff_cold | missed, pending |
+| function_steps, tt (corrected deck, `signoff sim`) | 0 codes | 0 | tt | met; worst code 0.18 LSB |
 
 The whole-circuit rows (function_sweep at tt, function_steps), the start-up rows and the fullscale mismatch rows are held in the CI run that lands with this change; the sequence and start-up decks were corrected after the run above (a step out of code 0 is now held for the booster's 2 us recovery, and the start-up orders now really differ), so their figures from that run are not quoted here. The model, the logic bench and the flow have no bench yet and stand in `signoff/pending`, as do the layout and the parts listed there.
 
