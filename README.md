@@ -62,6 +62,7 @@ Figures from one `signoff run signoff/kohl_sink.toml` in a fresh clone on this m
 | range_ratio | 3.92 to 4.08 | 3.980 | ff_cold | met |
 | fs_error_low | +/-5 % | +0.86 % | ff_cold | met |
 | fs_error_high | +/-5 % | +0.36 % | ff_cold | met |
+| range ratio and full-scale errors over 40 mismatch samples at tt (own rows) | 3.92 to 4.08, +/-5 % | 3.963 to 4.018, -1.01 to +1.92 % (low), -0.72 to +0.97 % (high) | tt | met |
 | fs_change | 0.5 % | 0.079 % | ff_cold | met |
 | booster_pm_low | 55 deg | 81.2 deg | ff_cold | met |
 | booster_pm_high | 55 deg | 82.2 deg | ff_cold | met |
