@@ -56,7 +56,7 @@ test: generated all unit signoff
 # The whole DAC at typical, every code up and down in both ranges through the logic.
 dac: all
 	signoff sim signoff/kohl_sink.toml dac_sweep --corner tt
-	tclsh scripts/plot_transfer.tcl build/signoff/kohl_sink.sim.dac_sweep doc/transfer_tt.png
+	tclsh scripts/plot_transfer.tcl build/signoff/kohl_sink.sim.dac_sweep/spec/dac_sweep/tt/samples.txt doc/transfer_tt.png
 
 clean:
 	rm -rf build

@@ -1,20 +1,18 @@
 #!/usr/bin/env tclsh
 # Plots the settled code samples of a whole-circuit run as transfer curves.
 #
-# Usage: plot_transfer.tcl RUN_FOLDER PNG. The folder is searched for samples.txt, as
-# written by the dac_sweep testbench, and gnuplot draws current against code per range.
+# Usage: plot_transfer.tcl SAMPLES PNG, where SAMPLES holds 'range code current' lines
+# as the dac_sweep testbench writes them; gnuplot draws current against code per range.
 
-lassign $argv folder png
-if {$folder eq "" || $png eq ""} {
-    puts stderr "usage: plot_transfer.tcl RUN_FOLDER PNG"
+lassign $argv samples png
+if {$samples eq "" || $png eq ""} {
+    puts stderr "usage: plot_transfer.tcl SAMPLES PNG"
     exit 1
 }
-set found [exec find $folder -name samples.txt]
-if {[llength $found] != 1} {
-    puts stderr "plot_transfer: expected one samples.txt under $folder, found [llength $found]"
+if {![file readable $samples]} {
+    puts stderr "plot_transfer: $samples is missing"
     exit 1
 }
-set samples [lindex $found 0]
 
 set data [file rootname $png].dat
 set stream [open $samples r]

@@ -72,6 +72,10 @@ Figures from one `signoff run signoff/kohl_sink.toml` in a fresh clone on this m
 | range_change_peak (own row) | 1.7 mA | 2.36 mA | ff_cold | missed, pending |
 | function_steps, tt (corrected deck, `signoff sim`) | 0 codes | 0 | tt | met; worst code 0.18 LSB |
 
+![Transfer curves at tt](doc/transfer_tt.png)
+
+The transfer curves above are the whole circuit with its logic at tt, from the schematic netlists, out of the dac_sweep segments of that run with the first two samples after each segment's reset left out (the booster had not yet recovered from code 0 there; the held step that mends this came after the run). `make dac` draws the same plot from a fresh run.
+
 The whole-circuit rows (function_sweep at tt, function_steps), the start-up rows and the fullscale mismatch rows are held in the CI run that lands with this change; the sequence and start-up decks were corrected after the run above (a step out of code 0 is now held for the booster's 2 us recovery, and the start-up orders now really differ), so their figures from that run are not quoted here. The model, the logic bench and the flow have no bench yet and stand in `signoff/pending`, as do the layout and the parts listed there.
 
 ## Running it
