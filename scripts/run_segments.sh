@@ -43,9 +43,9 @@ for index in "${!pids[@]}"; do
     if ! wait "${pids[$index]}"; then
         echo "run_segments: ngspice failed on $name; see $SIGNOFF_DIR/$name/run.log"
         status=1
-    elif grep -q -E "Timestep too small|simulation\(s\) aborted|^Error|failed!" "$SIGNOFF_DIR/$name/run.log"; then
+    elif grep -q -E "Timestep too small|simulation\(s\) aborted|^Error|failed!|mismatched XSPICE" "$SIGNOFF_DIR/$name/run.log"; then
         echo "run_segments: $name reported an error:"
-        grep -m 3 -E "Timestep too small|simulation\(s\) aborted|^Error|failed!" "$SIGNOFF_DIR/$name/run.log"
+        grep -m 3 -E "Timestep too small|simulation\(s\) aborted|^Error|failed!|mismatched XSPICE" "$SIGNOFF_DIR/$name/run.log"
         status=1
     fi
 done
