@@ -23,11 +23,13 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # The typed-out netlists and decks are committed; the build writes them again and
 # fails where they differ from their generators.
 generated:
+	tclsh xschem/switch_driver.tcl
+	tclsh xschem/range_latch.tcl
 	tclsh spice/top.tcl
 	tclsh spice/unit_array.tcl
 	tclsh bench/fixture.tcl
 	tclsh bench/sequences.tcl
-	@git diff --quiet -- spice bench || { git diff --stat -- spice bench; echo "generated files differ from their generators"; exit 1; }
+	@git diff --quiet -- xschem spice bench || { git diff --stat -- xschem spice bench; echo "generated files differ from their generators"; exit 1; }
 
 # LOGIC
 build/cosim/code_logic_pins.v: scripts/cosim_pins.tcl

@@ -3,7 +3,7 @@ kohl-sink compliance: code 63 high range, IOUT swept from 1.0 V to 3.0 V
 .include fixture.spice
 * A 1 Tohm shunt on every node lets the operating point converge at code 0, where SUM
 * floats and the booster rails; it moves the output by less than 1e-7 LSB.
-.option rshunt=1e12
+.option rshunt=1e12 klu
 .param vddl=1.2
 
 * SUPPLIES

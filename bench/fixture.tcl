@@ -26,14 +26,17 @@ proc control_pins {} {
 
 # BENCH LED
 # 1.8 V at 6.4 mA with n = 2 and 10 ohm of series resistance. The 1 pF of junction
-# capacitance keeps the time step finite when the output turns on hard at power-up.
+# capacitance keeps the time step finite when the output turns on hard at power-up. The
+# series resistance is a resistor of its own: with the diode's own rs, ngspice stopped
+# whole-circuit runs with "timestep too small" at the LED after a one-code step.
 line "* BENCH LED"
-line ".model bench_led d(is=1.68e-17 n=2 rs=10 cjo=1p)"
+line ".model bench_led d(is=1.68e-17 n=2 cjo=1p)"
 line ".subckt led_load cathode"
 line "vled anode 0 4.0"
 line "* The LED current is read through vdiode, apart from the capacitor's charging current."
 line "vdiode anode junction 0"
-line "dled junction cathode bench_led"
+line "rled junction diode 10"
+line "dled diode cathode bench_led"
 line "cled anode cathode 30p"
 line ".ends led_load"
 line ""

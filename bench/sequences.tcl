@@ -53,7 +53,7 @@ proc deck {path title period steps {change_step {}} {root ..}} {
         ".include $root/spice/kohl_sink.spice" \
         ".include [expr {$root eq ".." ? "" : "$root/bench/"}]fixture.spice" \
         ".param vddl=1.2" \
-        ".option method=gear reltol=1e-4" \
+        ".option method=gear reltol=1e-3 klu" \
         "" \
         "* SUPPLIES AND LOAD" \
         "vavdd avdd 0 {vdd}" \
@@ -70,7 +70,12 @@ proc deck {path title period steps {change_step {}} {root ..}} {
         "xdut iout iref code0 code1 code2 code3 code4 code5 range_pin clk_pin rst_n_pin avdd 0 dvdd 0 kohl_sink" \
         "" \
         ".control" \
-        "tran 1n [format %.9g $time] 0 50n" \
+        "* ngspice lowers trtol to 1 where XSPICE devices are present; the analog default" \
+        "* of 7 is set back, as in the testbenches without the logic." \
+        "set xtrtol=7" \
+        "* The step is held to 10 ns; with 50 ns the bench LED stopped a run with" \
+        "* \"timestep too small\" after a step down." \
+        "tran 1n [format %.9g $time] 0 10n" \
         "let led = i(v.xled.vdiode)" \
         "echo \"# range code current\" > samples.txt"]
     foreach sample $samples {
@@ -92,16 +97,16 @@ proc deck {path title period steps {change_step {}} {root ..}} {
 }
 
 # DAC SWEEP
-# Every code up and down in both ranges, in eight segments of 32 codes that
+# Every code up and down in both ranges, in four segments of 64 codes that
 # scripts/run_segments.sh runs side by side. Each segment starts from reset.
 foreach range {low high} {
-    foreach {direction part first last} {up 1 0 31 up 2 32 63 down 1 63 32 down 2 31 0} {
+    foreach {direction first last} {up 0 63 down 63 0} {
         set steps {}
         set step [expr {$last >= $first ? 1 : -1}]
         for {set code $first} {$code != $last + $step} {incr code $step} {
             lappend steps [list $range $code]
         }
-        deck [file join $here dac_sweep_${range}_$direction$part.sp] \
+        deck [file join $here dac_sweep_${range}_$direction.sp] \
             "kohl-sink whole circuit: codes $first to $last in the $range range through the logic" \
             300e-9 $steps {} {$ROOT}
     }

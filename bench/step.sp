@@ -2,7 +2,7 @@ kohl-sink step: zero to full scale and back into the bench LED, both ranges
 .include ../spice/dac_core.spice
 .include fixture.spice
 .param vddl=1.2 rangebit=0
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3 klu
 
 * SUPPLIES AND LOAD
 vavdd avdd 0 {vdd}
@@ -21,7 +21,9 @@ vclock clock 0 pwl(0 0 210n 0 210.1n 1 235n 1 235.1n 0 1.01u 0 1.0101u 1 1.035u 
 
 xdut code range clock reset iout iref avdd dvdd gate gate driven_core
 
-.tran 0.5n 5u 0 50n
+* The step is held to 10 ns; with 50 ns the bench LED stopped the run with
+* "timestep too small" after the step down.
+.tran 0.5n 5u 0 10n
 .control
 run
 let halflsb = 12.7e-6

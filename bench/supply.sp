@@ -2,7 +2,7 @@ kohl-sink supply: AVDD current at code 63, high range, from a transient
 .include ../spice/dac_core.spice
 .include fixture.spice
 .param vddl=1.2
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3 klu
 
 * SUPPLIES AND LOAD
 vavdd avdd 0 {vdd}

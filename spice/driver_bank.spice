@@ -6,78 +6,85 @@
 + tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail8 tail9 tail10 tail11 tail12 tail13 tail14 tail15 tail16 tail17 tail18 tail19 tail20 tail21 tail22 tail23 tail24 tail25 tail26 tail27 tail28 tail29 tail30 tail31 tail32 tail33 tail34 tail35 tail36 tail37 tail38 tail39 tail40 tail41 tail42 tail43 tail44 tail45 tail46 tail47 tail48 tail49 tail50 tail51 tail52 tail53 tail54 tail55 tail56 tail57 tail58 tail59 tail60 tail61 tail62
 
 * CLOCK BUFFER
-* Two stages keep the polarity of clk and give the 64 register clock inputs edges of
-* about 0.1 ns at tt, with room for the clock wire.
-xclk1p clkb clk dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=2 m=1
-xclk1n clkb clk dvss dvss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xclk2p clkd clkb dvdd dvdd sg13_lv_pmos w=12u l=0.13u ng=6 m=1
-xclk2n clkd clkb dvss dvss sg13_lv_nmos w=6u l=0.13u ng=3 m=1
+* Two inverters give the registers their shared phases, ckb first and ck one stage
+* later, each driving 128 gates of 0.3 um with edges of about 0.1 ns at tt through the
+* estimated clock wire. The CLK pin sees about 25 fF.
+xclk1p ckb clk dvdd dvdd sg13_lv_pmos w=12u l=0.13u ng=6 m=1
+xclk1n ckb clk dvss dvss sg13_lv_nmos w=6u l=0.13u ng=3 m=1
+xclk2p ck ckb dvdd dvdd sg13_lv_pmos w=12u l=0.13u ng=6 m=1
+xclk2n ck ckb dvss dvss sg13_lv_nmos w=6u l=0.13u ng=3 m=1
+
+* WIRE LOAD ESTIMATES
+* Both phases run along the 64 registers, about 400 um of Metal1 at 0.25 fF/um each;
+* estimates, not extracted.
+xcw_ck ck dvss cparasitic c=100f
+xcw_ckb ckb dvss cparasitic c=100f
 
 * RANGE REGISTER
-xrng range clkd rst_n hold rng rng_b avdd dvdd dvss avss range_latch
+xrng range ck ckb rst_n hold rng rng_b avdd dvdd dvss avss range_latch
 
 * SWITCH DRIVERS
-xdrv0 therm0 clkd rst_n hold vgoff tail0 sum avdd dvdd dvss avss switch_driver
-xdrv1 therm1 clkd rst_n hold vgoff tail1 sum avdd dvdd dvss avss switch_driver
-xdrv2 therm2 clkd rst_n hold vgoff tail2 sum avdd dvdd dvss avss switch_driver
-xdrv3 therm3 clkd rst_n hold vgoff tail3 sum avdd dvdd dvss avss switch_driver
-xdrv4 therm4 clkd rst_n hold vgoff tail4 sum avdd dvdd dvss avss switch_driver
-xdrv5 therm5 clkd rst_n hold vgoff tail5 sum avdd dvdd dvss avss switch_driver
-xdrv6 therm6 clkd rst_n hold vgoff tail6 sum avdd dvdd dvss avss switch_driver
-xdrv7 therm7 clkd rst_n hold vgoff tail7 sum avdd dvdd dvss avss switch_driver
-xdrv8 therm8 clkd rst_n hold vgoff tail8 sum avdd dvdd dvss avss switch_driver
-xdrv9 therm9 clkd rst_n hold vgoff tail9 sum avdd dvdd dvss avss switch_driver
-xdrv10 therm10 clkd rst_n hold vgoff tail10 sum avdd dvdd dvss avss switch_driver
-xdrv11 therm11 clkd rst_n hold vgoff tail11 sum avdd dvdd dvss avss switch_driver
-xdrv12 therm12 clkd rst_n hold vgoff tail12 sum avdd dvdd dvss avss switch_driver
-xdrv13 therm13 clkd rst_n hold vgoff tail13 sum avdd dvdd dvss avss switch_driver
-xdrv14 therm14 clkd rst_n hold vgoff tail14 sum avdd dvdd dvss avss switch_driver
-xdrv15 therm15 clkd rst_n hold vgoff tail15 sum avdd dvdd dvss avss switch_driver
-xdrv16 therm16 clkd rst_n hold vgoff tail16 sum avdd dvdd dvss avss switch_driver
-xdrv17 therm17 clkd rst_n hold vgoff tail17 sum avdd dvdd dvss avss switch_driver
-xdrv18 therm18 clkd rst_n hold vgoff tail18 sum avdd dvdd dvss avss switch_driver
-xdrv19 therm19 clkd rst_n hold vgoff tail19 sum avdd dvdd dvss avss switch_driver
-xdrv20 therm20 clkd rst_n hold vgoff tail20 sum avdd dvdd dvss avss switch_driver
-xdrv21 therm21 clkd rst_n hold vgoff tail21 sum avdd dvdd dvss avss switch_driver
-xdrv22 therm22 clkd rst_n hold vgoff tail22 sum avdd dvdd dvss avss switch_driver
-xdrv23 therm23 clkd rst_n hold vgoff tail23 sum avdd dvdd dvss avss switch_driver
-xdrv24 therm24 clkd rst_n hold vgoff tail24 sum avdd dvdd dvss avss switch_driver
-xdrv25 therm25 clkd rst_n hold vgoff tail25 sum avdd dvdd dvss avss switch_driver
-xdrv26 therm26 clkd rst_n hold vgoff tail26 sum avdd dvdd dvss avss switch_driver
-xdrv27 therm27 clkd rst_n hold vgoff tail27 sum avdd dvdd dvss avss switch_driver
-xdrv28 therm28 clkd rst_n hold vgoff tail28 sum avdd dvdd dvss avss switch_driver
-xdrv29 therm29 clkd rst_n hold vgoff tail29 sum avdd dvdd dvss avss switch_driver
-xdrv30 therm30 clkd rst_n hold vgoff tail30 sum avdd dvdd dvss avss switch_driver
-xdrv31 therm31 clkd rst_n hold vgoff tail31 sum avdd dvdd dvss avss switch_driver
-xdrv32 therm32 clkd rst_n hold vgoff tail32 sum avdd dvdd dvss avss switch_driver
-xdrv33 therm33 clkd rst_n hold vgoff tail33 sum avdd dvdd dvss avss switch_driver
-xdrv34 therm34 clkd rst_n hold vgoff tail34 sum avdd dvdd dvss avss switch_driver
-xdrv35 therm35 clkd rst_n hold vgoff tail35 sum avdd dvdd dvss avss switch_driver
-xdrv36 therm36 clkd rst_n hold vgoff tail36 sum avdd dvdd dvss avss switch_driver
-xdrv37 therm37 clkd rst_n hold vgoff tail37 sum avdd dvdd dvss avss switch_driver
-xdrv38 therm38 clkd rst_n hold vgoff tail38 sum avdd dvdd dvss avss switch_driver
-xdrv39 therm39 clkd rst_n hold vgoff tail39 sum avdd dvdd dvss avss switch_driver
-xdrv40 therm40 clkd rst_n hold vgoff tail40 sum avdd dvdd dvss avss switch_driver
-xdrv41 therm41 clkd rst_n hold vgoff tail41 sum avdd dvdd dvss avss switch_driver
-xdrv42 therm42 clkd rst_n hold vgoff tail42 sum avdd dvdd dvss avss switch_driver
-xdrv43 therm43 clkd rst_n hold vgoff tail43 sum avdd dvdd dvss avss switch_driver
-xdrv44 therm44 clkd rst_n hold vgoff tail44 sum avdd dvdd dvss avss switch_driver
-xdrv45 therm45 clkd rst_n hold vgoff tail45 sum avdd dvdd dvss avss switch_driver
-xdrv46 therm46 clkd rst_n hold vgoff tail46 sum avdd dvdd dvss avss switch_driver
-xdrv47 therm47 clkd rst_n hold vgoff tail47 sum avdd dvdd dvss avss switch_driver
-xdrv48 therm48 clkd rst_n hold vgoff tail48 sum avdd dvdd dvss avss switch_driver
-xdrv49 therm49 clkd rst_n hold vgoff tail49 sum avdd dvdd dvss avss switch_driver
-xdrv50 therm50 clkd rst_n hold vgoff tail50 sum avdd dvdd dvss avss switch_driver
-xdrv51 therm51 clkd rst_n hold vgoff tail51 sum avdd dvdd dvss avss switch_driver
-xdrv52 therm52 clkd rst_n hold vgoff tail52 sum avdd dvdd dvss avss switch_driver
-xdrv53 therm53 clkd rst_n hold vgoff tail53 sum avdd dvdd dvss avss switch_driver
-xdrv54 therm54 clkd rst_n hold vgoff tail54 sum avdd dvdd dvss avss switch_driver
-xdrv55 therm55 clkd rst_n hold vgoff tail55 sum avdd dvdd dvss avss switch_driver
-xdrv56 therm56 clkd rst_n hold vgoff tail56 sum avdd dvdd dvss avss switch_driver
-xdrv57 therm57 clkd rst_n hold vgoff tail57 sum avdd dvdd dvss avss switch_driver
-xdrv58 therm58 clkd rst_n hold vgoff tail58 sum avdd dvdd dvss avss switch_driver
-xdrv59 therm59 clkd rst_n hold vgoff tail59 sum avdd dvdd dvss avss switch_driver
-xdrv60 therm60 clkd rst_n hold vgoff tail60 sum avdd dvdd dvss avss switch_driver
-xdrv61 therm61 clkd rst_n hold vgoff tail61 sum avdd dvdd dvss avss switch_driver
-xdrv62 therm62 clkd rst_n hold vgoff tail62 sum avdd dvdd dvss avss switch_driver
+xdrv0 therm0 ck ckb rst_n hold vgoff tail0 sum avdd dvdd dvss avss switch_driver
+xdrv1 therm1 ck ckb rst_n hold vgoff tail1 sum avdd dvdd dvss avss switch_driver
+xdrv2 therm2 ck ckb rst_n hold vgoff tail2 sum avdd dvdd dvss avss switch_driver
+xdrv3 therm3 ck ckb rst_n hold vgoff tail3 sum avdd dvdd dvss avss switch_driver
+xdrv4 therm4 ck ckb rst_n hold vgoff tail4 sum avdd dvdd dvss avss switch_driver
+xdrv5 therm5 ck ckb rst_n hold vgoff tail5 sum avdd dvdd dvss avss switch_driver
+xdrv6 therm6 ck ckb rst_n hold vgoff tail6 sum avdd dvdd dvss avss switch_driver
+xdrv7 therm7 ck ckb rst_n hold vgoff tail7 sum avdd dvdd dvss avss switch_driver
+xdrv8 therm8 ck ckb rst_n hold vgoff tail8 sum avdd dvdd dvss avss switch_driver
+xdrv9 therm9 ck ckb rst_n hold vgoff tail9 sum avdd dvdd dvss avss switch_driver
+xdrv10 therm10 ck ckb rst_n hold vgoff tail10 sum avdd dvdd dvss avss switch_driver
+xdrv11 therm11 ck ckb rst_n hold vgoff tail11 sum avdd dvdd dvss avss switch_driver
+xdrv12 therm12 ck ckb rst_n hold vgoff tail12 sum avdd dvdd dvss avss switch_driver
+xdrv13 therm13 ck ckb rst_n hold vgoff tail13 sum avdd dvdd dvss avss switch_driver
+xdrv14 therm14 ck ckb rst_n hold vgoff tail14 sum avdd dvdd dvss avss switch_driver
+xdrv15 therm15 ck ckb rst_n hold vgoff tail15 sum avdd dvdd dvss avss switch_driver
+xdrv16 therm16 ck ckb rst_n hold vgoff tail16 sum avdd dvdd dvss avss switch_driver
+xdrv17 therm17 ck ckb rst_n hold vgoff tail17 sum avdd dvdd dvss avss switch_driver
+xdrv18 therm18 ck ckb rst_n hold vgoff tail18 sum avdd dvdd dvss avss switch_driver
+xdrv19 therm19 ck ckb rst_n hold vgoff tail19 sum avdd dvdd dvss avss switch_driver
+xdrv20 therm20 ck ckb rst_n hold vgoff tail20 sum avdd dvdd dvss avss switch_driver
+xdrv21 therm21 ck ckb rst_n hold vgoff tail21 sum avdd dvdd dvss avss switch_driver
+xdrv22 therm22 ck ckb rst_n hold vgoff tail22 sum avdd dvdd dvss avss switch_driver
+xdrv23 therm23 ck ckb rst_n hold vgoff tail23 sum avdd dvdd dvss avss switch_driver
+xdrv24 therm24 ck ckb rst_n hold vgoff tail24 sum avdd dvdd dvss avss switch_driver
+xdrv25 therm25 ck ckb rst_n hold vgoff tail25 sum avdd dvdd dvss avss switch_driver
+xdrv26 therm26 ck ckb rst_n hold vgoff tail26 sum avdd dvdd dvss avss switch_driver
+xdrv27 therm27 ck ckb rst_n hold vgoff tail27 sum avdd dvdd dvss avss switch_driver
+xdrv28 therm28 ck ckb rst_n hold vgoff tail28 sum avdd dvdd dvss avss switch_driver
+xdrv29 therm29 ck ckb rst_n hold vgoff tail29 sum avdd dvdd dvss avss switch_driver
+xdrv30 therm30 ck ckb rst_n hold vgoff tail30 sum avdd dvdd dvss avss switch_driver
+xdrv31 therm31 ck ckb rst_n hold vgoff tail31 sum avdd dvdd dvss avss switch_driver
+xdrv32 therm32 ck ckb rst_n hold vgoff tail32 sum avdd dvdd dvss avss switch_driver
+xdrv33 therm33 ck ckb rst_n hold vgoff tail33 sum avdd dvdd dvss avss switch_driver
+xdrv34 therm34 ck ckb rst_n hold vgoff tail34 sum avdd dvdd dvss avss switch_driver
+xdrv35 therm35 ck ckb rst_n hold vgoff tail35 sum avdd dvdd dvss avss switch_driver
+xdrv36 therm36 ck ckb rst_n hold vgoff tail36 sum avdd dvdd dvss avss switch_driver
+xdrv37 therm37 ck ckb rst_n hold vgoff tail37 sum avdd dvdd dvss avss switch_driver
+xdrv38 therm38 ck ckb rst_n hold vgoff tail38 sum avdd dvdd dvss avss switch_driver
+xdrv39 therm39 ck ckb rst_n hold vgoff tail39 sum avdd dvdd dvss avss switch_driver
+xdrv40 therm40 ck ckb rst_n hold vgoff tail40 sum avdd dvdd dvss avss switch_driver
+xdrv41 therm41 ck ckb rst_n hold vgoff tail41 sum avdd dvdd dvss avss switch_driver
+xdrv42 therm42 ck ckb rst_n hold vgoff tail42 sum avdd dvdd dvss avss switch_driver
+xdrv43 therm43 ck ckb rst_n hold vgoff tail43 sum avdd dvdd dvss avss switch_driver
+xdrv44 therm44 ck ckb rst_n hold vgoff tail44 sum avdd dvdd dvss avss switch_driver
+xdrv45 therm45 ck ckb rst_n hold vgoff tail45 sum avdd dvdd dvss avss switch_driver
+xdrv46 therm46 ck ckb rst_n hold vgoff tail46 sum avdd dvdd dvss avss switch_driver
+xdrv47 therm47 ck ckb rst_n hold vgoff tail47 sum avdd dvdd dvss avss switch_driver
+xdrv48 therm48 ck ckb rst_n hold vgoff tail48 sum avdd dvdd dvss avss switch_driver
+xdrv49 therm49 ck ckb rst_n hold vgoff tail49 sum avdd dvdd dvss avss switch_driver
+xdrv50 therm50 ck ckb rst_n hold vgoff tail50 sum avdd dvdd dvss avss switch_driver
+xdrv51 therm51 ck ckb rst_n hold vgoff tail51 sum avdd dvdd dvss avss switch_driver
+xdrv52 therm52 ck ckb rst_n hold vgoff tail52 sum avdd dvdd dvss avss switch_driver
+xdrv53 therm53 ck ckb rst_n hold vgoff tail53 sum avdd dvdd dvss avss switch_driver
+xdrv54 therm54 ck ckb rst_n hold vgoff tail54 sum avdd dvdd dvss avss switch_driver
+xdrv55 therm55 ck ckb rst_n hold vgoff tail55 sum avdd dvdd dvss avss switch_driver
+xdrv56 therm56 ck ckb rst_n hold vgoff tail56 sum avdd dvdd dvss avss switch_driver
+xdrv57 therm57 ck ckb rst_n hold vgoff tail57 sum avdd dvdd dvss avss switch_driver
+xdrv58 therm58 ck ckb rst_n hold vgoff tail58 sum avdd dvdd dvss avss switch_driver
+xdrv59 therm59 ck ckb rst_n hold vgoff tail59 sum avdd dvdd dvss avss switch_driver
+xdrv60 therm60 ck ckb rst_n hold vgoff tail60 sum avdd dvdd dvss avss switch_driver
+xdrv61 therm61 ck ckb rst_n hold vgoff tail61 sum avdd dvdd dvss avss switch_driver
+xdrv62 therm62 ck ckb rst_n hold vgoff tail62 sum avdd dvdd dvss avss switch_driver
 .ends driver_bank

@@ -11,35 +11,38 @@ L 4 -100 -130 100 -130 {}
 L 4 100 -130 100 130 {}
 L 4 100 130 -100 130 {}
 L 4 -100 130 -100 -130 {}
-B 5 -122.5 -102.5 -117.5 -97.5 {name=d dir=in}
-L 7 -120 -100 -100 -100 {}
-T {d} -95 -106 0 0 0.2 0.2 {}
-B 5 -122.5 -62.5 -117.5 -57.5 {name=clk dir=in}
-L 7 -120 -60 -100 -60 {}
-T {clk} -95 -66 0 0 0.2 0.2 {}
-B 5 -122.5 -22.5 -117.5 -17.5 {name=rst_n dir=in}
-L 7 -120 -20 -100 -20 {}
-T {rst_n} -95 -26 0 0 0.2 0.2 {}
-B 5 -122.5 17.5 -117.5 22.5 {name=hold dir=in}
-L 7 -120 20 -100 20 {}
-T {hold} -95 14 0 0 0.2 0.2 {}
-B 5 117.5 -102.5 122.5 -97.5 {name=rng dir=out}
-L 7 100 -100 120 -100 {}
-T {rng} 95 -106 0 1 0.2 0.2 {}
-B 5 117.5 -62.5 122.5 -57.5 {name=rng_b dir=out}
-L 7 100 -60 120 -60 {}
-T {rng_b} 95 -66 0 1 0.2 0.2 {}
-B 5 117.5 -22.5 122.5 -17.5 {name=avdd dir=inout}
-L 7 100 -20 120 -20 {}
-T {avdd} 95 -26 0 1 0.2 0.2 {}
-B 5 117.5 17.5 122.5 22.5 {name=dvdd dir=inout}
-L 7 100 20 120 20 {}
-T {dvdd} 95 14 0 1 0.2 0.2 {}
-B 5 117.5 57.5 122.5 62.5 {name=dvss dir=inout}
-L 7 100 60 120 60 {}
-T {dvss} 95 54 0 1 0.2 0.2 {}
-B 5 117.5 97.5 122.5 102.5 {name=avss dir=inout}
-L 7 100 100 120 100 {}
-T {avss} 95 94 0 1 0.2 0.2 {}
+B 5 -122.5 -112.5 -117.5 -107.5 {name=d dir=in}
+L 7 -120 -110 -100 -110 {}
+T {d} -95 -116 0 0 0.2 0.2 {}
+B 5 -122.5 -72.5 -117.5 -67.5 {name=ck dir=in}
+L 7 -120 -70 -100 -70 {}
+T {ck} -95 -76 0 0 0.2 0.2 {}
+B 5 -122.5 -32.5 -117.5 -27.5 {name=ckb dir=in}
+L 7 -120 -30 -100 -30 {}
+T {ckb} -95 -36 0 0 0.2 0.2 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=rst_n dir=in}
+L 7 -120 10 -100 10 {}
+T {rst_n} -95 4 0 0 0.2 0.2 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=hold dir=in}
+L 7 -120 50 -100 50 {}
+T {hold} -95 44 0 0 0.2 0.2 {}
+B 5 117.5 -112.5 122.5 -107.5 {name=rng dir=inout}
+L 7 100 -110 120 -110 {}
+T {rng} 95 -116 0 1 0.2 0.2 {}
+B 5 117.5 -72.5 122.5 -67.5 {name=rng_b dir=inout}
+L 7 100 -70 120 -70 {}
+T {rng_b} 95 -76 0 1 0.2 0.2 {}
+B 5 117.5 -32.5 122.5 -27.5 {name=avdd dir=inout}
+L 7 100 -30 120 -30 {}
+T {avdd} 95 -36 0 1 0.2 0.2 {}
+B 5 117.5 7.5 122.5 12.5 {name=dvdd dir=inout}
+L 7 100 10 120 10 {}
+T {dvdd} 95 4 0 1 0.2 0.2 {}
+B 5 117.5 47.5 122.5 52.5 {name=dvss dir=inout}
+L 7 100 50 120 50 {}
+T {dvss} 95 44 0 1 0.2 0.2 {}
+B 5 117.5 87.5 122.5 92.5 {name=avss dir=inout}
+L 7 100 90 120 90 {}
+T {avss} 95 84 0 1 0.2 0.2 {}
 T {@name} -100 -155 0 0 0.25 0.25 {}
 T {@symname} -100 135 0 0 0.2 0.2 {}

@@ -1,0 +1,141 @@
+# Types out an xschem leaf schematic and its symbol from a device list.
+# A cell script sources this file, calls pin, section, mos and sub, then write_cell.
+# Every device stands in a row under its section title, its pins joined by net labels,
+# with the reason for its size written under it.
+
+namespace eval place {
+    variable items {}
+    variable pins {}
+    variable row -1
+    variable column 0
+    variable label 0
+    variable pitch_x 320
+    variable pitch_y 260
+    variable per_row 8
+}
+
+# pin NAME DIRECTION: DIRECTION is in (left side of the symbol) or inout (right side).
+proc place::pin {name direction} {
+    variable pins
+    lappend pins [list $name $direction]
+}
+
+proc place::section {title} {
+    variable items
+    variable row
+    variable column
+    variable pitch_y
+    incr row
+    set column 0
+    lappend items [format {T {%s} 0 %d 0 0 0 0.35 0.35 {}} $title [expr {$row * $pitch_y - 90}]]
+}
+
+proc place::next_slot {} {
+    variable row
+    variable column
+    variable per_row
+    variable pitch_x
+    variable pitch_y
+    if {$column == $per_row} {
+        incr row
+        set column 0
+    }
+    set slot [list [expr {$column * $pitch_x}] [expr {$row * $pitch_y}]]
+    incr column
+    return $slot
+}
+
+proc place::net_label {x y net flip} {
+    variable items
+    variable label
+    incr label
+    lappend items [format {C {lab_pin.sym} %d %d 0 %d {name=l%d lab=%s}} $x $y $flip $label $net]
+}
+
+# mos NAME MODEL D G S B W L NG COMMENT, with W and L in um.
+proc place::mos {name model d g s b w l ng comment} {
+    variable items
+    lassign [next_slot] x y
+    lappend items [format "C {sg13g2_pr/%s.sym} %d %d 0 0 {name=%s\nl=%su\nw=%su\nng=%d\nm=1\nmodel=%s\nspiceprefix=X\n}" \
+        $model $x $y $name $l $w $ng $model]
+    # nmos: drain at the top; pmos: source at the top.
+    if {[string match *nmos $model]} {
+        set top $d
+        set bottom $s
+    } else {
+        set top $s
+        set bottom $d
+    }
+    net_label [expr {$x + 20}] [expr {$y - 30}] $top 1
+    net_label [expr {$x - 20}] $y $g 0
+    net_label [expr {$x + 20}] [expr {$y + 30}] $bottom 1
+    net_label [expr {$x + 20}] $y $b 1
+    lappend items [format {T {%s} %d %d 0 0 0 0.2 0.2 {}} $comment [expr {$x - 20}] [expr {$y + 45}]]
+}
+
+# sub NAME SYMBOL {PIN DX DY NET ...} COMMENT: DX and DY place each net label on the
+# symbol's pin, relative to the symbol's origin.
+proc place::sub {name symbol connections comment} {
+    variable items
+    lassign [next_slot] x y
+    set x [expr {$x + 80}]
+    lappend items [format {C {%s.sym} %d %d 0 0 {name=%s}} $symbol $x $y $name]
+    foreach {pin dx dy net} $connections {
+        net_label [expr {$x + $dx}] [expr {$y + $dy}] $net [expr {$dx > 0}]
+    }
+    lappend items [format {T {%s} %d %d 0 0 0 0.2 0.2 {}} $comment [expr {$x - 60}] [expr {$y + 95}]]
+}
+
+proc place::write_file {path text} {
+    set stream [open $path w]
+    puts -nonewline $stream $text
+    close $stream
+}
+
+# write_cell DIR CELL BANNER: writes DIR/CELL.sch and DIR/CELL.sym.
+proc place::write_cell {dir cell banner} {
+    variable items
+    variable pins
+    set header "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+    set body {}
+    set y -400
+    set index 0
+    foreach pin $pins {
+        lassign $pin name direction
+        incr index
+        set symbol [expr {$direction eq "in" ? "ipin.sym" : "iopin.sym"}]
+        lappend body [format {C {%s} -400 %d 0 0 {name=p%d lab=%s}} $symbol $y $index $name]
+        incr y 30
+    }
+    lappend body [format {T {%s} 0 -400 0 0 0 0.3 0.3 {}} $banner]
+    write_file [file join $dir $cell.sch] "$header[join [concat $body $items] \n]\n"
+
+    set left {}
+    set right {}
+    foreach pin $pins {
+        lassign $pin name direction
+        if {$direction eq "in"} {lappend left $name} else {lappend right $name}
+    }
+    set rows [expr {max([llength $left], [llength $right])}]
+    set half [expr {$rows * 20 + 10}]
+    set symbol [list "v {xschem version=3.4.7 file_version=1.2}" "G {}" \
+        "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}" "V {}" "S {}" "E {}" \
+        "L 4 -100 -$half 100 -$half {}" "L 4 100 -$half 100 $half {}" \
+        "L 4 100 $half -100 $half {}" "L 4 -100 $half -100 -$half {}"]
+    foreach side {left right} x0 {-120 120} {
+        set y [expr {20 - $half}]
+        foreach name [set $side] {
+            set pin_dir [expr {$side eq "left" ? "in" : "inout"}]
+            lappend symbol [format {B 5 %.1f %.1f %.1f %.1f {name=%s dir=%s}} \
+                [expr {$x0 - 2.5}] [expr {$y - 2.5}] [expr {$x0 + 2.5}] [expr {$y + 2.5}] $name $pin_dir]
+            if {$side eq "left"} {
+                lappend symbol "L 7 -120 $y -100 $y {}" [format {T {%s} -95 %d 0 0 0.2 0.2 {}} $name [expr {$y - 6}]]
+            } else {
+                lappend symbol "L 7 100 $y 120 $y {}" [format {T {%s} 95 %d 0 1 0.2 0.2 {}} $name [expr {$y - 6}]]
+            }
+            incr y 40
+        }
+    }
+    lappend symbol "T {@name} -100 [expr {-$half - 25}] 0 0 0.25 0.25 {}" "T {@symname} -100 [expr {$half + 5}] 0 0 0.2 0.2 {}"
+    write_file [file join $dir $cell.sym] "[join $symbol \n]\n"
+}

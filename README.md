@@ -39,13 +39,13 @@ Sixty-three equal sg13_hv cascoded unit sinks are steered by NMOS differential p
 | unit_array | SPICE, typed out by `spice/unit_array.tcl` | 63 units on an 8 x 8 grid with a tied-off centre site and a ring of 36 dummies, in a point-symmetric switching order that cancels linear gradients |
 | range_bias | xschem | cascoded PMOS input diode at IREF, four 10 uA legs switched at their cascode gates, a 205 um2 master stack at the unit's current density, VCAS, VSUM and VGOFF replicas that follow the range, and the power guard |
 | steer_pair | xschem | the two 4 um / 0.5 um sg13_hv steering switches, shared by switch_driver and the DC testbenches |
-| switch_driver | xschem | falling-edge master-slave register with asynchronous clear in thin oxide, level shifter to AVDD, output stage that crosses the two gates high |
-| range_latch | xschem | the same register and level shifter for the range bit, forced to the low range by reset or the power guard |
-| driver_bank | SPICE | 63 switch_driver, the range_latch and the DVDD clock buffer |
+| switch_driver | xschem, typed out by `xschem/switch_driver.tcl` | falling-edge static master-slave register in thin oxide (transmission gates, long-channel keepers, asynchronous clear to dump), level shifter to AVDD, output stage that crosses the two gates high; 31 devices with its steering pair |
+| range_latch | xschem, typed out by `xschem/range_latch.tcl` | the same register and level shifter for the range bit, forced to the low range by reset or the power guard |
+| driver_bank | SPICE | 63 switch_driver, the range_latch and the DVDD clock buffer that gives all 64 registers their two clock phases |
 | out_stage | xschem | 800 um / 0.45 um output cascode and its folded-cascode booster (PMOS input pair, 1 pF compensation), 37 uA from AVDD |
 | code_logic | SystemVerilog | code and range register on CLK rising with asynchronous reset, binary-to-thermometer decoder |
 
-`dac_analog`, `dac_core` and `kohl_sink` in `spice/` join the blocks; `spice/top.tcl` types them out, with estimated wire loads (kit `cparasitic`) on SUM, VBN, VCAS, VGOFF, IOUT and each tail. Most leaf schematics were first placed from device tables by short scripts that are not kept; the schematics are the sources.
+`dac_analog`, `dac_core` and `kohl_sink` in `spice/` join the blocks; `spice/top.tcl` types them out, with estimated wire loads (kit `cparasitic`) on SUM, VBN, VCAS, VGOFF, IOUT and each tail; `spice/driver_bank.spice` adds them on the two clock phases. `switch_driver` and `range_latch` are typed out from device tables by `xschem/switch_driver.tcl` and `xschem/range_latch.tcl` (with `xschem/place.tcl`), and `make generated` checks that the committed schematics match them. The other leaf schematics were first placed from device tables by short scripts that are not kept; those schematics are the sources.
 
 The DC and small-signal testbenches (linearity, fullscale, compliance, stability) drive the steering pairs straight from the testbench at the levels the drivers give in steady state, because the driver registers hold state that a DC or AC analysis cannot set (`doc/notes/bench-dc-loading.md`). The drivers and the logic act in the transient testbenches (supply, step, startup) and in the whole-circuit runs (dac_sweep, dac_steps), where code_logic runs in Icarus through ngspice's d_cosim.
 

@@ -1,0 +1,41 @@
+# Whole sign-off run over the CI time limit
+
+## What failed
+
+A whole `signoff run signoff/kohl_sink.toml` took about 85 minutes of spec checks on an
+8-core machine, and on the 2-core CI machine it did not finish within CI's 120 minutes.
+signoff runs as many jobs as the machine has cores, so the CPU time of the benches, not
+their wall time here, sets the CI time: the runs of that version needed several hundred
+CPU minutes.
+
+## Cause
+
+- Each switch driver had 44 devices, its own clock inverters among them, and 63 of them
+  made up about 85 % of the 3,300 PSP devices of the whole circuit. Loading the devices
+  is most of the cost of a Newton iteration (about 17 ms of 22 ms).
+- ngspice used its default Sparse solver; KLU factors the 13,000-equation matrix about
+  five times faster.
+- Where XSPICE devices are present (the logic's bridges and d_cosim), ngspice lowers the
+  truncation-error tolerance trtol from 7 to 1 unless `xtrtol` is set, so the
+  whole-circuit decks took about twice the time points of the same circuit without the
+  logic. Each clock edge then cost 40 to 100 time points.
+- The linearity sweep ran upwards from code 0 in quarter codes: 253 points a range, and
+  code 0, where SUM floats, sent ngspice into gmin stepping at several points.
+- The start-up bench had become four long power-up runs.
+
+## Fix
+
+- Leaner driver register: a static master-slave register with transmission gates and
+  long-channel keepers (15 devices, cleared by a NAND in the master and a pull-up in the
+  slave) and the bank's shared ck and ckb, so 31 devices a driver with its steering
+  pair; the range latch has the same register (27 devices).
+- `.option klu` in every deck, and `set xtrtol=7` in the decks with the logic.
+- The linearity sweep runs down from code 63 in whole codes (64 points a range); the
+  result of one sample was the same to 1e-4 LSB and it took 9 s instead of 22 s.
+- The start-up reference run starts with the supplies present (6 us); the three power-up
+  orders keep 80 us runs.
+- The sweep runs as four segments of 64 codes instead of eight of 32, so four operating
+  points fewer.
+- `reltol=1e-3` in the transient decks, with the maximum step held to 10 ns (50 ns in
+  start-up), because with KLU and longer steps the bench LED stopped runs with
+  "timestep too small" (doc/notes/bench-transient-cost.md).
