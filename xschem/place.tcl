@@ -86,6 +86,32 @@ proc place::sub {name symbol connections comment} {
     lappend items [format {T {%s} %d %d 0 0 0 0.2 0.2 {}} $comment [expr {$x - 60}] [expr {$y + 95}]]
 }
 
+# register Q_COMMENT S_COMMENT: the DVDD master-slave register shared by switch_driver
+# and range_latch. It captures d on CLK falling (ck and ckb from the bank), clears to q
+# low with rst_n low whatever the clock, and leaves q (high: steer or high range) and
+# its complement s for the level shifter.
+proc place::register {q_comment s_comment} {
+    set lvn sg13_lv_nmos
+    set lvp sg13_lv_pmos
+    section {MASTER, TRANSPARENT WHILE CLK HIGH}
+    mos Mt1n $lvn d ck m dvss 0.3 0.13 1 {write gate; d comes from a driven logic output}
+    mos Mt1p $lvp d ckb m dvdd 0.3 0.13 1 {passes the high level of d}
+    mos Mm1p $lvp mo m dvdd dvdd 0.6 0.13 1 {master output, NAND with rst_n; wide, as it writes the slave}
+    mos Mm2p $lvp mo rst_n dvdd dvdd 0.3 0.13 1 {reset forces mo high, the dump value}
+    mos Mm1n $lvn mo m nm dvss 0.3 0.13 1 {NAND pull-down}
+    mos Mm2n $lvn nm rst_n dvss dvss 0.3 0.13 1 {cut by reset}
+    mos Mkmp $lvp m mo dvdd dvdd 0.15 1 1 {keeper, 1 um long, so that every write beats it}
+    mos Mkmn $lvn m mo dvss dvss 0.15 1 1 {keeper, 1 um long}
+    section {SLAVE, TRANSPARENT WHILE CLK LOW}
+    mos Mt2n $lvn mo ckb s dvss 0.6 0.13 1 {slave write gate}
+    mos Mt2p $lvp mo ck s dvdd 0.6 0.13 1 {wide: with the NAND pull-up it writes s high against the keeper at 1.08 V and ss_cold}
+    mos Mqp $lvp q s dvdd dvdd 0.3 0.13 1 $q_comment
+    mos Mqn $lvn q s dvss dvss 0.3 0.13 1 {q pull-down}
+    mos Mksp $lvp s q dvdd dvdd 0.15 1 1 {keeper, 1 um long}
+    mos Mksn $lvn s q dvss dvss 0.15 1 1 {keeper, 1 um long; the write and the reset pull-up beat it}
+    mos Mr $lvp s rst_n dvdd dvdd 0.3 0.13 1 $s_comment
+}
+
 proc place::write_file {path text} {
     set stream [open $path w]
     puts -nonewline $stream $text

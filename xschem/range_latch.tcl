@@ -15,24 +15,8 @@ set lvp sg13_lv_pmos
 set hvn sg13_hv_nmos
 set hvp sg13_hv_pmos
 
-place::section {MASTER, TRANSPARENT WHILE CLK HIGH}
-place::mos Mt1n $lvn d ck m dvss 0.3 0.13 1 {write gate; d comes from a driven logic output}
-place::mos Mt1p $lvp d ckb m dvdd 0.3 0.13 1 {passes the high level of d}
-place::mos Mm1p $lvp mo m dvdd dvdd 0.3 0.13 1 {master output, NAND with rst_n}
-place::mos Mm2p $lvp mo rst_n dvdd dvdd 0.3 0.13 1 {reset forces mo high, the dump value}
-place::mos Mm1n $lvn mo m nm dvss 0.3 0.13 1 {NAND pull-down}
-place::mos Mm2n $lvn nm rst_n dvss dvss 0.3 0.13 1 {cut by reset}
-place::mos Mkmp $lvp m mo dvdd dvdd 0.15 0.5 1 {keeper, long: the write gate beats it about tenfold}
-place::mos Mkmn $lvn m mo dvss dvss 0.15 0.5 1 {keeper, long}
-
-place::section {SLAVE, TRANSPARENT WHILE CLK LOW}
-place::mos Mt2n $lvn mo ckb s dvss 0.3 0.13 1 {slave write gate, mo is a gate output}
-place::mos Mt2p $lvp mo ck s dvdd 0.3 0.13 1 {passes the high level of mo}
-place::mos Mqp $lvp q s dvdd dvdd 0.3 0.13 1 {slave output q, high for the 6.4 mA range}
-place::mos Mqn $lvn q s dvss dvss 0.3 0.13 1 {q pull-down}
-place::mos Mksp $lvp s q dvdd dvdd 0.15 0.5 1 {keeper, long}
-place::mos Mksn $lvn s q dvss dvss 0.15 0.5 1 {keeper, long; the reset pull-up beats it}
-place::mos Mr $lvp s rst_n dvdd dvdd 0.3 0.13 1 {reset sets s high (dump) with the slave closed}
+place::register {slave output q, high for the 6.4 mA range} \
+    {reset sets s high (low range) with the slave closed}
 
 place::section {LEVEL SHIFTER}
 place::mos Mpa $hvp a b avdd avdd 0.3 0.4 1 {minimum pull-up, the weakest the legs must beat}
