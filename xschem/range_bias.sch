@@ -828,3 +828,13 @@ C {lab_pin.sym} 1460 3790 0 1 {name=l251 lab=hold}
 C {lab_pin.sym} 1460 3850 0 1 {name=l252 lab=avss}
 C {lab_pin.sym} 1420 3820 0 0 {name=l253 lab=valid}
 C {lab_pin.sym} 1460 3820 0 1 {name=l254 lab=avss}
+C {sg13g2_pr/cap_cmim.sym} 2200 2400 0 0 {name=Cgoff
+model=cap_cmim
+w=82e-6
+l=82e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2200 2370 0 1 {name=l255 lab=vgoff}
+C {lab_pin.sym} 2200 2430 0 1 {name=l256 lab=avss}
+T {10 pF holds VGOFF within about 0.13 V while 63 dump gates (about 1.3 pC) rise at once} 2260 2390 0 0 0.2 0.2 {}
