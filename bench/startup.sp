@@ -8,8 +8,9 @@ kohl-sink start-up: code 63 high range after each power-up order
 * Reference run: supplies and reference present from the start (the *_from parameters
 * at 1), reset released at 0.5 us and code 63 high range clocked in at 1 us. The other
 * runs start each supply or the reference from 0: AVDD first, DVDD first and a late
-* reference, with 10 us ramps, the late one starting at 20 us. Reset is released and
-* the code clocked in once DVDD is valid.
+* reference, with 5 us ramps, the late one starting at 10 us, so the last is up at 15 us
+* and the output is read 50 us later. Reset is released and the code clocked in once
+* DVDD is valid.
 .param avdd_from=1 dvdd_from=1 ref_from=1
 .param avdd_on=1n dvdd_on=1n ref_on=1n ramp=1u release=0.5u load=1u
 
@@ -31,42 +32,43 @@ vclock clock 0 pwl(0 0 {load} 0 {load + 0.1n} 1 {load + 25n} 1 {load + 25.1n} 0)
 xdut code range clock reset iout iref avdd dvdd gate gate driven_core
 
 * RUNS
-* The step is held to 50 ns: with 100 ns or more the bench LED stopped the power-up runs
-* with "timestep too small" about 2.8 us into the AVDD ramp.
+* The step is held to 10 ns in the reference run, as in the step bench, and to 20 ns in
+* the power-up runs: with 50 ns or more the power-up runs stopped with
+* "timestep too small" during the AVDD ramp at most corners.
 .control
 * alterparam takes one parameter a line.
-tran 5n 6u 0 50n
+tran 5n 6u 0 10n
 meas tran settled find i(v.xled.vdiode) at=6u
 set settled = "$&settled"
 
 alterparam avdd_from=0
 alterparam dvdd_from=0
 alterparam ref_from=0
-alterparam dvdd_on=20u
-alterparam ramp=10u
-alterparam release=32u
-alterparam load=33u
+alterparam dvdd_on=10u
+alterparam ramp=5u
+alterparam release=16u
+alterparam load=17u
 reset
-tran 10n 80u 0 50n
-meas tran avdd_first find i(v.xled.vdiode) at=80u
-meas tran unpowered max i(v.xled.vdiode) from=10u to=20u
+tran 10n 65u 0 20n
+meas tran avdd_first find i(v.xled.vdiode) at=65u
+meas tran unpowered max i(v.xled.vdiode) from=5u to=10u
 set avdd_first = "$&avdd_first"
 set unpowered = "$&unpowered"
 
-alterparam avdd_on=20u
+alterparam avdd_on=10u
 alterparam dvdd_on=1n
-alterparam release=12u
-alterparam load=13u
+alterparam release=6u
+alterparam load=7u
 reset
-tran 10n 80u 0 50n
-meas tran dvdd_first find i(v.xled.vdiode) at=80u
+tran 10n 65u 0 20n
+meas tran dvdd_first find i(v.xled.vdiode) at=65u
 set dvdd_first = "$&dvdd_first"
 
 alterparam avdd_on=1n
-alterparam ref_on=20u
+alterparam ref_on=10u
 reset
-tran 10n 80u 0 50n
-meas tran late_reference find i(v.xled.vdiode) at=80u
+tran 10n 65u 0 20n
+meas tran late_reference find i(v.xled.vdiode) at=65u
 
 let lsb = 6.4008e-3 / 63
 let error_lsb = max(abs(($avdd_first) - ($settled)), max(abs(($dvdd_first) - ($settled)), abs(late_reference - ($settled)))) / lsb

@@ -112,6 +112,22 @@ proc place::register {q_comment s_comment} {
     mos Mr $lvp s rst_n dvdd dvdd 0.3 0.13 1 $s_comment
 }
 
+# level_shifter B_COMMENT: the cross-coupled AVDD level shifter shared by switch_driver and
+# range_latch. q pulls a low and s pulls b low, each through a thin input under an hv
+# cascode whose gate sits at DVDD.
+proc place::level_shifter {b_comment} {
+    set lvn sg13_lv_nmos
+    set hvn sg13_hv_nmos
+    set hvp sg13_hv_pmos
+    section {LEVEL SHIFTER}
+    mos Mpa $hvp a b avdd avdd 0.3 0.4 1 {minimum pull-up, the weakest the legs must beat}
+    mos Mpb $hvp b a avdd avdd 0.3 0.4 1 {minimum pull-up}
+    mos Mca $hvn a dvdd xa avss 6 0.45 1 {cascode at DVDD: keeps xa under DVDD, wide for 1.08 V of gate drive at sf_cold}
+    mos Mcb $hvn b dvdd xb avss 6 0.45 1 {cascode at DVDD}
+    mos Mda $lvn xa q dvss dvss 3 0.13 1 {thin input, never sees more than DVDD}
+    mos Mdb $lvn xb s dvss dvss 3 0.13 1 $b_comment
+}
+
 proc place::write_file {path text} {
     set stream [open $path w]
     puts -nonewline $stream $text

@@ -10,21 +10,13 @@ source [file join [file dirname [info script]] place.tcl]
 foreach name {d ck ckb rst_n hold} {place::pin $name in}
 foreach name {rng rng_b avdd dvdd dvss avss} {place::pin $name inout}
 
-set lvn sg13_lv_nmos
-set lvp sg13_lv_pmos
 set hvn sg13_hv_nmos
 set hvp sg13_hv_pmos
 
 place::register {slave output q, high for the 6.4 mA range} \
     {reset sets s high (low range) with the slave closed}
 
-place::section {LEVEL SHIFTER}
-place::mos Mpa $hvp a b avdd avdd 0.3 0.4 1 {minimum pull-up, the weakest the legs must beat}
-place::mos Mpb $hvp b a avdd avdd 0.3 0.4 1 {minimum pull-up}
-place::mos Mca $hvn a dvdd xa avss 6 0.45 1 {cascode at DVDD: keeps xa under DVDD, wide for 1.08 V of gate drive at sf_cold}
-place::mos Mcb $hvn b dvdd xb avss 6 0.45 1 {cascode at DVDD}
-place::mos Mda $lvn xa q dvss dvss 3 0.13 1 {thin input, never sees more than DVDD}
-place::mos Mdb $lvn xb s dvss dvss 3 0.13 1 {thin input; s is high in reset, so b falls and the low range is set}
+place::level_shifter {thin input; s is high in reset, so b falls and the low range is set}
 
 place::section {RANGE OUTPUTS}
 place::mos Mhp $hvp rh hold avdd avdd 1 0.45 1 {hold cuts the pull-up of rng}

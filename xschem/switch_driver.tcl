@@ -11,21 +11,13 @@ source [file join [file dirname [info script]] place.tcl]
 foreach name {d ck ckb rst_n hold vgoff} {place::pin $name in}
 foreach name {tail sum avdd dvdd dvss avss} {place::pin $name inout}
 
-set lvn sg13_lv_nmos
-set lvp sg13_lv_pmos
 set hvn sg13_hv_nmos
 set hvp sg13_hv_pmos
 
 place::register {slave output q, high to steer} \
     {reset sets s high (dump) with the slave closed}
 
-place::section {LEVEL SHIFTER}
-place::mos Mpa $hvp a b avdd avdd 0.3 0.4 1 {minimum pull-up, the weakest the legs must beat}
-place::mos Mpb $hvp b a avdd avdd 0.3 0.4 1 {minimum pull-up}
-place::mos Mca $hvn a dvdd xa avss 6 0.45 1 {cascode at DVDD: keeps xa under DVDD, wide for 1.08 V of gate drive at sf_cold}
-place::mos Mcb $hvn b dvdd xb avss 6 0.45 1 {cascode at DVDD}
-place::mos Mda $lvn xa q dvss dvss 3 0.13 1 {thin input, never sees more than DVDD}
-place::mos Mdb $lvn xb s dvss dvss 3 0.13 1 {thin input; s is high in reset, so b falls and the unit dumps}
+place::level_shifter {thin input; s is high in reset, so b falls and the unit dumps}
 
 place::section {SUM GATE, RISES FAST AND FALLS SLOW}
 place::mos Mhp $hvp gh hold avdd avdd 1 0.45 1 {hold cuts the pull-up, so hold never fights it}
