@@ -51,32 +51,41 @@ The DC and small-signal testbenches (linearity, fullscale, compliance, stability
 
 ## Results
 
-Figures from one `signoff run signoff/kohl_sink.toml` in a fresh clone on this machine (schematic netlists with estimated wire loads; nothing is extracted yet, and the real-number model does not exist yet). Worst over the five corners unless a row says otherwise.
+Figures from one `bash .ci/run` in a fresh clone on this machine, held to two cores (`taskset -c 0,1`) as on the CI machine; `signoff run signoff/kohl_sink.toml` ended SIGNOFF OPEN. They come from the schematic netlists with estimated wire loads: nothing is extracted yet, and the real-number model does not exist yet. Worst over the five corners unless a row says otherwise.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| inl_low, 40 samples a corner | 0.5 LSB | 0.143 LSB | ff_cold | 14 of 200 runs gave no value (operating point), pending |
-| dnl_low, same samples | 0.3 LSB | 0.049 LSB | | same 14 runs, pending |
-| dnl_high, same samples | 0.3 LSB | 0.030 LSB | | same 14 runs, pending |
-| inl_low_stretch | 0.25 LSB | 0.143 LSB | ff_cold | met where measured (stretch) |
-| range_ratio | 3.92 to 4.08 | 3.980 | ff_cold | met |
-| fs_error_low | +/-5 % | +0.86 % | ff_cold | met |
-| fs_error_high | +/-5 % | +0.36 % | ff_cold | met |
-| range ratio and full-scale errors over 40 mismatch samples at tt (own rows) | 3.92 to 4.08, +/-5 % | 3.963 to 4.018, -1.01 to +1.92 % (low), -0.72 to +0.97 % (high) | tt | met |
+| inl_low, 40 samples a corner | 0.5 LSB | 0.143 LSB | ff_cold | met, 200 of 200 runs |
+| dnl_low, same samples | 0.3 LSB | 0.049 LSB | ff_cold | met |
+| dnl_high, same samples | 0.3 LSB | 0.030 LSB | ff_cold | met |
+| inl_low_stretch | 0.25 LSB | 0.143 LSB | ff_cold | met (stretch) |
+| range_ratio | 3.92 to 4.08 | 3.980 (3.980 to 4.010) | ff_cold | met |
+| fs_error_low | +/-5 % | +0.86 % (-0.59 to +0.86 %) | ff_cold | met |
+| fs_error_high | +/-5 % | +0.36 % (-0.34 to +0.36 %) | ff_cold | met |
+| range ratio and full-scale errors over 40 mismatch samples at tt (own rows) | 3.92 to 4.08, +/-5 % | 3.963 to 4.018, -1.01 to +1.93 % (low), -0.72 to +0.98 % (high) | tt | met |
 | fs_change | 0.5 % | 0.079 % | ff_cold | met |
-| booster_pm_low | 55 deg | 81.2 deg | ff_cold | met |
-| booster_pm_high | 55 deg | 82.2 deg | ff_cold | met |
+| booster_pm_low | 55 deg | 82.4 deg | ff_cold | met |
+| booster_pm_high | 55 deg | 82.6 deg | ff_cold | met |
 | supply_current, tt | 170 uA | 128.8 uA | tt | met |
-| settle_low, settle_high | 1 us | 0.45 us, 0.40 us | tt | met at tt (stretch) |
-| vcas_kick, vbn_kick (own rows) | 20 mV | 354 mV, 71 mV | tt | missed, pending |
-| range_change_peak (own row) | 1.7 mA | 2.36 mA | ff_cold | missed, pending |
-| function_steps, tt (corrected deck, `signoff sim`) | 0 codes | 0 | tt | met; worst code 0.18 LSB |
+| function_sweep, tt | 0 codes | 0 (worst code 0.20 LSB) | tt | met |
+| function_steps | 0 codes | 0 | every corner | met |
+| startup | 0.5 LSB | 5e-5 LSB | sf_cold | met |
+| startup_reference (own row) | +/-5 % of 6.4008 mA | +0.36 % | ff_cold | met |
+| led_unpowered (own row) | 1 uA | 7e-5 uA | ss_hot | met |
+| settle_low, settle_high | 1 us | 0.43 us, 0.27 us | ss_hot | met (stretch) |
+| tail_swing_low, tail_swing_high (own rows) | 0.2 V | 0.025 V, 0.027 V | ss_hot, ff_cold | met |
+| vcas_kick_low, vcas_kick_high (own rows) | 20 mV | 296 mV, 381 mV | ss_hot | missed, pending |
+| vbn_kick_low, vbn_kick_high (own rows) | 20 mV | 55 mV, 84 mV | ss_hot | missed, pending |
+| range_change_peak (own row) | 1.7 mA | 2.29 mA (1.77 to 2.29 mA) | ff_cold | missed, pending |
+| planted fault (a high-range leg that never switches in) | caught | caught | | met |
+
+The run took 62 minutes of wall time on two cores (signoff's spec check 3,719 s). Wall time of each run in it, with the runs sharing the two cores (median and longest): linearity 0.13 and 0.16 minutes a sample (200 runs), fullscale 0.09 and 0.13 (45), compliance 0.05 and 0.07, stability 0.66 and 0.74, supply 0.97, step 2.0 and 2.3, startup 7.2 and 7.3, dac_steps 5.1 and 6.2, dac_sweep 21.6 (four segments side by side).
 
 ![Transfer curves at tt](doc/transfer_tt.png)
 
-The transfer curves above are the whole circuit with its logic at tt, from the schematic netlists, out of the dac_sweep segments of that run with the first two samples after each segment's reset left out (the booster had not yet recovered from code 0 there; the held step that mends this came after the run). `make dac` draws the same plot from a fresh run.
+The transfer curves above are the whole circuit with its logic at tt, from the schematic netlists: every code up and down in both ranges, through the RANGE and CODE pins and the logic in d_cosim, from the dac_sweep run of the CI run above (0 code errors, worst code 0.20 LSB from the run's own full scale). `make dac` draws the same plot from a fresh run.
 
-The whole-circuit rows (function_sweep at tt, function_steps), the start-up rows and the fullscale mismatch rows are held in the CI run that lands with this change; the sequence and start-up decks were corrected after the run above (a step out of code 0 is now held for the booster's 2 us recovery, and the start-up orders now really differ), so their figures from that run are not quoted here. The model, the logic bench and the flow have no bench yet and stand in `signoff/pending`, as do the layout and the parts listed there.
+The model, the logic bench and the flow have no bench yet and stand in `signoff/pending`, as do the layout and the parts listed there.
 
 ## Running it
 
