@@ -33,8 +33,9 @@ xdut code range clock reset iout iref avdd dvdd gate gate driven_core
 
 * RUNS
 * The step is held to 10 ns in the reference run, as in the step bench, and to 20 ns in
-* the power-up runs: with 50 ns or more the power-up runs stopped with
-* "timestep too small" during the AVDD ramp at most corners.
+* the power-up runs. With 50 ns the power-up runs stopped with "timestep too small"
+* during the supply ramps at four of the five corners, and the reference run at ff_cold
+* just after the code load.
 .control
 * alterparam takes one parameter a line.
 tran 5n 6u 0 10n

@@ -7,8 +7,10 @@
 
 * CLOCK BUFFER
 * Two inverters give the registers their shared phases, ckb first and ck one stage
-* later, each driving 128 gates of 0.3 um with edges of about 0.1 ns at tt through the
-* estimated clock wire. The CLK pin sees about 25 fF.
+* later, each driving 64 transmission-gate devices of 0.3 um and 64 of 0.6 um through
+* the estimated clock wire; at tt their 10 to 90 % edges are 0.15 ns (ck) and 0.18 ns
+* (ckb) from a 0.3 ns edge at the CLK pin, which sees the first inverter's 18 um of
+* 0.13 um channel.
 xclk1p ckb clk dvdd dvdd sg13_lv_pmos w=12u l=0.13u ng=6 m=1
 xclk1n ckb clk dvss dvss sg13_lv_nmos w=6u l=0.13u ng=3 m=1
 xclk2p ck ckb dvdd dvdd sg13_lv_pmos w=12u l=0.13u ng=6 m=1

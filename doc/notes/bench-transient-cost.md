@@ -18,14 +18,14 @@ the bench LED with "timestep too small", so they were not kept.
 
 ## Fix
 
-- The transient decks set a maximum step (now 10 ns, 50 ns for start-up), which the
-  bench LED needs (last point).
+- The transient decks set a maximum step (now 10 ns, and 20 ns in the start-up
+  power-up runs), which the runs need (last point).
 - The sweep runs in segments, each from reset, side by side
   (`scripts/run_segments.sh`, a command testbench); their samples are judged together
   by `scripts/code_errors.tcl`, so each range still takes its full scale from its own
   code-63 samples.
 - The leaner driver register, KLU, `xtrtol` and `reltol=1e-3` came later, when the whole
   run proved too long for CI (doc/notes/ci-time.md). With reltol 1e-3 and KLU, runs
-  stopped with "timestep too small" at the bench LED after a step down when the step
-  could grow to 50 ns, and in the start-up runs' AVDD ramp when it could grow to 100 ns;
-  with the 10 ns and 50 ns ceilings they ran through at tt.
+  stopped with "timestep too small" after a step down when the step could grow to
+  50 ns, and start-up runs stopped at every corner when it could grow to 50 ns; with
+  the 10 ns and 20 ns ceilings they ran through at every corner.

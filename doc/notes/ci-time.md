@@ -5,8 +5,8 @@
 A whole `signoff run signoff/kohl_sink.toml` took about 85 minutes of spec checks on an
 8-core machine, and on the 2-core CI machine it did not finish within CI's 120 minutes.
 signoff runs as many jobs as the machine has cores, so the CPU time of the benches, not
-their wall time here, sets the CI time: the runs of that version needed several hundred
-CPU minutes.
+their wall time here, sets the CI time: by the run times measured, that version needed
+several hundred CPU minutes.
 
 ## Cause
 
@@ -17,8 +17,8 @@ CPU minutes.
   five times faster.
 - Where XSPICE devices are present (the logic's bridges and d_cosim), ngspice lowers the
   truncation-error tolerance trtol from 7 to 1 unless `xtrtol` is set, so the
-  whole-circuit decks took about twice the time points of the same circuit without the
-  logic. Each clock edge then cost 40 to 100 time points.
+  whole-circuit decks took about 1.6 times the time points they take with the default.
+  Each clock edge then cost 40 to 100 time points.
 - The linearity sweep ran upwards from code 0 in quarter codes: 253 points a range, and
   code 0, where SUM floats, sent ngspice into gmin stepping at several points.
 - The start-up bench had become four long power-up runs.
@@ -33,9 +33,10 @@ CPU minutes.
 - The linearity sweep runs down from code 63 in whole codes (64 points a range); the
   result of one sample was the same to 1e-4 LSB and it took 9 s instead of 22 s.
 - The start-up reference run starts with the supplies present (6 us); the three power-up
-  orders keep 80 us runs.
+  orders ramp in 5 us instead of 10 us, so their runs are 65 us instead of 80 us.
 - The sweep runs as four segments of 64 codes instead of eight of 32, so four operating
   points fewer.
-- `reltol=1e-3` in the transient decks, with the maximum step held to 10 ns (50 ns in
-  start-up), because with KLU and longer steps the bench LED stopped runs with
-  "timestep too small" (doc/notes/bench-transient-cost.md).
+- `reltol=1e-3` in the transient decks, with the maximum step held to 10 ns (20 ns in
+  the start-up power-up runs), because with longer steps runs stopped with "timestep too
+  small" (doc/notes/bench-transient-cost.md).
+- Result: one whole `.ci/run` held to two cores took 62 minutes, the spec check 3,719 s.
