@@ -71,6 +71,7 @@ reset
 tran 10n 65u 0 20n
 meas tran late_reference find i(v.xled.vdiode) at=65u
 
+* Runs keep their figures in variables, because each run opens a plot of its own.
 let lsb = 6.4008e-3 / 63
 let error_lsb = max(abs(($avdd_first) - ($settled)), max(abs(($dvdd_first) - ($settled)), abs(late_reference - ($settled)))) / lsb
 let reference_error_pct = 100 * ($settled / 6.4008e-3 - 1)
