@@ -25,12 +25,13 @@ proc control_pins {} {
 }
 
 # BENCH LED
-# 1.8 V at 6.4 mA with n = 2 and 10 ohm of series resistance. The 1 pF of junction
-# capacitance keeps the time step finite when the output turns on hard at power-up. The
-# series resistance is a resistor of its own: with the diode's own rs, ngspice stopped
-# whole-circuit runs with "timestep too small" at the LED after a one-code step.
+# 1.8 V at 6.4 mA with n = 2 and 10 ohm of series resistance. The series resistance is a
+# resistor of its own: with the diode's own rs, ngspice stopped whole-circuit runs with
+# "timestep too small" at the LED after a one-code step. The 30 pF sits across the whole
+# LED and the junction has none of its own, because 1 pF behind the 10 ohm made a 10 ps
+# pole that stopped a power-up run at ss, 3.6 V, -20 C.
 line "* BENCH LED"
-line ".model bench_led d(is=1.68e-17 n=2 cjo=1p)"
+line ".model bench_led d(is=1.68e-17 n=2)"
 line ".subckt led_load cathode"
 line "vled anode 0 4.0"
 line "* The LED current is read through vdiode, apart from the capacitor's charging current."
