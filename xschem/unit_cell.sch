@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {cascode 40/0.5, 4 um fingers: stays saturated with 0.18 V across it at 101.6 uA, ss_hot} 60 -60 0 0 0.2 0.2 {}
-T {source 24/1.2, 28.8 um2: gm/ID 11.7 /V at ff_cold low range gives sigma_u 1.54 %} 60 140 0 0 0.2 0.2 {}
+T {source 24/1.2, 28.8 um2 of gate: sized for the stretch INL row at ff_cold, see unit sizing} 60 140 0 0 0.2 0.2 {}
 T {W/L 20 keeps V_ov near 0.15 V low range and 0.36 V high range at ss_hot} 60 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M2
 l=0.5u
