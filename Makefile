@@ -57,6 +57,7 @@ test: generated all unit signoff
 # MAIN JOB
 # The whole DAC at typical, every code up and down in both ranges through the logic.
 dac: all
+	bash scripts/packages.sh
 	signoff sim signoff/kohl_sink.toml dac_sweep --corner tt
 	tclsh scripts/plot_transfer.tcl build/signoff/kohl_sink.sim.dac_sweep/spec/dac_sweep/tt/samples.txt doc/transfer_tt.png
 
