@@ -63,3 +63,24 @@ dac: all
 
 clean:
 	rm -rf build
+
+# RECORDS OUTSIDE CI
+# The mismatch profile: 200 fixed-seed samples of the linearity bench at tt and ff_cold,
+# the low-range INL spread at each code against the unary prediction.
+JOBS ?= 2
+PROFILE_CORNERS := tt ff_cold
+
+.PHONY: profile corners
+profile: all
+	@for corner in $(PROFILE_CORNERS); do \
+	    signoff sim signoff/kohl_sink.toml linearity --corner $$corner --samples 200 -j $(JOBS) --out build/profile/$$corner > build/profile_$$corner.log 2>&1 || { tail build/profile_$$corner.log; exit 1; }; \
+	    tclsh scripts/profile.tcl build/profile/$$corner/spec/linearity doc/profile_$$corner.txt doc/profile_$$corner.png || exit 1; \
+	done
+
+# The shortest bench of each block at the five CI corners and at the seven crossings
+# that CI leaves out, without mismatch, into doc/corners.md.
+CORNER_BENCHES := fullscale linearity compliance stability supply step
+corners: all
+	signoff sim bench/crossings/crossings.toml $(CORNER_BENCHES) --corner $(shell tclsh scripts/corners_table.tcl --corners) --samples 0 -j $(JOBS) --out build/corners > build/corners.log 2>&1 || { tail build/corners.log; exit 1; }
+	signoff sim bench/crossings/crossings.toml startup --corner ss_cold_high --samples 0 -j 1 --out build/corners_startup > build/corners_startup.log 2>&1 || { tail build/corners_startup.log; exit 1; }
+	tclsh scripts/corners_table.tcl build/corners.log build/corners_startup.log > doc/corners.md
