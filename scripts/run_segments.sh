@@ -2,11 +2,14 @@
 # Runs the segments of a whole-circuit sweep side by side and counts the code errors
 # of all their samples together.
 #
-# Usage: run_segments.sh BENCH_PREFIX, run by signoff as a command bench, which sets
-# SIGNOFF_HEADER (models and corner), SIGNOFF_NETLIST (the leaf blocks) and SIGNOFF_DIR.
-# Each BENCH_PREFIX_*.sp deck runs in a folder of its own under SIGNOFF_DIR.
+# Usage: run_segments.sh BENCH_PREFIX [STATIC_DECK], run by signoff as a command bench,
+# which sets SIGNOFF_HEADER (models and corner), SIGNOFF_NETLIST (the leaf blocks) and
+# SIGNOFF_DIR. Each BENCH_PREFIX_*.sp deck runs in a folder of its own under SIGNOFF_DIR.
+# STATIC_DECK, the same sweep on the static core, runs beside them, and the largest
+# per-code difference between the two is printed.
 set -euo pipefail
 prefix=$1
+static=${2:-}
 root=$(pwd)
 decks=("$prefix"_*.sp)
 [ -e "${decks[0]}" ] || { echo "run_segments: no decks match ${prefix}_*.sp"; exit 1; }
@@ -36,6 +39,22 @@ for deck in "${decks[@]}"; do
     pids+=($!)
 done
 
+# STATIC CORE
+if [ -n "$static" ]; then
+    name=$(basename "$static" .sp)
+    folder="$SIGNOFF_DIR/$name"
+    mkdir -p "$folder"
+    {
+        head -n 1 "$static"
+        echo ".include $SIGNOFF_HEADER"
+        echo ".include $SIGNOFF_NETLIST"
+        tail -n +2 "$static" | sed "s|\$ROOT|$root|g"
+    } > "$folder/run.sp"
+    (cd "$folder" && exec ngspice -b run.sp > run.log 2>&1) &
+    pids+=($!)
+    decks+=("$static")
+fi
+
 # RESULTS
 status=0
 for index in "${!pids[@]}"; do
@@ -52,3 +71,7 @@ done
 [ "$status" -eq 0 ] || exit 1
 cat "$SIGNOFF_DIR"/"$(basename "$prefix")"_*/samples.txt > "$SIGNOFF_DIR/samples.txt"
 tclsh scripts/code_errors.tcl "$SIGNOFF_DIR/samples.txt"
+if [ -n "$static" ]; then
+    folder="$SIGNOFF_DIR/$(basename "$static" .sp)"
+    tclsh scripts/static_difference.tcl "$SIGNOFF_DIR/samples.txt" "$folder/static_low.txt" "$folder/static_high.txt"
+fi

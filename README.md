@@ -47,7 +47,7 @@ Sixty-three equal sg13_hv cascoded unit sinks are steered by NMOS differential p
 
 `dac_analog`, `dac_core` and `kohl_sink` in `spice/` join the blocks; `spice/top.tcl` types them out, with estimated wire loads (kit `cparasitic`) on SUM, VBN, VCAS, VGOFF, IOUT and each tail; `spice/driver_bank.spice` adds them on the two clock phases. `switch_driver` and `range_latch` are typed out from device tables by `xschem/switch_driver.tcl` and `xschem/range_latch.tcl` (with `xschem/place.tcl`), and `make generated` checks that the committed schematics match them. The other leaf schematics were first placed from device tables by short scripts that are not kept; those schematics are the sources.
 
-The DC and small-signal testbenches (linearity, fullscale, compliance, stability) drive the steering pairs straight from the testbench at the levels the drivers give in steady state, because the driver registers hold state that a DC or AC analysis cannot set (`doc/notes/bench-dc-loading.md`). The drivers and the logic act in the transient testbenches (supply, step, startup) and in the whole-circuit runs (dac_sweep, dac_steps), where code_logic runs in Icarus through ngspice's d_cosim.
+The DC and small-signal testbenches (linearity, fullscale, compliance, stability) use a static core (`static_core` in `bench/fixture.spice`): the drivers and the range latch are replaced by sources at the levels they give in steady state, because their registers hold state that a DC or AC analysis cannot set (`doc/notes/bench-dc-loading.md`). The whole-circuit sweep (dac_sweep) also sweeps the static core at tt, every code in both ranges, and the row static_core_difference holds the largest per-code difference between the two to 0.05 LSB. The drivers and the logic act in the transient testbenches (supply, step, startup) and in the whole-circuit runs (dac_sweep, dac_steps), where code_logic runs in Icarus through ngspice's d_cosim.
 
 ## Results
 

@@ -25,30 +25,13 @@ Raising gc raises SUM, because the array current is fixed and the cascode source
 
 ## Results
 
-Simulated on the netlisted schematic with the unit array emulated at SUM. The stability runs use an ideal current sink of the code current and 2.5 pF of extra capacitance at SUM on top of the devices' own. That covers 63 steering switch drains (W = 4 um, L = 0.5 um), the tails of the steered units and wire. The full-scale change and step runs use an emulated array of 63 cascoded units, with ideal biases, through 63 switches. VSUM is 0.65 V and ibo an ideal 10 uA.
+The stage was first tuned on decks that emulated the array at SUM. Those decks are not kept, so their figures are not repeated here. The figures that stand come from the committed benches on the whole analog core:
 
-Loop gain by Tian's method, worst over codes 1, 8 and 63 of each range and IOUT of 1.0 and 3.0 V.
+- bench/stability.sp breaks the loop between gb and gc and prints the phase margin, unity-gain frequency and DC gain for codes 1, 8 and 63 of each range at IOUT of 1.0 and 3.0 V (rows booster_pm_low and booster_pm_high).
+- bench/compliance.sp prints the full-scale change and the SUM shift from IOUT = 1.0 to 3.0 V (row fs_change).
+- bench/step.sp prints the settling time of each range (rows settle_low and settle_high).
 
-| corner | DC loop gain | UGF | PM low range (worst code 1) | PM high range (worst code 1) |
-|---|---|---|---|---|
-| tt | 74.7 dB | 5.3 to 5.8 MHz | 77.7 deg | 82.6 deg |
-| ss_hot | 74.6 dB | 4.2 to 4.7 MHz | 78.8 deg | 83.4 deg |
-| ss_cold | 75.0 dB | 5.4 to 5.9 MHz | 79.0 deg | 83.2 deg |
-| sf_cold | 75.1 dB | 6.0 to 6.5 MHz | 77.6 deg | 82.4 deg |
-| ff_cold | 74.6 dB | 6.4 to 7.1 MHz | 76.5 deg | 81.7 deg |
-
-At code 1, ff_cold, the margin is 79.8, 74.5 and 70.9 degrees for 1.5, 3.5 and 5 pF at SUM, and 74.9 degrees with VSUM at 0.45 V and 3.5 pF. At the crossings ff, 3.0 V, 85 C and fs, 3.0 V, -20 C it is 77.2 and 78.5 degrees.
-
-| figure (high range, 6.4 mA) | tt | ss_hot | ss_cold | sf_cold | ff_cold |
-|---|---|---|---|---|---|
-| full-scale change, IOUT 1.0 to 3.0 V | 0.043 % | 0.039 % | 0.046 % | 0.046 % | 0.046 % |
-| SUM change, IOUT 1.0 to 3.0 V | 8 uV | 8 uV | 8 uV | 7 uV | 8 uV |
-| SUM error against VSUM | 0.09 mV | 0.04 mV | 0.03 mV | 0.14 mV | 0.17 mV |
-| step 0 to 63 to 0.5 LSB, high range | 290 ns | 294 ns | 312 ns | 295 ns | 265 ns |
-| step 0 to 63 to 0.5 LSB, low range | 287 ns | 320 ns | 304 ns | 286 ns | 260 ns |
-| AVDD current, ibo included | 37.4 uA | 37.3 uA | 37.1 uA | 37.4 uA | 37.5 uA |
-
-The output resistance at IOUT is about 700 kohm. Drain leakage of MC sets it, not SUM, which moves by less than 10 uV.
+Their values at the CI corners are in the README results table, from the CI run, and at the crossings in doc/corners.md, from `make corners`. All are from the schematic netlists.
 
 ## Code 0 and the full-scale step
 
