@@ -62,3 +62,19 @@ dac: all
 
 clean:
 	rm -rf build
+
+# UNIT ARRAY LAYOUT
+# Magic exits 0 after a Tcl error and skips the rest of the script, so the GDS is
+# removed first and must exist afterwards.
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-plot
+all: layout
+
+layout:
+	@mkdir -p build && rm -f build/layout/unit_array.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/unit_array.tcl > build/layout.log 2>&1 < /dev/null || { tail build/layout.log; exit 1; }
+	@test -s build/layout/unit_array.gds || { tail build/layout.log; echo "Magic wrote no build/layout/unit_array.gds"; exit 1; }
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/unit_array.gds doc/unit_array_layout.png
