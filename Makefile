@@ -52,7 +52,7 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-test: generated all unit signoff
+test: generated all unit layout-rules signoff
 
 # MAIN JOB
 # The whole DAC at typical, every code up and down in both ranges through the logic.
@@ -68,13 +68,23 @@ clean:
 # removed first and must exist afterwards.
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-rules layout-plot
 all: layout
 
 layout:
 	@mkdir -p build && rm -f build/layout/unit_array.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/unit_array.tcl > build/layout.log 2>&1 < /dev/null || { tail build/layout.log; exit 1; }
 	@test -s build/layout/unit_array.gds || { tail build/layout.log; echo "Magic wrote no build/layout/unit_array.gds"; exit 1; }
+
+# LU.b and wide-metal spacing measured by the project's own script on the flattened array
+layout-rules: layout
+	@rm -f build/layout/unit_array.cif
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/write_cif.tcl > build/layout_cif.log 2>&1 < /dev/null || { tail build/layout_cif.log; exit 1; }
+	@test -s build/layout/unit_array.cif || { tail build/layout_cif.log; echo "Magic wrote no build/layout/unit_array.cif"; exit 1; }
+	tclsh scripts/layout_rules.tcl build/layout/unit_array.cif > build/layout/rules.txt
+	@cat build/layout/rules.txt
+	@grep -qx 'lub_violations = 0' build/layout/rules.txt && grep -qx 'wide_space_violations = 0' build/layout/rules.txt \
+		|| { echo "layout rules: violations in build/layout/unit_array.cif"; exit 1; }
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/unit_array.gds doc/unit_array_layout.png

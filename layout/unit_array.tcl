@@ -1,6 +1,10 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root spice unit_order.tcl]
 set out [file join $root build layout]
+
+# Start from an empty folder, because Magic loads a unit_array.mag left by an earlier
+# run and paints over it, so shapes the script no longer draws would stay.
+file delete -force $out
 file mkdir $out
 cd $out
 
