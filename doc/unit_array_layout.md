@@ -1,0 +1,89 @@
+# Unit array layout
+
+The 63 units of the sink array are drawn in Magic by `layout/unit_array.tcl` on a grid of 8 x 8 sites, with the spare site and a ring of 36 dummy sites tied off around it. Each site holds one unit cell, its sg13_hv_nmos source (24 um / 1.2 um, four fingers) below its cascode (40 um / 0.5 um, ten fingers), and a substrate tie along its lower edge. `make layout` writes build/layout/unit_array.gds, and `signoff run signoff/unit_array.toml` checks it with DRC, LVS and extraction.
+
+![Unit array up to Metal3](unit_array_layout.png)
+
+The plot is drawn from the built GDS by `make layout-plot` (`layout/plot.py`), with the layers up to Metal3. The tail tracks are the red Metal3 lines, the VBN spine is on the west edge and the VCAS spine on the east edge.
+
+## Floor plan
+
+| item | size |
+|---|---|
+| site | 13.6 um x 15.6 um |
+| sites | 10 x 10 (64 active grid sites, one of them the spare, and 36 dummies) |
+| sites alone | 136 um x 156 um |
+| block with spines, AVSS bus and pins | 140 um x 168 um, 23,520 um^2 |
+
+Every site is drawn the same way, so each unit sees the same neighbours, wells and metal above it. A dummy differs only in its gates and tail, which are strapped to AVSS on Metal1 and Metal2, and in having no vias up to the VBN and VCAS rows.
+
+The nets are carried as follows.
+
+- **VBN** comes in on a Metal3 spine on the west edge and runs along each grid row on Metal4, at the height of the source gates.
+- **VCAS** comes in the same way on the east edge, at the height of the cascode gates.
+- **Tails** leave each unit through a Via2 at the top of its site onto a 0.3 um Metal3 track, one track for each grid row at a 0.9 um pitch inside the column, and run down to the pins on the south edge.
+- **AVSS** is a Metal5 strap along each grid row and a 9 um TopMetal1 strap down each column, joined by a TopMetal1 bus along the north edge, which holds the pin.
+
+The tails leave one edge, towards the driver bank and its steering pairs.
+
+## Switching order
+
+The thermometer bit of each site is set by `spice/unit_order.tcl`, which the netlist generator (`spice/unit_array.tcl`) and the layout script both read, so the layout and the schematic follow the same order.
+
+- Sites are taken in pairs that are point-symmetric about the array centre, so a linear gradient in x or y cancels over every even-length code prefix.
+- Pairs are taken alternately from the inside and the outside of the array (sorted by radius), so a radial gradient does not bow the transfer curve.
+- The first member of successive pairs walks round the four quadrants.
+- The site at grid row 3, column 3 is left over as the spare and is tied off.
+
+| row | c0 | c1 | c2 | c3 | c4 | c5 | c6 | c7 |
+|---|---|---|---|---|---|---|---|---|
+| r0 | 7 | 23 | 39 | 60 | 58 | 34 | 18 | 2 |
+| r1 | 15 | 55 | 44 | 28 | 33 | 49 | 50 | 10 |
+| r2 | 31 | 52 | 20 | 4 | 9 | 25 | 57 | 26 |
+| r3 | 47 | 36 | 12 | spare | 1 | 17 | 41 | 42 |
+| r4 | 43 | 40 | 16 | 0 | 62 | 13 | 37 | 46 |
+| r5 | 27 | 56 | 24 | 8 | 5 | 21 | 53 | 30 |
+| r6 | 11 | 51 | 48 | 32 | 29 | 45 | 54 | 14 |
+| r7 | 3 | 19 | 35 | 59 | 61 | 38 | 22 | 6 |
+
+Row r0 is at the south edge, next to the tail pins.
+
+## Substrate ties and wide metal
+
+Each site has a 0.6 um hvpsd tie across its full width along its lower edge, with contacts at a 0.8 um pitch under the Metal1 AVSS bar. The ties of a grid row abut into one strip, so every unit lies between two strips 15.6 um apart. The array has no N-well, so every N+ area counts for LU.b.
+
+`make layout-rules` flattens the array, writes build/layout/unit_array.cif from Magic and runs `scripts/layout_rules.tcl` on it. It fails on any LU.b or wide-metal spacing violation, and `make test` runs it.
+
+| rule | limit | drawn array |
+|---|---|---|
+| LU.b, farthest N+ from a tie | 20 um | 12.8 um (cascode of the north dummy row, which has no tie above it), 0 of 200 N+ areas over |
+| Metal1 beside a line wider than 0.3 um | 0.22 um | 0.65 um |
+| Metal2 beside a line wider than 0.39 um | 0.24 um | 0.40 um |
+| Metal3 beside a line wider than 0.39 um | 0.24 um | 18.55 um |
+| Metal4 beside a line wider than 0.39 um | 0.24 um | 5.30 um |
+| Metal5 beside a line wider than 0.39 um | 0.24 um | 7.70 um |
+| Metal1 to 5 beside a plate over 10 um, run over 10 um | 0.6 um | no such pair |
+| TopMetal2 | 5 um | not used |
+
+The planted fault `tests/faults/ties_in_dummy_ring_only.patch` draws the ties only in the tied-off sites. LVS still passes, because the substrate reaches AVSS through the ring, but the rule script reads 39.3 um and 72 N+ areas over 20 um, and the kit's deck in signoff's DRC also flags LU.b.
+
+## Wire lengths and loads
+
+Figures in this section are from the extracted array (`signoff run signoff/unit_array.toml`, capacitance only, netlist in build/signoff/unit_array/netlists/unit_array.spice), summed over every capacitor on each net.
+
+| net | wire inside the array | extracted capacitance |
+|---|---|---|
+| tail, unit in grid row 0 | 31.6 um of Metal3 and the unit's drain straps | 13.6 to 13.9 fF |
+| tail, unit in grid row 7 | 140.8 um of Metal3 and the unit's drain straps | 30.0 to 30.3 fF |
+| tail, any unit | | 13.6 to 31.7 fF, 23.8 fF on average |
+| VBN | 141 um Metal3 spine and eight Metal4 rows of 124 um | 702 fF |
+| VCAS | 141 um Metal3 spine and eight Metal4 rows of 124 um | 657 fF |
+| whole array | | 2,936 fF |
+
+A tail adds about 0.17 fF for each um of track to the 8 fF of the unit's own drain straps.
+
+The estimates below are for the wiring outside the array, which stays estimated until the driver bank is drawn. They assume the following floor plan.
+
+- The steering pairs sit in a row along the south edge, each pair under its own column, so a tail runs at most about 10 um of Metal3 down and 14 um of Metal2 across its column to its pair. At the 0.17 fF/um of the array tracks this is about 4 fF for one tail wire outside the array.
+- range_bias sits west of the array, with the IREF pin on the west edge of the block beside the PMOS input diode. About 40 um of 0.5 um Metal2 joins them, which with the kit's extraction coefficients (18.2 aF/um^2 of area and 34.8 aF/um of fringe to substrate) and a 5 um x 5 um pin landing is about 4 fF on the reference sink pin.
+- VBN reaches its spine from range_bias in about 20 um. VCAS must cross to the east spine, about 170 um of Metal4 along the south edge, some 11 fF. Both are small beside the extracted spines.
