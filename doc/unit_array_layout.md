@@ -87,3 +87,25 @@ The estimates below are for the wiring outside the array, which stays estimated 
 - The steering pairs sit in a row along the south edge, each pair under its own column, so a tail runs at most about 10 um of Metal3 down and 14 um of Metal2 across its column to its pair. At the 0.17 fF/um of the array tracks this is about 4 fF for one tail wire outside the array.
 - range_bias sits west of the array, with the IREF pin on the west edge of the block beside the PMOS input diode. About 40 um of 0.5 um Metal2 joins them, which with the kit's extraction coefficients (18.2 aF/um^2 of area and 34.8 aF/um of fringe to substrate) and a 5 um x 5 um pin landing is about 4 fF on the reference sink pin.
 - VBN reaches its spine from range_bias in about 20 um. VCAS must cross to the east spine, about 170 um of Metal4 along the south edge, some 11 fF. Both are small beside the extracted spines.
+
+## Extracted against schematic
+
+`signoff/kohl_sink.toml` gives the array its layout, so every DAC bench simulates the netlist that signoff extracts from build/layout/unit_array.gds (capacitance only), with the other blocks still schematic. The run folders hold a flat unit_array of 1,400 finger devices and 1,313 wiring capacitors in place of the 100 unit_cell instances. The schematic figures come from the same commands on the configuration without the `layout` key.
+
+| figure, tt | limit | schematic | extracted array |
+|---|---|---|---|
+| max INL, low range, 40 samples | 0.5 LSB | 0.129 LSB | 0.176 LSB |
+| max INL, high range, 40 samples | | 0.083 LSB | 0.102 LSB |
+| max DNL, low range, 40 samples | 0.3 LSB | 0.044 LSB | 0.050 LSB |
+| max DNL, high range, 40 samples | 0.3 LSB | 0.027 LSB | 0.028 LSB |
+| full-scale change, IOUT 1.0 V to 3.0 V, high range | 0.5 % | 0.0586 % | 0.0586 % |
+| settling of a zero to full-scale step, low range | 1 us | 0.409 us | 0.413 us |
+| settling of a zero to full-scale step, high range | 1 us | 0.230 us | 0.237 us |
+| VCAS kick on that step, low and high range | 20 mV | 281 mV, 359 mV | 264 mV, 339 mV |
+| VBN kick on that step, low and high range | 20 mV | 51.7 mV, 77.1 mV | 52.0 mV, 76.7 mV |
+
+The linearity figures are from `signoff sim signoff/kohl_sink.toml linearity --corner tt -j 1` (bench/linearity.sp with scripts/linearity.tcl), the full-scale change from the compliance bench (bench/compliance.sp) and the step figures from the step bench (bench/step.sp) in the same way. The kicks are missed in both netlists and stand in the pending list. The extracted array adds about 0.66 pF of wiring to VCAS, which lowers its kick by some 6 %.
+
+With capacitance only, the DC benches see the extracted array differ from the schematic only in its devices. Each finger is a device of its own with its own mismatch draw, and devices are numbered in another order, so a given seed gives each unit other errors than in the schematic. The INL figures are therefore different draws of the same spread. Because only capacitance is extracted and a DC operating point does not depend on it, these benches cannot show a gradient or an IR drop along the AVSS straps.
+
+The finger devices make the DC benches slower. In the linearity runs above, each on one core of a shared machine, a sample took 91 s on average with the extracted array against 18.5 s with the schematic. The step bench took 189 s against 113 s.
