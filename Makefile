@@ -68,8 +68,8 @@ clean:
 # removed first and must exist afterwards.
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout layout-rules layout-plot
-all: layout
+.PHONY: layout layout-rules layout-plot layout-merged
+all: layout layout-merged
 
 layout:
 	@mkdir -p build && rm -f build/layout/unit_array.gds
@@ -85,6 +85,15 @@ layout-rules: layout
 	@cat build/layout/rules.txt
 	@grep -qx 'lub_violations = 0' build/layout/rules.txt && grep -qx 'wide_space_violations = 0' build/layout/rules.txt \
 		|| { echo "layout rules: violations in build/layout/unit_array.cif"; exit 1; }
+
+# Magic's flat extraction with the parallel fingers of each device merged, which the
+# sign-off configurations simulate in place of 1,400 single fingers. signoff extract
+# refuses a configuration whose own netlist is not there yet, so merged is emptied
+# for this one call and Magic's netlist is written.
+layout-merged: layout
+	@rm -f build/extracted/unit_array.spice build/extracted/unit_array_merged.spice
+	signoff extract -D merged= signoff/unit_array.toml unit_array
+	tclsh scripts/merge_fingers.tcl build/extracted/unit_array.spice build/extracted/unit_array_merged.spice
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/unit_array.gds doc/unit_array_layout.png
