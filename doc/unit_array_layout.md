@@ -90,22 +90,41 @@ The estimates below are for the wiring outside the array, which stays estimated 
 
 ## Extracted against schematic
 
-`signoff/kohl_sink.toml` gives the array its layout, so every DAC bench simulates the netlist that signoff extracts from build/layout/unit_array.gds (capacitance only), with the other blocks still schematic. The run folders hold a flat unit_array of 1,400 finger devices and 1,313 wiring capacitors in place of the 100 unit_cell instances. The schematic figures come from the same commands on the configuration without the `layout` key.
+`signoff/kohl_sink.toml` gives the array its layout, so every DAC bench simulates the array extracted from build/layout/unit_array.gds (capacitance only), with the other blocks still schematic. The netlist simulated is build/extracted/unit_array_merged.spice, in which the fingers of each transistor are merged into one device (see Merged fingers below). It holds 200 devices and 1,313 wiring capacitors in place of the 100 unit_cell instances. The schematic figures come from the same commands on the configuration without the `layout` key, and the single-finger figures from the configuration without the `extracted` key, which simulates Magic's netlist as it stands.
 
-| figure, tt | limit | schematic | extracted array |
-|---|---|---|---|
-| max INL, low range, 40 samples | 0.5 LSB | 0.129 LSB | 0.176 LSB |
-| max INL, high range, 40 samples | | 0.083 LSB | 0.102 LSB |
-| max DNL, low range, 40 samples | 0.3 LSB | 0.044 LSB | 0.050 LSB |
-| max DNL, high range, 40 samples | 0.3 LSB | 0.027 LSB | 0.028 LSB |
-| full-scale change, IOUT 1.0 V to 3.0 V, high range | 0.5 % | 0.0586 % | 0.0586 % |
-| settling of a zero to full-scale step, low range | 1 us | 0.409 us | 0.413 us |
-| settling of a zero to full-scale step, high range | 1 us | 0.230 us | 0.237 us |
-| VCAS kick on that step, low and high range | 20 mV | 281 mV, 359 mV | 264 mV, 339 mV |
-| VBN kick on that step, low and high range | 20 mV | 51.7 mV, 77.1 mV | 52.0 mV, 76.7 mV |
+| figure, tt | limit | schematic | extracted, single fingers | extracted, merged |
+|---|---|---|---|---|
+| max INL, low range, 40 samples | 0.5 LSB | 0.129 LSB | 0.176 LSB | 0.172 LSB |
+| max INL, high range, 40 samples | | 0.083 LSB | 0.102 LSB | 0.105 LSB |
+| max DNL, low range, 40 samples | 0.3 LSB | 0.044 LSB | 0.050 LSB | 0.046 LSB |
+| max DNL, high range, 40 samples | 0.3 LSB | 0.027 LSB | 0.028 LSB | 0.026 LSB |
+| full-scale change, IOUT 1.0 V to 3.0 V, high range | 0.5 % | 0.0586 % | 0.0586 % | 0.0586 % |
+| settling of a zero to full-scale step, low range | 1 us | 0.409 us | 0.413 us | 0.413 us |
+| settling of a zero to full-scale step, high range | 1 us | 0.230 us | 0.237 us | 0.237 us |
+| VCAS kick on that step, low and high range | 20 mV | 281 mV, 359 mV | 264 mV, 339 mV | 264 mV, 339 mV |
+| VBN kick on that step, low and high range | 20 mV | 51.7 mV, 77.1 mV | 52.0 mV, 76.7 mV | 52.0 mV, 76.6 mV |
 
-The linearity figures are from `signoff sim signoff/kohl_sink.toml linearity --corner tt -j 1` (bench/linearity.sp with scripts/linearity.tcl), the full-scale change from the compliance bench (bench/compliance.sp) and the step figures from the step bench (bench/step.sp) in the same way. The kicks are missed in both netlists and stand in the pending list. The extracted array adds about 0.66 pF of wiring to VCAS, which lowers its kick by some 6 %.
+The linearity figures are from `signoff sim signoff/kohl_sink.toml linearity --corner tt -j 1` (bench/linearity.sp with scripts/linearity.tcl), the full-scale change from the compliance bench (bench/compliance.sp) and the step figures from the step bench (bench/step.sp) in the same way. The kicks are missed in every netlist and stand in the pending list. The extracted array adds about 0.66 pF of wiring to VCAS, which lowers its kick by some 6 %.
 
-With capacitance only, the DC benches see the extracted array differ from the schematic only in its devices. Each finger is a device of its own with its own mismatch draw, and devices are numbered in another order, so a given seed gives each unit other errors than in the schematic. The INL figures are therefore different draws of the same spread. Because only capacitance is extracted and a DC operating point does not depend on it, these benches cannot show a gradient or an IR drop along the AVSS straps.
+With capacitance only, the DC benches see the extracted array differ from the schematic only in its devices. Devices are numbered in another order than in the schematic, and in the single-finger netlist each finger has its own mismatch draw, so a given seed gives each unit other errors than in the schematic. The INL figures are therefore different draws of the same spread. Because only capacitance is extracted and a DC operating point does not depend on it, these benches cannot show a gradient or an IR drop along the AVSS straps.
 
-The finger devices make the DC benches slower. In the linearity runs above, each on one core of a shared machine, a sample took 91 s on average with the extracted array against 18.5 s with the schematic. The step bench took 189 s against 113 s.
+## Merged fingers
+
+Magic extracts every finger as a device of its own, 1,400 for the array. `make layout-merged` runs `signoff extract` and then `scripts/merge_fingers.tcl`, which joins them as follows.
+
+- Fingers are merged when their model, gate, bulk, length, finger width and other parameters agree and their drain and source are the same two nets. The kit's MOS models are symmetric and Magic turns every other finger round, so a finger with drain and source exchanged is merged as well, with its source and drain areas and perimeters exchanged.
+- The merged device keeps the name and orientation of its first finger, takes the sums of w, as, ad, ps and pd, and has ng set to the number of fingers.
+- Capacitors and all other lines are kept as written.
+- A missing file, a netlist without `.subckt` and `.ends`, or a device line that cannot be read stops the script with an error that names the line.
+
+On every run signoff checks that the merged netlist matches the schematic and holds at least half of Magic's capacitance.
+
+The kit draws mismatch once for each instance. In sg13g2_moshv_mod_mismatch.lib, delvto and factuo have a sigma divided by sqrt(m*l*w*1e12), where w is the total width over all ng fingers, so one device of the summed width spreads as much as its fingers averaged together. Width and length are drawn with a fixed sigma of 3 nm for each instance, which does not scale with area. A merged device therefore has a smaller spread of its length than its fingers had, as a schematic device of the same ng has. Beside the threshold draw this is a small part of the unit spread.
+
+The single fingers made the DC benches about five times slower. The times below are for one sample on one core (cores 2 and 3 of the shared build machine), from `signoff sim signoff/kohl_sink.toml linearity --corner tt --samples 4 -j 1` divided by four and from the step bench at tt with `-j 1`, with `--schematic` for the schematic row.
+
+| netlist | linearity, one sample | step bench |
+|---|---|---|
+| schematic | 8.1 s | 112 s |
+| extracted, single fingers | 42.6 s | 181 s |
+| extracted, merged | 8.9 s | 117 s |
