@@ -8,6 +8,34 @@
 
 namespace eval linearity {
     variable codes 64
+    variable area 28.8        ;# um^2, unit source gate
+    variable a_vt 7e-3        ;# V um, sg13_hv_nmos
+    variable a_beta 5e-3      ;# um, sg13_hv_nmos
+    variable norm_codes {16 32 48}
+    namespace export sigma_unit
+}
+
+# NUMBER CHECK
+# Only plain decimal numbers pass. Tcl's own test also takes nan, inf, hex and values
+# that overflow to inf, and ngspice writes nan where a measurement failed.
+proc linearity::is_number {text} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        return 0
+    }
+    return [expr {abs(double($text)) <= 1.7976931348623157e308}]
+}
+
+proc linearity::read_value {path} {
+    if {![file readable $path]} {
+        error "$path is missing"
+    }
+    set stream [open $path r]
+    set text [string trim [read $stream]]
+    close $stream
+    if {![is_number $text]} {
+        error "$path does not hold one number: $text"
+    }
+    return $text
 }
 
 # READ ONE SWEEP
@@ -29,8 +57,7 @@ proc linearity::read_sweep {path} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]] \
-                || ![string is double -strict [lindex $fields 1]]} {
+        if {[llength $fields] != 2 || ![is_number [lindex $fields 0]] || ![is_number [lindex $fields 1]]} {
             error "$path line $number is not two numbers: $line"
         }
         lassign $fields step current
@@ -107,6 +134,24 @@ proc linearity::worst {values} {
     return [list [lindex $values $best] $best]
 }
 
+# UNIT SIGMA FROM GM/ID
+proc linearity::sigma_unit {gmid} {
+    variable area
+    variable a_vt
+    variable a_beta
+    if {![is_number $gmid] || $gmid <= 0 || $gmid > 40} {
+        error "gm/ID $gmid is not a plausible value in 1/V"
+    }
+    return [expr {sqrt($a_beta ** 2 + ($gmid * $a_vt) ** 2) / sqrt($area)}]
+}
+
+# Spread of the INL at one code for independent units of relative sigma sigma_u.
+proc linearity::inl_sigma {code sigma_u} {
+    variable codes
+    set units [expr {$codes - 1}]
+    return [expr {sqrt($code * ($units - $code) / double($units)) * $sigma_u}]
+}
+
 # FIGURES OF ONE RANGE
 proc linearity::figures {name path} {
     set currents [read_sweep $path]
@@ -122,18 +167,56 @@ proc linearity::figures {name path} {
         fs_${name}_ua [expr {[lindex $currents end] * 1e6}]]
 }
 
+# MID-CODE INL AGAINST MISMATCH
+# INL of the low range at a few codes in units of its predicted spread.
+proc linearity::normalized {path gmid_path} {
+    variable norm_codes
+    set sigma_u [sigma_unit [read_value $gmid_path]]
+    set errors [inl [read_sweep $path]]
+    set result {}
+    foreach code $norm_codes {
+        lappend result inl_k${code}_norm [expr {[lindex $errors $code] / [inl_sigma $code $sigma_u]}]
+    }
+    return $result
+}
+
 proc linearity::main {arguments} {
     if {[llength $arguments] == 0} {
-        error "usage: linearity.tcl NAME=SWEEP_FILE ..."
+        error "usage: linearity.tcl NAME=SWEEP_FILE ... \[gmid=GMID_FILE\]"
     }
+    set sweeps [dict create]
+    set gmid_path ""
     foreach argument $arguments {
         if {![regexp {^(\w+)=(.+)$} $argument -> name path]} {
             error "argument $argument is not NAME=SWEEP_FILE"
         }
-        foreach {key value} [figures $name $path] {
-            puts [format "%s = %.6g" $key $value]
+        if {$name eq "gmid"} {
+            set gmid_path $path
+        } elseif {[dict exists $sweeps $name]} {
+            error "range $name is given twice"
+        } else {
+            dict set sweeps $name $path
         }
     }
+    if {[dict size $sweeps] == 0} {
+        error "no NAME=SWEEP_FILE argument"
+    }
+    if {$gmid_path ne "" && ![dict exists $sweeps low]} {
+        error "gmid=$gmid_path needs the low range's sweep as low=SWEEP_FILE"
+    }
+
+    set lines {}
+    dict for {name path} $sweeps {
+        foreach {key value} [figures $name $path] {
+            lappend lines [format "%s = %.6g" $key $value]
+        }
+    }
+    if {$gmid_path ne ""} {
+        foreach {key value} [normalized [dict get $sweeps low] $gmid_path] {
+            lappend lines [format "%s = %.6g" $key $value]
+        }
+    }
+    puts [join $lines \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -8,27 +8,9 @@
 source [file join [file dirname [file normalize [info script]]] linearity.tcl]
 
 namespace eval profile {
-    variable units 63
-    variable area 28.8        ;# um^2, unit source gate
-    variable a_vt 7e-3        ;# V um, sg13_hv_nmos
-    variable a_beta 5e-3      ;# um, sg13_hv_nmos
+    namespace import ::linearity::sigma_unit
 }
-
-# UNIT SIGMA FROM GM/ID
-proc profile::sigma_unit {gmid} {
-    variable area
-    variable a_vt
-    variable a_beta
-    if {![string is double -strict $gmid] || $gmid <= 0 || $gmid > 40} {
-        error "gm/ID $gmid is not a plausible value in 1/V"
-    }
-    return [expr {sqrt($a_beta ** 2 + ($gmid * $a_vt) ** 2) / sqrt($area)}]
-}
-
-proc profile::predicted {code sigma_u} {
-    variable units
-    return [expr {sqrt($code * ($units - $code) / double($units)) * $sigma_u}]
-}
+interp alias {} ::profile::predicted {} ::linearity::inl_sigma
 
 # SAMPLING BAND
 # The 99 % interval of a sample standard deviation over n samples, as factors on the true
@@ -73,19 +55,6 @@ proc profile::spread {profiles} {
     return $result
 }
 
-proc profile::read_value {path} {
-    if {![file readable $path]} {
-        error "$path is missing"
-    }
-    set stream [open $path r]
-    set text [string trim [read $stream]]
-    close $stream
-    if {![string is double -strict $text] || [string match -nocase *n* $text]} {
-        error "$path does not hold one number: $text"
-    }
-    return $text
-}
-
 # ONE RUN FOLDER
 proc profile::collect {folder} {
     set sweeps [lsort [glob -nocomplain -directory $folder */sweep_low.txt]]
@@ -96,7 +65,7 @@ proc profile::collect {folder} {
     set gmids {}
     foreach sweep $sweeps {
         lappend profiles [linearity::inl [linearity::read_sweep $sweep]]
-        lappend gmids [read_value [file join [file dirname $sweep] gmid_low.txt]]
+        lappend gmids [linearity::read_value [file join [file dirname $sweep] gmid_low.txt]]
     }
     return [list $profiles $gmids]
 }
