@@ -4,15 +4,18 @@
 #
 # Usage: run_segments.sh BENCH_PREFIX [STATIC_DECK], run by signoff as a command bench,
 # which sets SIGNOFF_HEADER (models and corner), SIGNOFF_NETLIST (the leaf blocks) and
-# SIGNOFF_DIR. Each BENCH_PREFIX_*.sp deck runs in a folder of its own under SIGNOFF_DIR.
-# STATIC_DECK, the same sweep on the static core, runs beside them, and the largest
-# per-code difference between the two is printed.
+# SIGNOFF_DIR. Each of the four decks BENCH_PREFIX_{low,high}_{up,down}.sp runs in a
+# folder of its own under SIGNOFF_DIR. STATIC_DECK, the same sweep on the static core,
+# runs beside them, and the largest per-code difference between the two is printed.
 set -euo pipefail
 prefix=$1
 static=${2:-}
 root=$(pwd)
-decks=("$prefix"_*.sp)
-[ -e "${decks[0]}" ] || { echo "run_segments: no decks match ${prefix}_*.sp"; exit 1; }
+decks=()
+for segment in low_up low_down high_up high_down; do
+    [ -f "${prefix}_$segment.sp" ] || { echo "run_segments: segment deck ${prefix}_$segment.sp is missing"; exit 1; }
+    decks+=("${prefix}_$segment.sp")
+done
 : "${SIGNOFF_DIR:?run_segments: SIGNOFF_DIR is not set}"
 
 # DECKS
@@ -69,8 +72,10 @@ for index in "${!pids[@]}"; do
     fi
 done
 [ "$status" -eq 0 ] || exit 1
-cat "$SIGNOFF_DIR"/"$(basename "$prefix")"_*/samples.txt > "$SIGNOFF_DIR/samples.txt"
-tclsh scripts/code_errors.tcl "$SIGNOFF_DIR/samples.txt"
+for segment in low_up low_down high_up high_down; do
+    cat "$SIGNOFF_DIR/$(basename "$prefix")_$segment/samples.txt"
+done > "$SIGNOFF_DIR/samples.txt"
+tclsh scripts/code_errors.tcl "$SIGNOFF_DIR/samples.txt" sweep
 if [ -n "$static" ]; then
     folder="$SIGNOFF_DIR/$(basename "$static" .sp)"
     tclsh scripts/static_difference.tcl "$SIGNOFF_DIR/samples.txt" "$folder/static_low.txt" "$folder/static_high.txt"

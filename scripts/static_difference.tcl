@@ -34,6 +34,7 @@ proc static_difference::main {arguments} {
     lassign $arguments samples_path low_path high_path
     set samples [code_errors::read_samples $samples_path]
     set statics [dict create low [linearity::read_sweep $low_path] high [linearity::read_sweep $high_path]]
+    code_errors::check_run $samples_path $samples
     lassign [worst $samples $statics] difference range code
     puts [format "static_difference_lsb = %.6g" [expr {abs($difference)}]]
     puts [format "static_difference_signed_lsb = %.6g" $difference]

@@ -74,4 +74,8 @@ test garbled-1 {a garbled sample line fails} -body {
     static_difference::main [list [write_samples [file join $scratch bad.txt] {"low ten 1e-3"}] $low $high]
 } -returnCodes error -match glob -result {*line*}
 
+test missing-3 {a sample file that holds only part of a run fails} -body {
+    static_difference::main [list [file join $scratch s1.txt] $low $high]
+} -returnCodes error -match glob -result {*s1.txt matches no run the benches make*}
+
 cleanupTests
