@@ -5,7 +5,9 @@
 # code and the output current in amperes. Each code is held to code x (the
 # range's own full scale / 63) within half of that LSB. The range's own full
 # scale is its code-63 sample, which must also lie within 5 % of the nominal
-# full scale, so a swapped or stuck range counts as an error too.
+# full scale, so a swapped or stuck range counts as an error too. The file must hold
+# exactly the samples of one run that the benches make (the sweep or the steps), so a
+# lost segment or a short run fails rather than counting fewer codes.
 
 source [file join [file dirname [file normalize [info script]]] linearity.tcl]
 
