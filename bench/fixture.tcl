@@ -109,7 +109,7 @@ for {set bit 0} {$bit < 63} {incr bit} {
 line ".subckt static_core code range iout iref avdd dvdd gb gc"
 line "brng rng 0 v = 'v(avdd) * (v(range) > 0.5 ? 1 : 0)'"
 line "brngb rng_b 0 v = 'v(avdd) * (v(range) > 0.5 ? 0 : 1)'"
-line "xanalog iout iref rng rng_b hold vgoff sum gb gc avdd 0 dvdd 0 [join $tails] dac_analog"
+line "xanalog iout iref rng rng_b hold vgoff sum gb gc avdd 0 dvdd 0 gon0 goff0 [join $tails] dac_analog"
 for {set bit 0} {$bit < 63} {incr bit} {
     set share "min(max(v(code) - $bit, 0), 1)"
     line "bon$bit non$bit 0 v = 'v(avdd) * $share'"

@@ -11,74 +11,172 @@ xled iout led_load
 xref iref ref_sink
 
 * SEQUENCE
-* Reset, code 0 from 0.2 us, code 63 clocked in at 1 us (drivers switch on the falling
-* edge at 1.035 us), code 0 again at 3 us (falling edge 3.035 us), end at 5 us.
-vreset reset 0 pwl(0 1 100n 1 100.1n 0)
-vcode code 0 pwl(0 0 1u 0 1.0001u 63 3u 63 3.0001u 0)
+* The run starts from the operating point at code 0 in the selected range, where SUM has
+* drifted furthest from VSUM; a range change would take the place of that wait. The
+* registers hold state that the operating point cannot choose, so each master latch gets
+* a node set on both of its nodes: every driver dumps, and the range register holds rangebit. Code 63 is
+* clocked in at 30 ns (drivers switch on the falling edge at 55 ns), code 0 again at 2 us
+* (falling edge 2.035 us), end at 4 us.
+vreset reset 0 0
+vcode code 0 pwl(0 0 20n 0 20.1n 63 2u 63 2.0001u 0)
 vrange range 0 {rangebit}
-vclock clock 0 pwl(0 0 210n 0 210.1n 1 235n 1 235.1n 0 1.01u 0 1.0101u 1 1.035u 1 1.0351u 0
-+ 3.01u 0 3.0101u 1 3.035u 1 3.0351u 0)
+vclock clock 0 pwl(0 0 30n 0 30.1n 1 55n 1 55.1n 0
++ 2.01u 0 2.0101u 1 2.035u 1 2.0351u 0)
+.nodeset v(xdut.xcore.xbank.xrng.m)={vddl*rangebit} v(xdut.xcore.xbank.xrng.mo)={vddl*(1-rangebit)}
+.nodeset v(xdut.xcore.xbank.xdrv0.m)=0 v(xdut.xcore.xbank.xdrv0.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv1.m)=0 v(xdut.xcore.xbank.xdrv1.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv2.m)=0 v(xdut.xcore.xbank.xdrv2.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv3.m)=0 v(xdut.xcore.xbank.xdrv3.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv4.m)=0 v(xdut.xcore.xbank.xdrv4.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv5.m)=0 v(xdut.xcore.xbank.xdrv5.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv6.m)=0 v(xdut.xcore.xbank.xdrv6.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv7.m)=0 v(xdut.xcore.xbank.xdrv7.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv8.m)=0 v(xdut.xcore.xbank.xdrv8.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv9.m)=0 v(xdut.xcore.xbank.xdrv9.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv10.m)=0 v(xdut.xcore.xbank.xdrv10.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv11.m)=0 v(xdut.xcore.xbank.xdrv11.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv12.m)=0 v(xdut.xcore.xbank.xdrv12.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv13.m)=0 v(xdut.xcore.xbank.xdrv13.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv14.m)=0 v(xdut.xcore.xbank.xdrv14.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv15.m)=0 v(xdut.xcore.xbank.xdrv15.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv16.m)=0 v(xdut.xcore.xbank.xdrv16.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv17.m)=0 v(xdut.xcore.xbank.xdrv17.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv18.m)=0 v(xdut.xcore.xbank.xdrv18.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv19.m)=0 v(xdut.xcore.xbank.xdrv19.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv20.m)=0 v(xdut.xcore.xbank.xdrv20.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv21.m)=0 v(xdut.xcore.xbank.xdrv21.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv22.m)=0 v(xdut.xcore.xbank.xdrv22.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv23.m)=0 v(xdut.xcore.xbank.xdrv23.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv24.m)=0 v(xdut.xcore.xbank.xdrv24.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv25.m)=0 v(xdut.xcore.xbank.xdrv25.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv26.m)=0 v(xdut.xcore.xbank.xdrv26.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv27.m)=0 v(xdut.xcore.xbank.xdrv27.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv28.m)=0 v(xdut.xcore.xbank.xdrv28.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv29.m)=0 v(xdut.xcore.xbank.xdrv29.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv30.m)=0 v(xdut.xcore.xbank.xdrv30.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv31.m)=0 v(xdut.xcore.xbank.xdrv31.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv32.m)=0 v(xdut.xcore.xbank.xdrv32.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv33.m)=0 v(xdut.xcore.xbank.xdrv33.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv34.m)=0 v(xdut.xcore.xbank.xdrv34.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv35.m)=0 v(xdut.xcore.xbank.xdrv35.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv36.m)=0 v(xdut.xcore.xbank.xdrv36.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv37.m)=0 v(xdut.xcore.xbank.xdrv37.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv38.m)=0 v(xdut.xcore.xbank.xdrv38.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv39.m)=0 v(xdut.xcore.xbank.xdrv39.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv40.m)=0 v(xdut.xcore.xbank.xdrv40.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv41.m)=0 v(xdut.xcore.xbank.xdrv41.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv42.m)=0 v(xdut.xcore.xbank.xdrv42.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv43.m)=0 v(xdut.xcore.xbank.xdrv43.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv44.m)=0 v(xdut.xcore.xbank.xdrv44.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv45.m)=0 v(xdut.xcore.xbank.xdrv45.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv46.m)=0 v(xdut.xcore.xbank.xdrv46.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv47.m)=0 v(xdut.xcore.xbank.xdrv47.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv48.m)=0 v(xdut.xcore.xbank.xdrv48.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv49.m)=0 v(xdut.xcore.xbank.xdrv49.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv50.m)=0 v(xdut.xcore.xbank.xdrv50.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv51.m)=0 v(xdut.xcore.xbank.xdrv51.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv52.m)=0 v(xdut.xcore.xbank.xdrv52.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv53.m)=0 v(xdut.xcore.xbank.xdrv53.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv54.m)=0 v(xdut.xcore.xbank.xdrv54.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv55.m)=0 v(xdut.xcore.xbank.xdrv55.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv56.m)=0 v(xdut.xcore.xbank.xdrv56.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv57.m)=0 v(xdut.xcore.xbank.xdrv57.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv58.m)=0 v(xdut.xcore.xbank.xdrv58.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv59.m)=0 v(xdut.xcore.xbank.xdrv59.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv60.m)=0 v(xdut.xcore.xbank.xdrv60.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv61.m)=0 v(xdut.xcore.xbank.xdrv61.mo)={vddl}
++ v(xdut.xcore.xbank.xdrv62.m)=0 v(xdut.xcore.xbank.xdrv62.mo)={vddl}
 
 xdut code range clock reset iout iref avdd dvdd gate gate driven_core
 
 * The step is held to 10 ns; with 50 ns the bench LED stopped the run with
 * "timestep too small" after the step down.
-.tran 0.5n 5u 0 10n
+.tran 0.5n 4u 0 10n
 .control
 run
-let halflsb = 12.7e-6
+let lsb = 25.4e-6
 let led = i(v.xled.vdiode)
-meas tran final find led at=2.95u
-let band = abs(led - final) - halflsb
-meas tran last_out when band=0 cross=last from=1.035u to=2.95u
-let settle_low_us = 1e6 * (last_out - 1.035e-6)
-meas tran tail_dump find v(xdut.xcore.tail0) at=0.95u
-meas tran tail_steer find v(xdut.xcore.tail0) at=2.95u
-meas tran tail_min_up min v(xdut.xcore.tail0) from=1.03u to=1.2u
-meas tran tail_min_down min v(xdut.xcore.tail0) from=3.03u to=3.2u
-meas tran vcas_rest find v(xdut.xcore.xanalog.vcas) at=0.95u
-meas tran vcas_top max v(xdut.xcore.xanalog.vcas) from=1.03u to=2.9u
-meas tran vcas_bottom min v(xdut.xcore.xanalog.vcas) from=1.03u to=2.9u
-meas tran vbn_rest find v(xdut.xcore.xanalog.vbn) at=0.95u
-meas tran vbn_top max v(xdut.xcore.xanalog.vbn) from=1.03u to=2.9u
-meas tran vbn_bottom min v(xdut.xcore.xanalog.vbn) from=1.03u to=2.9u
+meas tran final find led at=1.95u
+meas tran rest find led at=3.95u
+let band = abs(led - final) - lsb / 2
+meas tran last_out when band=0 cross=last from=55n to=1.95u
+let settle_low_us = 1e6 * (last_out - 55n)
+meas tran tail_dump find v(xdut.xcore.tail0) at=50n
+meas tran tail_steer find v(xdut.xcore.tail0) at=1.95u
+meas tran tail_min_up min v(xdut.xcore.tail0) from=50n to=250n
+meas tran tail_min_down min v(xdut.xcore.tail0) from=2.03u to=2.2u
+meas tran vcas_rest find v(xdut.xcore.xanalog.vcas) at=50n
+meas tran vcas_top max v(xdut.xcore.xanalog.vcas) from=50n to=1.9u
+meas tran vcas_bottom min v(xdut.xcore.xanalog.vcas) from=50n to=1.9u
+meas tran vbn_rest find v(xdut.xcore.xanalog.vbn) at=50n
+meas tran vbn_top max v(xdut.xcore.xanalog.vbn) from=50n to=1.9u
+meas tran vbn_bottom min v(xdut.xcore.xanalog.vbn) from=50n to=1.9u
+meas tran up_top max led from=55n to=1.95u
+meas tran down_top max led from=2.035u to=3.95u
+let up_error = led - final
+let down_error = led - rest
+meas tran up_area integ up_error from=55n to=1.95u
+meas tran down_area integ down_error from=2.035u to=3.95u
 let tail_swing_low_v = abs(tail_steer - tail_dump)
 let tail_min_low_v = min(tail_min_up, tail_min_down)
 let vcas_kick_low_mv = 1e3 * max(vcas_top - vcas_rest, vcas_rest - vcas_bottom)
 let vbn_kick_low_mv = 1e3 * max(vbn_top - vbn_rest, vbn_rest - vbn_bottom)
+let up_peak_low_pct = 100 * (up_top - final) / final
+let down_peak_low_pct = 100 * (down_top - final) / final
+let up_glitch_low_lsbus = 1e6 * up_area / lsb
+let down_glitch_low_lsbus = 1e6 * down_area / lsb
 print settle_low_us
 print tail_swing_low_v
 print tail_min_low_v
 print vcas_kick_low_mv
 print vbn_kick_low_mv
+print up_peak_low_pct
+print down_peak_low_pct
+print up_glitch_low_lsbus
+print down_glitch_low_lsbus
 
 alterparam rangebit=1
 reset
 run
-let halflsb = 50.8e-6
+let lsb = 101.6e-6
 let led = i(v.xled.vdiode)
-meas tran final find led at=2.95u
-let band = abs(led - final) - halflsb
-meas tran last_out when band=0 cross=last from=1.035u to=2.95u
-let settle_high_us = 1e6 * (last_out - 1.035e-6)
-meas tran tail_dump find v(xdut.xcore.tail0) at=0.95u
-meas tran tail_steer find v(xdut.xcore.tail0) at=2.95u
-meas tran tail_min_up min v(xdut.xcore.tail0) from=1.03u to=1.2u
-meas tran tail_min_down min v(xdut.xcore.tail0) from=3.03u to=3.2u
-meas tran vcas_rest find v(xdut.xcore.xanalog.vcas) at=0.95u
-meas tran vcas_top max v(xdut.xcore.xanalog.vcas) from=1.03u to=2.9u
-meas tran vcas_bottom min v(xdut.xcore.xanalog.vcas) from=1.03u to=2.9u
-meas tran vbn_rest find v(xdut.xcore.xanalog.vbn) at=0.95u
-meas tran vbn_top max v(xdut.xcore.xanalog.vbn) from=1.03u to=2.9u
-meas tran vbn_bottom min v(xdut.xcore.xanalog.vbn) from=1.03u to=2.9u
+meas tran final find led at=1.95u
+meas tran rest find led at=3.95u
+let band = abs(led - final) - lsb / 2
+meas tran last_out when band=0 cross=last from=55n to=1.95u
+let settle_high_us = 1e6 * (last_out - 55n)
+meas tran tail_dump find v(xdut.xcore.tail0) at=50n
+meas tran tail_steer find v(xdut.xcore.tail0) at=1.95u
+meas tran tail_min_up min v(xdut.xcore.tail0) from=50n to=250n
+meas tran tail_min_down min v(xdut.xcore.tail0) from=2.03u to=2.2u
+meas tran vcas_rest find v(xdut.xcore.xanalog.vcas) at=50n
+meas tran vcas_top max v(xdut.xcore.xanalog.vcas) from=50n to=1.9u
+meas tran vcas_bottom min v(xdut.xcore.xanalog.vcas) from=50n to=1.9u
+meas tran vbn_rest find v(xdut.xcore.xanalog.vbn) at=50n
+meas tran vbn_top max v(xdut.xcore.xanalog.vbn) from=50n to=1.9u
+meas tran vbn_bottom min v(xdut.xcore.xanalog.vbn) from=50n to=1.9u
+meas tran up_top max led from=55n to=1.95u
+meas tran down_top max led from=2.035u to=3.95u
+let up_error = led - final
+let down_error = led - rest
+meas tran up_area integ up_error from=55n to=1.95u
+meas tran down_area integ down_error from=2.035u to=3.95u
 let tail_swing_high_v = abs(tail_steer - tail_dump)
 let tail_min_high_v = min(tail_min_up, tail_min_down)
 let vcas_kick_high_mv = 1e3 * max(vcas_top - vcas_rest, vcas_rest - vcas_bottom)
 let vbn_kick_high_mv = 1e3 * max(vbn_top - vbn_rest, vbn_rest - vbn_bottom)
+let up_peak_high_pct = 100 * (up_top - final) / final
+let down_peak_high_pct = 100 * (down_top - final) / final
+let up_glitch_high_lsbus = 1e6 * up_area / lsb
+let down_glitch_high_lsbus = 1e6 * down_area / lsb
 print settle_high_us
 print tail_swing_high_v
 print tail_min_high_v
 print vcas_kick_high_mv
 print vbn_kick_high_mv
+print up_peak_high_pct
+print down_peak_high_pct
+print up_glitch_high_lsbus
+print down_glitch_high_lsbus
 .endc
 .end

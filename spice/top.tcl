@@ -26,10 +26,10 @@ set analog [list $banner "" \
     ".include ../build/xschem/out_stage.spice" \
     ".include unit_array.spice" \
     "" \
-    ".subckt dac_analog iout iref rng rng_b hold vgoff sum gb gc avdd avss dvdd dvss [bits tail]" \
+    ".subckt dac_analog iout iref rng rng_b hold vgoff sum gb gc avdd avss dvdd dvss on0 off0 [bits tail]" \
     "xarray vbn vcas avss [bits tail] unit_array" \
     "xbias iref rng rng_b dvdd dvss hold vbn vcas vsum vgoff ibo avdd avss range_bias" \
-    "xout sum iout vsum ibo gb gc avdd avss out_stage" \
+    "xout sum iout vsum ibo gb gc avdd avss vbn vcas on0 off0 out_stage" \
     "" \
     "* WIRE LOAD ESTIMATES" \
     "* Estimates for the array floor plan (about 250 um of Metal2 at 0.2 fF/um on the shared nets)," \
@@ -51,8 +51,8 @@ set core [list $banner "" \
     ".include driver_bank.spice" \
     "" \
     ".subckt dac_core iout iref range clk rst_n avdd avss dvdd dvss gb gc [bits therm]" \
-    "xbank clk rst_n range hold vgoff sum rng rng_b avdd dvdd dvss avss [bits therm] [bits tail] driver_bank" \
-    "xanalog iout iref rng rng_b hold vgoff sum gb gc avdd avss dvdd dvss [bits tail] dac_analog" \
+    "xbank clk rst_n range hold vgoff sum rng rng_b avdd dvdd dvss avss on0 off0 [bits therm] [bits tail] driver_bank" \
+    "xanalog iout iref rng rng_b hold vgoff sum gb gc avdd avss dvdd dvss on0 off0 [bits tail] dac_analog" \
     ".ends dac_core"]
 write_file [file join $here dac_core.spice] $core
 

@@ -12,6 +12,10 @@ C {opin.sym} -400 -240 0 0 {name=p5 lab=gb}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=gc}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=avdd}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=avss}
+C {ipin.sym} -400 -80 0 0 {name=p9 lab=vbn}
+C {ipin.sym} -400 -40 0 0 {name=p10 lab=vcas}
+C {ipin.sym} -400 0 0 0 {name=p11 lab=on}
+C {ipin.sym} -400 40 0 0 {name=p12 lab=off}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3500 0 0 0 {name=MC
 l=0.45u
 w=800u
@@ -139,7 +143,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2020 170 0 1 {name=l37 lab=tail}
 C {lab_pin.sym} 2020 230 0 1 {name=l38 lab=f1}
-C {lab_pin.sym} 1980 200 0 0 {name=l39 lab=sum}
+C {lab_pin.sym} 1980 200 0 0 {name=l39 lab=sense}
 C {lab_pin.sym} 2020 200 0 1 {name=l40 lab=avdd}
 T {weak inversion for gm, offset sigma near 1 mV} 2060 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2500 200 0 0 {name=M2
@@ -273,3 +277,82 @@ spiceprefix=X
 C {lab_pin.sym} 3500 -330 0 1 {name=l77 lab=gb}
 C {lab_pin.sym} 3500 -270 0 1 {name=l78 lab=avss}
 T {1 pF sets the loop UGF to 4 to 7 MHz with 76 degrees or more at code 1} 3560 -320 0 0 0.2 0.2 {}
+T {CODE ZERO: THE BOOSTER HOLDS THE FULL-SCALE GATE LEVEL ON A REPLICA} 0 910 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MXs
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1070 0 1 {name=l79 lab=sense}
+C {lab_pin.sym} -20 1100 0 0 {name=l80 lab=on}
+C {lab_pin.sym} 20 1130 0 1 {name=l81 lab=sum}
+C {lab_pin.sym} 20 1100 0 1 {name=l82 lab=avss}
+T {booster input on SUM while the code is not zero, gate at AVDD} 40 1080 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 750 1100 0 0 {name=MXr
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 770 1070 0 1 {name=l83 lab=sense}
+C {lab_pin.sym} 730 1100 0 0 {name=l84 lab=off}
+C {lab_pin.sym} 770 1130 0 1 {name=l85 lab=rep}
+C {lab_pin.sym} 770 1100 0 1 {name=l86 lab=avss}
+T {booster input on the replica source at code 0, gate at VGOFF} 790 1080 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1100 0 0 {name=MR
+l=0.45u
+w=12.7u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 1070 0 1 {name=l87 lab=avdd}
+C {lab_pin.sym} 1480 1100 0 0 {name=l88 lab=gc}
+C {lab_pin.sym} 1520 1130 0 1 {name=l89 lab=rep}
+C {lab_pin.sym} 1520 1100 0 1 {name=l90 lab=avss}
+T {MC over 63: one LSB gives it the full-scale gate voltage} 1540 1080 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2250 1100 0 0 {name=MRon
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2270 1070 0 1 {name=l91 lab=rep}
+C {lab_pin.sym} 2230 1100 0 0 {name=l92 lab=off}
+C {lab_pin.sym} 2270 1130 0 1 {name=l93 lab=rtail}
+C {lab_pin.sym} 2270 1100 0 1 {name=l94 lab=avss}
+T {steers the replica unit into MR at code 0 and leaves it idle otherwise, so it draws no AVDD current in use} 2290 1080 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3750 1100 0 0 {name=MRc
+l=0.5u
+w=40u
+ng=10
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3770 1070 0 1 {name=l99 lab=rtail}
+C {lab_pin.sym} 3730 1100 0 0 {name=l100 lab=vcas}
+C {lab_pin.sym} 3770 1130 0 1 {name=l101 lab=rmid}
+C {lab_pin.sym} 3770 1100 0 1 {name=l102 lab=avss}
+T {replica unit cascode} 3790 1080 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4500 1100 0 0 {name=MRs
+l=1.2u
+w=24u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4520 1070 0 1 {name=l103 lab=rmid}
+C {lab_pin.sym} 4480 1100 0 0 {name=l104 lab=vbn}
+C {lab_pin.sym} 4520 1130 0 1 {name=l105 lab=avss}
+C {lab_pin.sym} 4520 1100 0 1 {name=l106 lab=avss}
+T {replica unit source, one LSB of the range} 4540 1080 0 0 0 0.2 0.2 {}

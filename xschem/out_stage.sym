@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -100 100 -100 {}
-L 4 100 -100 100 100 {}
-L 4 100 100 -100 100 {}
-L 4 -100 100 -100 -100 {}
+L 4 100 -100 100 180 {}
+L 4 100 180 -100 180 {}
+L 4 -100 180 -100 -100 {}
 B 5 -122.5 -62.5 -117.5 -57.5 {name=sum dir=inout}
 L 7 -120 -60 -100 -60 {}
 T {sum} -95 -66 0 0 0.2 0.2 {}
@@ -35,5 +35,17 @@ T {avdd} 95 14 0 1 0.2 0.2 {}
 B 5 117.5 57.5 122.5 62.5 {name=avss dir=inout}
 L 7 100 60 120 60 {}
 T {avss} 95 54 0 1 0.2 0.2 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=vbn dir=in}
+L 7 -120 100 -100 100 {}
+T {vbn} -95 94 0 0 0.2 0.2 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=vcas dir=in}
+L 7 -120 140 -100 140 {}
+T {vcas} -95 134 0 0 0.2 0.2 {}
+B 5 -122.5 177.5 -117.5 182.5 {name=on dir=in}
+L 7 -120 180 -100 180 {}
+T {on} -95 174 0 0 0.2 0.2 {}
+B 5 -122.5 217.5 -117.5 222.5 {name=off dir=in}
+L 7 -120 220 -100 220 {}
+T {off} -95 214 0 0 0.2 0.2 {}
 T {@name} -100 -125 0 0 0.25 0.25 {}
-T {@symname} -100 105 0 0 0.2 0.2 {}
+T {@symname} -100 185 0 0 0.2 0.2 {}

@@ -838,3 +838,13 @@ spiceprefix=X
 C {lab_pin.sym} 2200 2370 0 1 {name=l255 lab=vgoff}
 C {lab_pin.sym} 2200 2430 0 1 {name=l256 lab=avss}
 T {10 pF holds VGOFF within about 0.13 V while 63 dump gates (about 1.3 pC) rise at once} 2260 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 2700 0 0 {name=Ccas
+model=cap_cmim
+w=142e-6
+l=142e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2200 2670 0 1 {name=l257 lab=vcas}
+C {lab_pin.sym} 2200 2730 0 1 {name=l258 lab=avss}
+T {30 pF takes the kick of 63 cascode gate-drain capacitances when the tails step from their code-zero level; a buffer is too slow for it} 2260 2690 0 0 0.2 0.2 {}

@@ -10,6 +10,8 @@ source [file join [file dirname [info script]] place.tcl]
 
 foreach name {d ck ckb rst_n hold vgoff} {place::pin $name in}
 foreach name {tail sum avdd dvdd dvss avss} {place::pin $name inout}
+# The first driver's gates also switch the booster to its code-zero replica.
+foreach name {gon goff} {place::pin $name inout}
 
 set hvn sg13_hv_nmos
 set hvp sg13_hv_pmos
