@@ -17,6 +17,9 @@ vout iout 0 2.0
 xdut code range iout iref avdd dvdd gate gate static_core
 
 .control
+* SATURATION MARGIN, ONE UNIT
+save all @n.xdut.xanalog.xarray.xunit_r0c1.xm2.nsg13_hv_nmos[vds] @n.xdut.xanalog.xarray.xunit_r0c1.xm2.nsg13_hv_nmos[vdss]
++ @n.xdut.xanalog.xarray.xunit_r0c1.xm1.nsg13_hv_nmos[vds] @n.xdut.xanalog.xarray.xunit_r0c1.xm1.nsg13_hv_nmos[vdss]
 dc vout 0.95 3.05 0.05
 let sink = -i(vout)
 meas dc sink_max max sink from=1.0 to=3.0
@@ -26,7 +29,17 @@ let fs_change_pct = 100 * (sink_max - sink_min) / sink_mid
 meas dc sum_low find v(xdut.sum) at=1.0
 meas dc sum_high find v(xdut.sum) at=3.0
 let sum_shift_mv = 1e3 * (sum_high - sum_low)
+let cascode_margin = @n.xdut.xanalog.xarray.xunit_r0c1.xm2.nsg13_hv_nmos[vds] - @n.xdut.xanalog.xarray.xunit_r0c1.xm2.nsg13_hv_nmos[vdss]
+let source_margin = @n.xdut.xanalog.xarray.xunit_r0c1.xm1.nsg13_hv_nmos[vds] - @n.xdut.xanalog.xarray.xunit_r0c1.xm1.nsg13_hv_nmos[vdss]
+meas dc cascode_low find cascode_margin at=1.0
+meas dc source_low find source_margin at=1.0
+let cascode_margin_mv = 1e3 * cascode_low
+let source_margin_mv = 1e3 * source_low
+let unit_margin_mv = min(cascode_margin_mv, source_margin_mv)
 print fs_change_pct
 print sum_shift_mv
+print cascode_margin_mv
+print source_margin_mv
+print unit_margin_mv
 .endc
 .end

@@ -371,7 +371,7 @@ C {lab_pin.sym} 1060 1780 0 0 {name=l109 lab=iref}
 C {lab_pin.sym} 1100 1780 0 1 {name=l110 lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1780 0 0 {name=Mctop
 l=0.5u
-w=3.94u
+w=8.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -381,10 +381,10 @@ C {lab_pin.sym} 1460 1750 0 1 {name=l111 lab=vcas}
 C {lab_pin.sym} 1460 1810 0 1 {name=l112 lab=cas_low}
 C {lab_pin.sym} 1420 1780 0 0 {name=l113 lab=vcas}
 C {lab_pin.sym} 1460 1780 0 1 {name=l114 lab=avss}
-T {unit cascode density at 2.5 or 10 uA} 1400 1830 0 0 0.17 0.17 {}
+T {0.46 of the unit cascode density: VCAS about 45 mV lower, so the unit cascode and source share the headroom} 1400 1830 0 0 0.17 0.17 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1780 0 0 {name=Mcbot
 l=2u
-w=4.8u
+w=5.5u
 ng=1
 m=1
 model=sg13_hv_nmos
