@@ -33,6 +33,9 @@ place::mos Mdp2 $hvp goff gon vgoff vgoff 0.3 0.45 1 {a low SUM gate raises the 
 place::mos Mdn1 $hvn goff b nd avss 0.3 0.45 1 {weak pull-down}
 place::mos Mdn2 $hvn nd gon avss avss 0.3 0.45 1 {the dump gate falls only once the SUM gate is high}
 
+place::section {SUM DUMMY}
+place::mos Mx $hvn sum a sum avss 2 1.0 1 {the SUM switch's channel area and SUM-side overlap; a rises as gon falls, so it takes back the charge the switch lets go}
+
 place::section {STEERING PAIR}
 place::sub xpair steer_pair {gon -60 -20 gon goff -60 20 goff tail 0 80 tail sum -20 -80 sum avdd 20 -80 avdd avss 60 0 avss} {sg13_hv pair, tail to SUM or to AVDD}
 
