@@ -25,8 +25,8 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 generated:
 	tclsh xschem/switch_driver.tcl
 	tclsh xschem/range_latch.tcl
-	tclsh spice/top.tcl
 	tclsh spice/unit_array.tcl
+	tclsh spice/top.tcl
 	tclsh bench/fixture.tcl
 	tclsh bench/sequences.tcl
 	@git diff --quiet -- xschem spice bench || { git diff --stat -- xschem spice bench; echo "generated files differ from their generators"; exit 1; }

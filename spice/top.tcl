@@ -38,9 +38,30 @@ set analog [list $banner "" \
     "xcw_vbn vbn avss cparasitic c=100f" \
     "xcw_vcas vcas avss cparasitic c=100f" \
     "xcw_vgoff vgoff avss cparasitic c=100f" \
-    "xcw_iout iout avss cparasitic c=200f"]
+    "xcw_iout iout avss cparasitic c=200f" \
+    "* The reference sink lies outside the block; its output device and the route to IREF" \
+    "* are taken as 10 pF until the top level is drawn." \
+    "xcw_iref iref avss cparasitic c=10p"]
+
+# Tail runs from each unit site to its steering pair in the driver bank. The tails leave
+# the array's bottom edge (row 7) through the dummy ring; with a 20 um site pitch and
+# about 100 um more to the pair, a run is 100 um + 20 um x (8 - row) of Metal2 at
+# 0.2 fF/um, 24 fF from row 7 to 52 fF from row 0.
+set stream [open [file join $here unit_array.spice]]
+set tail_rows {}
+foreach line [split [read $stream] \n] {
+    if {[regexp {^xunit_r([0-9]+)c[0-9]+ tail([0-9]+) } $line -> row bit]} {
+        dict set tail_rows $bit $row
+    }
+}
+close $stream
+if {[dict size $tail_rows] != 63} {
+    error "spice/unit_array.spice places [dict size $tail_rows] tails, not 63"
+}
+lappend analog "* Tail runs from the array to the driver bank"
 for {set bit 0} {$bit < 63} {incr bit} {
-    lappend analog "xcw_tail$bit tail$bit avss cparasitic c=5f"
+    set run [expr {100 + 20 * (8 - [dict get $tail_rows $bit])}]
+    lappend analog "xcw_tail$bit tail$bit avss cparasitic c=[format %.0f [expr {0.2 * $run}]]f"
 }
 lappend analog ".ends dac_analog"
 write_file [file join $here dac_analog.spice] $analog
