@@ -13,17 +13,18 @@ xref iref ref_sink
 * SEQUENCE
 * The run starts from the operating point at code 0 in the selected range, where SUM has
 * drifted furthest from VSUM; a range change would take the place of that wait. The
-* registers hold state that the operating point cannot choose, so each master latch gets
-* a node set on both of its nodes: every driver dumps, and the range register holds rangebit. Code 63 is
-* clocked in at 30 ns (drivers switch on the falling edge at 55 ns), code 0 again at 2 us
-* (falling edge 2.035 us), end at 4 us.
+* registers hold state that the operating point cannot choose, so every master latch gets
+* an initial condition on both of its nodes: every driver dumps, and the range register
+* holds rangebit. A node set is not enough, because the operating point let the range
+* register fall back to the low range. Code 63 is clocked in at 30 ns (drivers switch on
+* the falling edge at 55 ns), code 0 again at 2 us (falling edge 2.035 us), end at 4 us.
 vreset reset 0 0
 vcode code 0 pwl(0 0 20n 0 20.1n 63 2u 63 2.0001u 0)
 vrange range 0 {rangebit}
 vclock clock 0 pwl(0 0 30n 0 30.1n 1 55n 1 55.1n 0
 + 2.01u 0 2.0101u 1 2.035u 1 2.0351u 0)
-.nodeset v(xdut.xcore.xbank.xrng.m)={vddl*rangebit} v(xdut.xcore.xbank.xrng.mo)={vddl*(1-rangebit)}
-.nodeset v(xdut.xcore.xbank.xdrv0.m)=0 v(xdut.xcore.xbank.xdrv0.mo)={vddl}
+.ic v(xdut.xcore.xbank.xrng.m)={vddl*rangebit} v(xdut.xcore.xbank.xrng.mo)={vddl*(1-rangebit)}
+.ic v(xdut.xcore.xbank.xdrv0.m)=0 v(xdut.xcore.xbank.xdrv0.mo)={vddl}
 + v(xdut.xcore.xbank.xdrv1.m)=0 v(xdut.xcore.xbank.xdrv1.mo)={vddl}
 + v(xdut.xcore.xbank.xdrv2.m)=0 v(xdut.xcore.xbank.xdrv2.mo)={vddl}
 + v(xdut.xcore.xbank.xdrv3.m)=0 v(xdut.xcore.xbank.xdrv3.mo)={vddl}
@@ -89,9 +90,10 @@ vclock clock 0 pwl(0 0 30n 0 30.1n 1 55n 1 55.1n 0
 
 xdut code range clock reset iout iref avdd dvdd gate gate driven_core
 
-* The step is held to 10 ns; with 50 ns the bench LED stopped the run with
-* "timestep too small" after the step down.
-.tran 0.5n 4u 0 10n
+* The step is held to 1 ns. With 10 ns the integration overshot the bench LED's turn-on
+* after a step up and reported a 19 % peak in the low range that a 0.5 ns step does not
+* show; with 50 ns the run stopped with "timestep too small" after the step down.
+.tran 0.5n 4u 0 1n
 .control
 run
 let lsb = 25.4e-6
