@@ -312,7 +312,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 1070 0 1 {name=l87 lab=avdd}
+C {lab_pin.sym} 1520 1070 0 1 {name=l87 lab=rd}
 C {lab_pin.sym} 1480 1100 0 0 {name=l88 lab=gc}
 C {lab_pin.sym} 1520 1130 0 1 {name=l89 lab=rep}
 C {lab_pin.sym} 1520 1100 0 1 {name=l90 lab=avss}
@@ -356,3 +356,16 @@ C {lab_pin.sym} 4480 1100 0 0 {name=l104 lab=vbn}
 C {lab_pin.sym} 4520 1130 0 1 {name=l105 lab=avss}
 C {lab_pin.sym} 4520 1100 0 1 {name=l106 lab=avss}
 T {replica unit source, one LSB of the range} 4540 1080 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1100 0 0 {name=MRd
+l=1u
+w=10u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 1070 0 1 {name=l95 lab=avdd}
+C {lab_pin.sym} 2980 1100 0 0 {name=l96 lab=rd}
+C {lab_pin.sym} 3020 1130 0 1 {name=l97 lab=rd}
+C {lab_pin.sym} 3020 1100 0 1 {name=l98 lab=avdd}
+T {diode load: MR drain near 2.25 V low, 1.83 V high, as MC's at IOUT = 2.3 V; with MR's drain at AVDD the held gate sat 26 to 29 mV low} 3040 1080 0 0 0 0.2 0.2 {}
