@@ -840,11 +840,57 @@ C {lab_pin.sym} 2200 2430 0 1 {name=l256 lab=avss}
 T {10 pF holds VGOFF within about 0.13 V while 63 dump gates (about 1.3 pC) rise at once} 2260 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2200 2700 0 0 {name=Ccas
 model=cap_cmim
-w=142e-6
-l=142e-6
+w=164e-6
+l=164e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 2200 2670 0 1 {name=l257 lab=vcas}
 C {lab_pin.sym} 2200 2730 0 1 {name=l258 lab=avss}
-T {30 pF takes the kick of 63 cascode gate-drain capacitances when the tails step from their code-zero level; a buffer is too slow for it} 2260 2690 0 0 0.2 0.2 {}
+T {40 pF takes the kick of 63 cascode gate-drain capacitances when the tails step from their code-zero level; a buffer is too slow for it} 2260 2690 0 0 0.2 0.2 {}
+T {RANGE-EDGE CHARGE PACKET} 0 4200 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4340 0 0 {name=Mkp
+l=0.45u
+w=8u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 4310 0 1 {name=l259 lab=avdd}
+C {lab_pin.sym} 20 4370 0 1 {name=l260 lab=kick}
+C {lab_pin.sym} -20 4340 0 0 {name=l261 lab=rng_b}
+C {lab_pin.sym} 20 4340 0 1 {name=l262 lab=avdd}
+T {kick follows rng rail to rail; edges of a few ns into 3 pF} -40 4390 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 4340 0 0 {name=Mkn
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 4310 0 1 {name=l263 lab=kick}
+C {lab_pin.sym} 380 4370 0 1 {name=l264 lab=avss}
+C {lab_pin.sym} 340 4340 0 0 {name=l265 lab=rng_b}
+C {lab_pin.sym} 380 4340 0 1 {name=l266 lab=avss}
+C {sg13g2_pr/cap_cmim.sym} 720 4340 0 0 {name=Ckbn
+model=cap_cmim
+w=15.3e-6
+l=15.3e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 720 4310 0 1 {name=l267 lab=vbn}
+C {lab_pin.sym} 720 4370 0 1 {name=l268 lab=kick}
+T {0.35 pF: AVDD x 0.35 pF over 6.5 pF moves VBN by its 0.18 V range step at tt} 680 4390 0 0 0.17 0.17 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 4340 0 0 {name=Ckcas
+model=cap_cmim
+w=41.7e-6
+l=41.7e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1080 4310 0 1 {name=l269 lab=vcas}
+C {lab_pin.sym} 1080 4370 0 1 {name=l270 lab=kick}
+T {2.6 pF: the same for VCAS, 0.19 V on 43 pF, which its 7.5 uA of leg current would take 1 us to slew} 1040 4390 0 0 0.17 0.17 {}
