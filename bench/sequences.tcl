@@ -7,9 +7,11 @@ set here [file dirname [file normalize [info script]]]
 # One code a period: pins change at the start, CLK rises 10 ns later and falls 25 ns
 # after that, and the output is sampled 5 ns before the next change. A step out of code 0
 # is held for 2 us, because at code 0 the booster rests at its low rail and slews the
-# cascode gate back up at about 3 V/us.
+# cascode gate back up at about 3 V/us. The range change is held for 2 us as well, so
+# that its settling to 0.5 LSB can be timed against the 1 us row.
 proc deck {path title period steps {change_step {}} {root ..}} {
     set recovery 2e-6
+    set change_hold 2e-6
     set start 200e-9
     set code_points [list 0 0]
     set range_points [list 0 0]
@@ -24,7 +26,8 @@ proc deck {path title period steps {change_step {}} {root ..}} {
         set hold [expr {$previous == 0 && $code != 0 ? $recovery : $period}]
         set previous $code
         if {$change_step ne "" && $index == $change_step} {
-            set window [list $time [expr {$time + $hold}]]
+            set hold [expr {max($hold, $change_hold)}]
+            set window [list $time [expr {$time + $hold}] [expr {$range eq "high" ? 50.8e-6 : 12.7e-6}]]
         }
         incr index
         set level [expr {$range eq "high" ? 1 : 0}]
@@ -84,10 +87,21 @@ proc deck {path title period steps {change_step {}} {root ..}} {
             "echo \"$range $code \$&sample\" >> samples.txt"
     }
     if {$change_step ne ""} {
-        lassign $window from to
+        lassign $window from to half_lsb
+        set edge [expr {$from + 35e-9}]
+        set end [expr {$to - 5e-9}]
         lappend lines "meas tran range_change_peak max led from=[format %.9g $from] to=[format %.9g $to]" \
             "let range_change_peak_ma = 1e3 * range_change_peak" \
-            "print range_change_peak_ma"
+            "print range_change_peak_ma" \
+            "* Range change: settling to half an LSB of the new level, timed from the drivers' edge" \
+            "meas tran range_final find led at=[format %.9g $end]" \
+            "let range_band = abs(led - range_final) - $half_lsb" \
+            "meas tran range_last when range_band=0 cross=last from=[format %.9g $edge] to=[format %.9g $end]" \
+            "let range_settle_us = 1e6 * (range_last - [format %.9g $edge])" \
+            "meas tran range_dip min led from=[format %.9g $edge] to=[format %.9g $end]" \
+            "let range_dip_ma = 1e3 * range_dip" \
+            "print range_settle_us" \
+            "print range_dip_ma"
     }
     lappend lines ".endc" ".end"
 
