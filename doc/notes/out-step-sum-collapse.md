@@ -16,7 +16,34 @@ and their gate-drain capacitance pulls VCAS (and, through the unit sources, VBN)
 
 ## Fix
 
-Not mended yet; the four kick rows stand in `signoff/pending` with these figures. The
-step still settles to 0.5 LSB within about 0.45 us. The candidates are a keep-alive
-current through the output cascode at code 0, or a clamp that holds the cascode gate
-near its working level while the DAC is off, and a low-impedance VCAS.
+While the code is 0 the booster's inverting input is switched from SUM to the source of
+a replica of the output cascode (MR, 800 um / 63 at the same length) fed by a replica
+unit, so the booster holds the cascode gate at its full-scale level in its own loop and
+nothing switches on the gate itself. Driver 0's two gates steer the replica unit and the
+input switches, because their SUM gate is low exactly at code 0. The replica unit is
+idle at other codes, so it adds nothing to the supply current row. A first cut dumped it
+into AVDD instead, which would have added one LSB (101.6 uA in the high range) to that
+row.
+
+With MR's drain at AVDD the held gate sat 26 to 29 mV below its full-scale level at tt,
+because MR saw about 1 V more drain voltage than the output cascode. A diode-connected
+10 um / 1 um PMOS now sets MR's drain near 2.25 V (low range) and 1.83 V (high range),
+which leaves the error at -1.5 mV and +8 mV.
+
+At code 0 SUM still rises until the output cascode cuts off (to about 1.1 V low, 1.35 V
+high). When the units are steered in, SUM falls and pulls the cascode gate down through
+its gate-source capacitance, and the tails dip below their steered level for some tens
+of nanoseconds. VCAS carries 40 pF of MIM capacitance to hold it through that dip. The
+step testbench starts each range from the operating point at code 0, which is the
+settled state.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vcas_kick_low | 3.6 mV | | 4.5 mV |
+| vcas_kick_high | 13.3 mV | | 18.5 mV |
+| vbn_kick_low | 1.4 mV | | 1.5 mV |
+| vbn_kick_high | 8.6 mV | | 11.5 mV |
+| LED peak on 0 to 63, low range | +0.39 % | | +0.80 % |
+| LED peak on 0 to 63, high range | +0.77 % | | +1.72 % |
+
+Figures from `signoff sim signoff/kohl_sink.toml step --corner CORNER` on the schematic.

@@ -1,0 +1,39 @@
+# Range change through the bias lines
+
+## What failed
+
+On a change from code 63 low to code 16 high, VBN has to rise by 0.18 V and VCAS by
+0.19 V (tt). VBN carries about 6.5 pF of unit gates and VCAS, with its new MIM
+capacitor, about 43 pF. The leg currents that switch in (30 uA for the master, 7.5 uA
+for the VCAS replica) would take about 40 ns to move VBN and about 1 us to move VCAS.
+Before the charge packet, with 30 pF on VCAS, the LED fell to 0.41 mA after the change
+and stayed under 1.5 mA for about 100 ns.
+
+## Fix
+
+An inverter in range_bias drives a node (kick) that follows the range bit from rail to
+rail, and two MIM capacitors couple it to VBN (0.35 pF) and VCAS (2.6 pF). Each carries
+a charge of AVDD times its capacitance on the range edge, sized for the tt level step
+against the node's load, and takes it back on the way down. Nothing draws static
+current. The bias loops correct the remainder, which grows with AVDD and the process
+spread of the level steps.
+
+| figure (tt) | value |
+|---|---|
+| range_settle, to 0.5 LSB of code 16 high | 0.126 us |
+| range_dip, lowest LED current | 0.80 mA |
+| range_change_peak | 1.703 mA |
+
+Figures from `signoff sim signoff/kohl_sink.toml dac_steps --corner tt` on the
+schematic.
+
+## Open
+
+With the 10 pF estimated on IREF, range_change_peak rises from 1.61 mA to 1.70 mA. The
+cascode gates of the switched legs (casw) fall from AVDD to the IREF level on the edge
+and push about 0.3 pC into IREF. With the pin capacitance the IREF loop (Rin and the
+input diode) takes some hundreds of nanoseconds to recover, and the mirror gate vbp
+dips by up to 40 mV, so every PMOS leg carries more current for a while and VBN rises
+12 mV above its final level. The same run without the IREF capacitance peaks at
+1.609 mA. A stronger kick inverter with 0.43 pF on VBN shortens the dip (0.92 mA) but
+raises the peak to 1.73 mA, so it was not kept.
