@@ -18,18 +18,18 @@ against the node's load, and takes it back on the way down. Nothing draws static
 current. The bias loops correct the remainder, which grows with AVDD and the process
 spread of the level steps.
 
-| figure (tt) | value |
-|---|---|
-| range_settle, to 0.5 LSB of code 16 high | 0.126 us |
-| range_dip, lowest LED current | 0.80 mA |
-| range_change_peak | 1.703 mA |
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| range_settle, to 0.5 LSB of code 16 high | 0.126 us | 0.079 us | 0.120 us |
+| range_dip, lowest LED current | 0.80 mA | 0.71 mA | 0.87 mA |
+| range_change_peak | 1.703 mA | 1.633 mA | 1.761 mA |
 
-Figures from `signoff sim signoff/kohl_sink.toml dac_steps --corner tt` on the
+Figures from `signoff sim signoff/kohl_sink.toml dac_steps --corner CORNER` on the
 schematic.
 
 ## Open
 
-With the 10 pF estimated on IREF, range_change_peak rises from 1.61 mA to 1.70 mA. The
+With the 10 pF estimated on IREF, range_change_peak at tt rises from 1.61 mA to 1.70 mA. The
 cascode gates of the switched legs (casw) fall from AVDD to the IREF level on the edge
 and push about 0.3 pC into IREF. With the pin capacitance the IREF loop (Rin and the
 input diode) takes some hundreds of nanoseconds to recover, and the mirror gate vbp

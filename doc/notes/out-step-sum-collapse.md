@@ -39,11 +39,11 @@ settled state.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vcas_kick_low | 3.6 mV | | 4.5 mV |
-| vcas_kick_high | 13.3 mV | | 18.5 mV |
-| vbn_kick_low | 1.4 mV | | 1.5 mV |
-| vbn_kick_high | 8.6 mV | | 11.5 mV |
-| LED peak on 0 to 63, low range | +0.39 % | | +0.80 % |
-| LED peak on 0 to 63, high range | +0.77 % | | +1.72 % |
+| vcas_kick_low | 3.6 mV | 3.2 mV | 4.5 mV |
+| vcas_kick_high | 13.3 mV | 11.1 mV | 18.5 mV |
+| vbn_kick_low | 1.4 mV | 1.4 mV | 1.5 mV |
+| vbn_kick_high | 8.6 mV | 7.8 mV | 11.5 mV |
+| LED peak on 0 to 63, low range | +0.39 % | +0.21 % | +0.80 % |
+| LED peak on 0 to 63, high range | +0.77 % | +0.41 % | +1.72 % |
 
 Figures from `signoff sim signoff/kohl_sink.toml step --corner CORNER` on the schematic.
