@@ -37,3 +37,17 @@ dips by up to 40 mV, so every PMOS leg carries more current for a while and VBN 
 12 mV above its final level. The same run without the IREF capacitance peaks at
 1.609 mA. A stronger kick inverter with 0.43 pF on VBN shortens the dip (0.92 mA) but
 raises the peak to 1.73 mA, so it was not kept.
+
+Two further trials at tt were run on copies of the dac_steps deck and not kept:
+
+- A 0.12 pF or 0.25 pF capacitor from rng_b into IREF, to take back the casw charge,
+  raised the peak to 1.78 mA and 1.86 mA, because vbp follows IREF down.
+- A 0.07 pF or 0.13 pF capacitor from kick into vbp removes the peak (1.596 mA, the
+  level before the edge), since part of the vbp dip comes from the switched legs' mirror
+  devices leaving triode, whose gate-drain capacitance pulls vbp down. The charge left
+  on IREF then lifts vbp by about 8 mV for microseconds and holds the LED 4 % to 7 %
+  low, which would miss the settling row.
+
+Both effects come from switching the legs at the cascode gate, which hangs on the IREF
+pin. A cascode gate node of their own, away from the pin, together with a small packet
+on vbp is the next thing to try.
