@@ -26,10 +26,10 @@ set analog [list $banner "" \
     ".include ../build/xschem/out_stage.spice" \
     ".include unit_array.spice" \
     "" \
-    ".subckt dac_analog iout iref rng rng_b hold vgoff sum gb gc avdd avss dvdd dvss [bits tail]" \
+    ".subckt dac_analog iout iref rng rng_b hold vgoff sum gb gc avdd avss dvdd dvss on0 off0 [bits tail]" \
     "xarray vbn vcas avss [bits tail] unit_array" \
     "xbias iref rng rng_b dvdd dvss hold vbn vcas vsum vgoff ibo avdd avss range_bias" \
-    "xout sum iout vsum ibo gb gc avdd avss out_stage" \
+    "xout sum iout vsum ibo gb gc avdd avss vbn vcas on0 off0 out_stage" \
     "" \
     "* WIRE LOAD ESTIMATES" \
     "* Estimates for the array floor plan (about 250 um of Metal2 at 0.2 fF/um on the shared nets)," \
@@ -38,9 +38,30 @@ set analog [list $banner "" \
     "xcw_vbn vbn avss cparasitic c=100f" \
     "xcw_vcas vcas avss cparasitic c=100f" \
     "xcw_vgoff vgoff avss cparasitic c=100f" \
-    "xcw_iout iout avss cparasitic c=200f"]
+    "xcw_iout iout avss cparasitic c=200f" \
+    "* The reference sink lies outside the block; its output device and the route to IREF" \
+    "* are taken as 10 pF until the top level is drawn." \
+    "xcw_iref iref avss cparasitic c=10p"]
+
+# Tail runs from each unit site to its steering pair in the driver bank. The tails leave
+# the array's bottom edge (row 7) through the dummy ring; with a 20 um site pitch and
+# about 100 um more to the pair, a run is 100 um + 20 um x (8 - row) of Metal2 at
+# 0.2 fF/um, 24 fF from row 7 to 52 fF from row 0.
+set stream [open [file join $here unit_array.spice]]
+set tail_rows {}
+foreach line [split [read $stream] \n] {
+    if {[regexp {^xunit_r([0-9]+)c[0-9]+ tail([0-9]+) } $line -> row bit]} {
+        dict set tail_rows $bit $row
+    }
+}
+close $stream
+if {[dict size $tail_rows] != 63} {
+    error "spice/unit_array.spice places [dict size $tail_rows] tails, not 63"
+}
+lappend analog "* Tail runs from the array to the driver bank"
 for {set bit 0} {$bit < 63} {incr bit} {
-    lappend analog "xcw_tail$bit tail$bit avss cparasitic c=5f"
+    set run [expr {100 + 20 * (8 - [dict get $tail_rows $bit])}]
+    lappend analog "xcw_tail$bit tail$bit avss cparasitic c=[format %.0f [expr {0.2 * $run}]]f"
 }
 lappend analog ".ends dac_analog"
 write_file [file join $here dac_analog.spice] $analog
@@ -51,8 +72,8 @@ set core [list $banner "" \
     ".include driver_bank.spice" \
     "" \
     ".subckt dac_core iout iref range clk rst_n avdd avss dvdd dvss gb gc [bits therm]" \
-    "xbank clk rst_n range hold vgoff sum rng rng_b avdd dvdd dvss avss [bits therm] [bits tail] driver_bank" \
-    "xanalog iout iref rng rng_b hold vgoff sum gb gc avdd avss dvdd dvss [bits tail] dac_analog" \
+    "xbank clk rst_n range hold vgoff sum rng rng_b avdd dvdd dvss avss on0 off0 [bits therm] [bits tail] driver_bank" \
+    "xanalog iout iref rng rng_b hold vgoff sum gb gc avdd avss dvdd dvss on0 off0 [bits tail] dac_analog" \
     ".ends dac_core"]
 write_file [file join $here dac_core.spice] $core
 

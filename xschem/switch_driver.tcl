@@ -10,6 +10,8 @@ source [file join [file dirname [info script]] place.tcl]
 
 foreach name {d ck ckb rst_n hold vgoff} {place::pin $name in}
 foreach name {tail sum avdd dvdd dvss avss} {place::pin $name inout}
+# The first driver's gates also switch the booster to its code-zero replica.
+foreach name {gon goff} {place::pin $name inout}
 
 set hvn sg13_hv_nmos
 set hvp sg13_hv_pmos
@@ -30,6 +32,9 @@ place::mos Mdp1 $hvp goff b vgoff vgoff 1 0.45 1 {fast rise from vgoff: b falls 
 place::mos Mdp2 $hvp goff gon vgoff vgoff 0.3 0.45 1 {a low SUM gate raises the dump gate, which carries hold through}
 place::mos Mdn1 $hvn goff b nd avss 0.3 0.45 1 {weak pull-down}
 place::mos Mdn2 $hvn nd gon avss avss 0.3 0.45 1 {the dump gate falls only once the SUM gate is high}
+
+place::section {SUM DUMMY}
+place::mos Mx $hvn sum a sum avss 2 1.0 1 {the SUM switch's channel area and SUM-side overlap; a rises as gon falls, so it takes back the charge the switch lets go}
 
 place::section {STEERING PAIR}
 place::sub xpair steer_pair {gon -60 -20 gon goff -60 20 goff tail 0 80 tail sum -20 -80 sum avdd 20 -80 avdd avss 60 0 avss} {sg13_hv pair, tail to SUM or to AVDD}
