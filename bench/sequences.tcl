@@ -80,11 +80,18 @@ proc deck {path title period steps {change_step {}} {root ..}} {
         "* \"timestep too small\" after a step down." \
         "tran 1n [format %.9g $time] 0 10n" \
         "let led = i(v.xled.vdiode)" \
-        "echo \"# range code current\" > samples.txt"]
+        "* The pin current is the LED's and its capacitor's together. At code 0 the LED's" \
+        "* junction goes on discharging the capacitor, as about n Vt C / t, long after the" \
+        "* DAC has stopped sinking, so the comparison with the static core reads the pin." \
+        "let sink = -i(v.xled.vled)" \
+        "echo \"# range code current\" > samples.txt" \
+        "echo \"# range code current\" > samples_pin.txt"]
     foreach sample $samples {
         lassign $sample range code at
         lappend lines "meas tran sample find led at=[format %.9g $at]" \
-            "echo \"$range $code \$&sample\" >> samples.txt"
+            "echo \"$range $code \$&sample\" >> samples.txt" \
+            "meas tran pin_sample find sink at=[format %.9g $at]" \
+            "echo \"$range $code \$&pin_sample\" >> samples_pin.txt"
     }
     if {$change_step ne ""} {
         lassign $window from to half_lsb

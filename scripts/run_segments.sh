@@ -77,6 +77,9 @@ for segment in low_up low_down high_up high_down; do
 done > "$SIGNOFF_DIR/samples.txt"
 tclsh scripts/code_errors.tcl "$SIGNOFF_DIR/samples.txt" sweep
 if [ -n "$static" ]; then
+    for segment in low_up low_down high_up high_down; do
+        cat "$SIGNOFF_DIR/$(basename "$prefix")_$segment/samples_pin.txt"
+    done > "$SIGNOFF_DIR/samples_pin.txt"
     folder="$SIGNOFF_DIR/$(basename "$static" .sp)"
-    tclsh scripts/static_difference.tcl "$SIGNOFF_DIR/samples.txt" "$folder/static_low.txt" "$folder/static_high.txt"
+    tclsh scripts/static_difference.tcl "$SIGNOFF_DIR/samples_pin.txt" "$folder/static_low.txt" "$folder/static_high.txt"
 fi
