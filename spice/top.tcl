@@ -32,8 +32,8 @@ set analog [list $banner "" \
     "xout sum iout vsum ibo gb gc avdd avss vbn vcas on0 off0 out_stage" \
     "" \
     "* WIRE LOAD ESTIMATES" \
-    "* Estimates for the array floor plan (about 250 um of Metal2 at 0.2 fF/um on the shared nets)," \
-    "* not extracted. They follow the kit's wiring corner through cparasitic." \
+    "* Routes between the blocks (about 250 um of Metal2 at 0.2 fF/um on the shared nets), not" \
+    "* extracted. They follow the kit's wiring corner through cparasitic." \
     "xcw_sum sum avss cparasitic c=150f" \
     "xcw_vbn vbn avss cparasitic c=100f" \
     "xcw_vcas vcas avss cparasitic c=100f" \
@@ -43,25 +43,13 @@ set analog [list $banner "" \
     "* are taken as 10 pF until the top level is drawn." \
     "xcw_iref iref avss cparasitic c=10p"]
 
-# Tail runs from each unit site to its steering pair in the driver bank. The tails leave
-# the array's bottom edge (row 7) through the dummy ring; with a 20 um site pitch and
-# about 100 um more to the pair, a run is 100 um + 20 um x (8 - row) of Metal2 at
-# 0.2 fF/um, 24 fF from row 7 to 52 fF from row 0.
-set stream [open [file join $here unit_array.spice]]
-set tail_rows {}
-foreach line [split [read $stream] \n] {
-    if {[regexp {^xunit_r([0-9]+)c[0-9]+ tail([0-9]+) } $line -> row bit]} {
-        dict set tail_rows $bit $row
-    }
-}
-close $stream
-if {[dict size $tail_rows] != 63} {
-    error "spice/unit_array.spice places [dict size $tail_rows] tails, not 63"
-}
+# Tail runs from the array's south pins to the steering pairs in the driver bank. The
+# runs inside the array are in its extraction (14 to 32 fF a tail). The bank of 63
+# drivers is wider than the 140 um array, so the tails fan out below it: each is taken as
+# 150 um of Metal2 at 0.2 fF/um until the bank is drawn.
 lappend analog "* Tail runs from the array to the driver bank"
 for {set bit 0} {$bit < 63} {incr bit} {
-    set run [expr {100 + 20 * (8 - [dict get $tail_rows $bit])}]
-    lappend analog "xcw_tail$bit tail$bit avss cparasitic c=[format %.0f [expr {0.2 * $run}]]f"
+    lappend analog "xcw_tail$bit tail$bit avss cparasitic c=30f"
 }
 lappend analog ".ends dac_analog"
 write_file [file join $here dac_analog.spice] $analog
