@@ -4,22 +4,24 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification, the locked limits and the plan. They worked cases by hand from
 the kit's model files; nothing was simulated in the review itself. A second
-round of cases came later, also worked by hand against the plan. Each case
-below names the testbench or run that now covers it. The status column says
-what stands today; figures are in the README results table.
+round of cases came later, also worked by hand against the plan, and a third
+after the first landing. Each case below names the testbench or run that now
+covers it. The status column says what stands in the last CI run, with the
+pending key of a case still open; figures are in the README results table.
 
 First round
 -----------
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 40 8 30 18
+   :widths: 4 36 8 28 16 10
 
    * - #
      - Failing case
      - Severity
      - Fix, or reason for none
      - Covered by
+     - Status
    * - 1
      - Function rows that hold each code to code x nominal LSB fail a part
        whose full scale is 1 % off (codes 51 to 63), or 3 % off at a corner
@@ -28,6 +30,7 @@ First round
      - Each code is held to code x (the run's own full scale / 63); full-scale
        error has rows of its own.
      - dac_sweep, dac_steps (scripts/code_errors.tcl)
+     - met
    * - 2
      - A 9.5 um2 master diode gives a range-ratio sigma of 1.0 to 1.5 %, and up
        to a fifth of parts miss 2 %; low-range full-scale sigma 2.3 to 3 %. The
@@ -37,6 +40,7 @@ First round
        sized for 0.3 %.
      - fullscale on 40 mismatch samples at tt: rows range_ratio_mismatch,
        fs_error_low_mismatch, fs_error_high_mismatch
+     - met
    * - 3
      - The dumping tail rises to AVDD - VGS, and on a full-scale step the
        cascode Cgd pull VCAS down by about 0.21 V.
@@ -44,6 +48,7 @@ First round
      - Dump gate high level VGOFF = VSUM + VGS from a range-tracking replica.
      - step: rows tail_swing_low/high (0.2 V), vcas_kick_low/high and
        vbn_kick_low/high (20 mV)
+     - met
    * - 4
      - A low crossing of the steering gates turns both switches off and the
        tail collapses.
@@ -52,6 +57,7 @@ First round
        needs. The specification's "low-crossing" driver is read as a driver
        that shapes its crossing, turned for NMOS.
      - step (tail_min_low/high printed), dac_steps
+     - met
    * - 5
      - RANGE reached range_bias half a period before the codes, and the driver
        latches had no reset: 63 low to 16 high sank up to 6.4 mA for half a
@@ -60,6 +66,7 @@ First round
      - RANGE passes a driver register on the same falling edge; RST_N clears
        every driver register to dump.
      - dac_steps: parked-clock reset sample, row range_change_peak
+     - open, kohl_sink:spec:range_change_peak
    * - 6
      - With AVDD and IREF up and DVDD at 0, the level shifters start at random
        and up to 6.4 mA reaches the LED.
@@ -67,12 +74,14 @@ First round
      - Power guard in range_bias holds every pair on dump and the range low
        until DVDD is valid.
      - startup: both supply orders, late reference, row led_unpowered
+     - met
    * - 7
      - The level shifter's weakest case (slow NMOS from 1.08 V against a
        strong PMOS at 3.6 V and -20 C) was at no corner.
      - serious
      - Fifth corner sf_cold.
      - every row at sf_cold, function_steps in particular
+     - met
    * - 8
      - Driver latches closed on the edge that launches the next code, an
        untimed race at the fast corner.
@@ -80,6 +89,7 @@ First round
      - Master-slave driver register on CLK falling, half a period of setup and
        of hold.
      - dac_steps at every corner
+     - met
    * - 9
      - In moderate inversion gm/ID is about 10 /V, not 2/V_ov, so a profile
        check against the square-law curve fails about half the seed sets; at
@@ -87,14 +97,16 @@ First round
      - serious
      - Prediction from each corner's operating-point gm/ID; unit sized at
        ff_cold for sigma_u of 1.73 % or less.
-     - linearity on 40 samples at every corner; inl_low_stretch; mismatch
-       profile record (not built yet, listed in signoff/pending)
+     - linearity on 40 samples at every corner; inl_low_stretch; rows
+       inl_mid_k16, inl_mid_k32 and inl_mid_k48; `make profile`
+     - met
    * - 10
      - A free-running 20 MHz clock makes the whole-circuit sweep take 38 to
        71 minutes.
      - serious
      - One clock pulse per code change, stopped after the last load.
      - CI time per bench, in the run's report
+     - met
    * - 11
      - Gates see 3.6 V where the model's safe-operating flags stop at 3.0 V.
      - minor
@@ -102,25 +114,28 @@ First round
        specification sets AVDD to 3.0 to 3.6 V. The dump gate swings only to
        VGOFF.
      - none
+     - none needed
    * - 12
      - The headroom table used the typical overdrive; at ss_hot 45 mV of
        margin remains at IOUT = 1.0 V.
      - minor
      - Table redone at ss_hot.
      - compliance at ss_hot
+     - met
 
 Second round
 ------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 40 8 30 18
+   :widths: 4 36 8 28 16 10
 
    * - #
      - Failing case
      - Severity
      - Fix, or reason for none
      - Covered by
+     - Status
    * - 1
      - The startup row compared the output with its own settled value, so a
        power guard that never releases (0 against 0), or one that leaves the
@@ -131,6 +146,7 @@ Second round
        within 5 % of 6.4008 mA.
      - startup: row startup (error against the reference run), row
        startup_reference
+     - met
    * - 2
      - A range bit inverted or stuck in driver_bank passed both function rows,
        because each range is judged against its own full scale.
@@ -139,3 +155,114 @@ Second round
        and the code-63 sample of each range must lie within 5 % of 1.6002 mA
        (RANGE = 0) or 6.4008 mA (RANGE = 1), or it counts as a code error.
      - dac_sweep, dac_steps (scripts/code_errors.tcl, tests scale-1 to scale-3)
+     - met
+
+Third round
+-----------
+
+A read of the first landing with probe simulations of single benches on the
+schematic netlists, no mismatch, and a reading of the repairs proposed for it.
+Each case is kept as a row of our own, or as a unit test of the measurement
+scripts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 16 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - 1
+     - At code 0 the output cascode carries nothing and the booster rails its
+       gate (0.42 V low range, 0.70 V high, against 1.28 and 1.55 V at code
+       63). On a 0 to 63 step SUM and the tails sit at 0 V for about 200 ns,
+       VCAS moves 281 and 359 mV, VBN 52 and 77 mV, and the LED overshoots to
+       2.05 mA and 7.23 mA at tt.
+     - serious
+     - At code 0 the booster senses the source of a replica of the output
+       cascode, one LSB through MC / 63, instead of SUM, so it holds the
+       full-scale gate level in its own loop with no switch on the gate.
+       The replica's drain sits on a PMOS diode near the cascode's drain
+       level, and VCAS gets 40 pF of MIM capacitance. The step bench starts the step
+       from the operating point at code 0.
+     - step: vcas_kick_low/high, vbn_kick_low/high, step_peak_up_low/high
+     - met
+   * - 2
+     - The SUM-side switch sends over 98 % of its channel charge to SUM, and
+       the cascode passes it to the LED: a 63 to 0 step peaks at 2.09 mA at
+       tt and 2.50 mA at ff_cold. This is the cause of range_change_peak.
+     - serious
+     - A dummy switch on SUM with the main switch's channel area and overlap,
+       both ends on SUM, driven at the same instant by the level shifter that
+       drives gon. gon stays at AVDD.
+     - step: step_peak_down_low/high; dac_steps: range_change_peak
+     - met for the step peaks; range_change_peak open, kohl_sink:spec:range_change_peak
+   * - 3
+     - After a range change VBN moves 0.76 to 0.94 V on 30 uA of added leg
+       current, and the LED stays under 1.5 mA for 105 ns at tt. No document
+       gave a settling time.
+     - serious
+     - An inverter on the range bit kicks 0.35 pF into VBN and 2.6 pF into
+       VCAS on the range edge, with no static current. It charges from the
+       edge at AVDD swing rather than from capacitors precharged to the
+       level difference; the bias loops correct the rest.
+     - dac_steps: range_change_settle, dip printed
+     - met for the settling; the peak stays open with case 2
+   * - 4
+     - The unit cascode has 3.8 mV of saturation margin at ss_hot in the high
+       range, the source 84 mV.
+     - minor
+     - VCAS lowered so that the two devices share the headroom.
+     - compliance: unit_margin
+     - met
+   * - 5
+     - The INL tests pass with the LSB hard-wired to 25.4 uA, code_errors
+       gives 0 errors on a file of three samples, a lost sweep segment goes
+       unseen, and both parsers accept nan and inf.
+     - serious
+     - High-range ramps with gain and offset, the expected (range, code) set
+       of each bench, all four segments required, non-finite values fail
+       naming file and line.
+     - tcltest (tests/linearity.test, tests/code_errors.test)
+     - met
+   * - 6
+     - The startup deck stopped with "timestep too small" in the bench LED at
+       ss, 3.6 V, -20 C.
+     - serious
+     - The bench LED's 1 pF junction capacitance behind its 10 ohm made a
+       10 ps pole. The junction now has none, and the 30 pF across the LED
+       stays.
+     - startup at ss_cold_high (doc/corners.md)
+     - met
+   * - 7
+     - The tails' wire load of 5 fF is low, because the steering pairs sit in
+       the driver bank, and the reference sink had no pin capacitance.
+     - minor
+     - Each tail gets 30 fF for 150 um of Metal2 from the array to the driver
+       bank, on top of the in-array runs that the extraction carries, and
+       IREF gets 10 pF for the reference sink and its route.
+     - every transient bench
+     - met
+   * - 8
+     - README rows bound to the extracted array said "met" with only the
+       schematic run; operating-point and unit-spread tables came from decks
+       that are not committed; `make dac` needed gnuplot before CI had
+       installed it.
+     - minor
+     - Each README figure names its netlist; the tables now come from
+       `make corners` and `make profile`; `make dac` installs what it draws
+       with.
+     - README, doc/unit_sizing.md, doc/corners.md
+     - met
+   * - 9
+     - The DC and small-signal benches replace the drivers and the range latch
+       with sources, which the specification does not allow between blocks,
+       and nothing in CI showed that the substitution holds.
+     - serious
+     - The whole-circuit sweep also sweeps the static core at tt and compares
+       them code by code.
+     - dac_sweep: static_core_difference
+     - open, kohl_sink:spec:static_core_difference

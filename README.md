@@ -36,18 +36,24 @@ Sixty-three equal sg13_hv cascoded unit sinks are steered by NMOS differential p
 | block | view | what sets its size |
 |---|---|---|
 | unit_cell | xschem | sg13_hv source 24 um / 1.2 um (28.8 um2) under a 40 um / 0.5 um cascode; sigma_u of 1.5 % at ff_cold by the statistical method in `doc/unit_sizing.md` |
-| unit_array | SPICE, typed out by `spice/unit_array.tcl` | 63 units on an 8 x 8 grid with a tied-off centre site and a ring of 36 dummies, in a point-symmetric switching order that cancels linear gradients |
-| range_bias | xschem | cascoded PMOS input diode at IREF, four 10 uA legs switched at their cascode gates, a 205 um2 master stack at the unit's current density, VCAS, VSUM and VGOFF replicas that follow the range, 10 pF holding VGOFF when all units dump at once, and the power guard |
+| unit_array | SPICE, typed out by `spice/unit_array.tcl`; drawn in Magic by `layout/unit_array.tcl` | 63 units on an 8 x 8 grid with a tied-off centre site and a ring of 36 dummies, in a point-symmetric switching order that cancels linear gradients; 140 um x 168 um (`doc/unit_array_layout.md`) |
+| range_bias | xschem | cascoded PMOS input diode at IREF, four 10 uA legs switched at their cascode gates, a 205 um2 master stack at the unit's current density, VCAS, VSUM and VGOFF replicas that follow the range, 10 pF holding VGOFF when all units dump at once, 40 pF holding VCAS on a full-scale step, a charge packet into VBN and VCAS on the range edge (0.35 pF and 2.6 pF from an inverter on the range bit), and the power guard |
 | steer_pair | xschem | the two 4 um / 0.5 um sg13_hv steering switches, shared by switch_driver and the DC testbenches |
-| switch_driver | xschem, typed out by `xschem/switch_driver.tcl` | falling-edge static master-slave register in thin oxide (transmission gates, long-channel keepers, asynchronous clear to dump), level shifter to AVDD, output stage that crosses the two gates high; 31 devices with its steering pair |
+| switch_driver | xschem, typed out by `xschem/switch_driver.tcl` | falling-edge static master-slave register in thin oxide (transmission gates, long-channel keepers, asynchronous clear to dump), level shifter to AVDD, output stage that crosses the two gates high, and a dummy switch on SUM (2 um / 1.0 um, both ends on SUM) that takes back the SUM-side switch's channel charge; 32 devices with its steering pair |
 | range_latch | xschem, typed out by `xschem/range_latch.tcl` | the same register and level shifter for the range bit, forced to the low range by reset or the power guard |
 | driver_bank | SPICE | 63 switch_driver, the range_latch and the DVDD clock buffer that gives all 64 registers their two clock phases |
-| out_stage | xschem | 800 um / 0.45 um output cascode and its folded-cascode booster (PMOS input pair, 1 pF compensation), 37 uA from AVDD |
+| out_stage | xschem | 800 um / 0.45 um output cascode and its folded-cascode booster (PMOS input pair, 1 pF compensation), 37 uA from AVDD; at code 0 the booster senses a one-LSB replica of the cascode instead of SUM, so the gate stays at its full-scale level |
 | code_logic | SystemVerilog | code and range register on CLK rising with asynchronous reset, binary-to-thermometer decoder |
 
-`dac_analog`, `dac_core` and `kohl_sink` in `spice/` join the blocks; `spice/top.tcl` types them out, with estimated wire loads (kit `cparasitic`) on SUM, VBN, VCAS, VGOFF, IOUT and each tail; `spice/driver_bank.spice` adds them on the two clock phases. `switch_driver` and `range_latch` are typed out from device tables by `xschem/switch_driver.tcl` and `xschem/range_latch.tcl` (with `xschem/place.tcl`), and `make generated` checks that the committed schematics match them. The other leaf schematics were first placed from device tables by short scripts that are not kept; those schematics are the sources.
+`dac_analog`, `dac_core` and `kohl_sink` in `spice/` join the blocks; `spice/top.tcl` types them out, with estimated wire loads (kit `cparasitic`) on SUM, VBN, VCAS, VGOFF, IOUT, IREF (10 pF for the reference sink and its route) and each tail (30 fF from the array to the driver bank); `spice/driver_bank.spice` adds them on the two clock phases. `switch_driver` and `range_latch` are typed out from device tables by `xschem/switch_driver.tcl` and `xschem/range_latch.tcl` (with `xschem/place.tcl`), and `make generated` checks that the committed schematics match them. The other leaf schematics were first placed from device tables by short scripts that are not kept; those schematics are the sources.
 
 The DC and small-signal testbenches (linearity, fullscale, compliance, stability) use a static core (`static_core` in `bench/fixture.spice`): the drivers and the range latch are replaced by sources at the levels they give in steady state, because their registers hold state that a DC or AC analysis cannot set (`doc/notes/bench-dc-loading.md`). The whole-circuit sweep (dac_sweep) also sweeps the static core at tt, every code in both ranges, and the row static_core_difference holds the largest per-code difference between the two to 0.05 LSB. The drivers and the logic act in the transient testbenches (supply, step, startup) and in the whole-circuit runs (dac_sweep, dac_steps), where code_logic runs in Icarus through ngspice's d_cosim.
+
+## Layout
+
+The unit array is drawn in Magic (`make layout`, from `layout/unit_array.tcl`) and signed off by its own configuration, `signoff/unit_array.toml`: the kit's DRC deck, LVS against `spice/unit_array.spice`, extraction of its wiring capacitance, and an array bench that holds its full scale to 63 replica units. `make layout-rules` also measures two of the kit's rules with the project's own script (`scripts/layout_rules.tcl`), LU.b (N+ outside a well within 20 um of a substrate tie) and the spacing beside wide metal, and `make test` runs it. The DAC's benches simulate the extracted array with the fingers of each device merged (`make layout-merged`, `scripts/merge_fingers.tcl`), which signoff checks against the schematic. The other blocks are not drawn yet and run from their schematics.
+
+![Unit array up to Metal3](doc/unit_array_layout.png)
 
 ## Results
 
@@ -96,7 +102,9 @@ Two commands on a fresh machine, from the repository root:
 
 The project needs the `signoff` command installed on the machine. It is the project's sign-off, and only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the pending list, `signoff/pending`, which CI prints.
 
-The other tools are used where the machine image has them: ngspice 45, xschem, Icarus Verilog, Yosys (with read_slang) and the IHP SG13G2 PDK under `$PDK_ROOT`. Debian's tcl, tcllib and gnuplot are installed by `.ci/run`.
+The other tools are used where the machine image has them: ngspice 45, xschem, Magic, Icarus Verilog, Yosys (with read_slang) and the IHP SG13G2 PDK under `$PDK_ROOT`. Debian's tcl, tcllib and gnuplot are installed by `scripts/packages.sh`, which both `make dac` and `.ci/run` call.
+
+Two records are made outside CI: `make corners` runs the shortest bench of each block at the five CI corners and at the seven crossings CI leaves out, into `doc/corners.md`, and `make profile` runs 200 fixed-seed mismatch samples at tt and ff_cold for the INL profile of `doc/unit_sizing.md`.
 
 ## Layout of the repository
 
@@ -106,7 +114,8 @@ The other tools are used where the machine image has them: ngspice 45, xschem, I
 | spice/ | hand-written and typed-out SPICE above the leaves (unit_array, driver_bank, dac_core, kohl_sink) |
 | rtl/ | code_logic in SystemVerilog |
 | bench/ | ngspice testbenches, one deck a bench |
-| scripts/ | measurements (INL and DNL, code errors) and plots, in Tcl |
+| layout/ | Magic scripts that draw the unit array and write its CIF, and the layout plot |
+| scripts/ | measurements (INL and DNL, code errors, layout rules), the finger merge, tables and plots, in Tcl |
 | tests/ | tcltest tests of the measurements, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, unit sizing, design notes |
