@@ -41,8 +41,24 @@ test columns {columns follow the corner order, whatever the log order} -body {
 
 test missed-row {a missed row is listed with its corner, a met one is not} -body {
     set text [document $known]
-    list [string match "*- fs_error_low at tt_wcs*" $text] [string match "*- range_ratio*" $text]
+    list [string match "*- fs_error_low, missed: -6.2 % * at tt_wcs*" $text] [string match "*- range_ratio*" $text]
 } -result {1 0}
+
+test not-measured {a row that gave no value is listed} -body {
+    set text [document [write_log unmeasured.log "supply tt: iavdd_ua=128.8\nrow supply_current, met on the schematic: 128.8 uA (at most 170) at tt\nrow unit_margin, not measured: 12 of 12 runs gave no value: at tt"]]
+    string match "*- unit_margin, not measured: 12 of 12*" $text
+} -result 1
+
+test later-log {a later log's row replaces an earlier one's} -body {
+    set first [write_log first.log "compliance tt: fs_change_pct=0.06\nrow unit_margin, not measured: 1 of 1 runs gave no value: at tt"]
+    set second [write_log second.log "compliance tt: unit_margin_mv=52\nrow unit_margin, met on the schematic: 52 mV (at least 0) at tt"]
+    list [string match "*unit_margin*not measured*" [document $first $second]] \
+        [string match "*unit_margin*not measured*" [document $second $first]]
+} -result {0 1}
+
+test unreadable-row {a row line of another form fails, naming the line} -body {
+    document [write_log odd.log "supply tt: iavdd_ua=128.8\nrow supply_current was fine"]
+} -returnCodes error -match glob -result {*odd.log:2: cannot read the row line*}
 
 test netlist {the header names the netlist signoff reported} -body {
     string match "*run on the schematic.*" [document $known]
