@@ -27,18 +27,19 @@ proc control_pins {} {
 # BENCH LED
 # 1.8 V at 6.4 mA with n = 2 and 10 ohm of series resistance. The series resistance is a
 # resistor of its own: with the diode's own rs, ngspice stopped whole-circuit runs with
-# "timestep too small" at the LED after a one-code step. The 30 pF sits across the whole
-# LED and the junction has none of its own, because 1 pF behind the 10 ohm made a 10 ps
-# pole that stopped a power-up run at ss, 3.6 V, -20 C.
+# "timestep too small" at the LED after a one-code step. The 30 pF sits across the
+# junction, behind the series resistance as in a real LED; across the whole LED, with a
+# junction of no capacitance, it stopped power-up runs at the ss corners in steady state
+# (doc/notes/bench-led-junction.md).
 line "* BENCH LED"
 line ".model bench_led d(is=1.68e-17 n=2)"
 line ".subckt led_load cathode"
 line "vled anode 0 4.0"
+line "rled anode junction 10"
+line "cled junction cathode 30p"
 line "* The LED current is read through vdiode, apart from the capacitor's charging current."
-line "vdiode anode junction 0"
-line "rled junction diode 10"
+line "vdiode junction diode 0"
 line "dled diode cathode bench_led"
-line "cled anode cathode 30p"
 line ".ends led_load"
 line ""
 
