@@ -101,15 +101,18 @@ layout-plot: layout
 
 # RECORDS OUTSIDE CI
 # The mismatch profile: 200 fixed-seed samples of the linearity bench at tt and ff_cold,
-# the low-range INL spread at each code against the unary prediction.
+# the low-range INL spread at each code against the unary prediction. PROFILE_SEED draws
+# another set of samples.
 JOBS ?= 2
 PROFILE_CORNERS := tt ff_cold
+PROFILE_SEED ?=
 
 .PHONY: profile corners
 profile: all
 	@for corner in $(PROFILE_CORNERS); do \
-	    signoff sim signoff/kohl_sink.toml linearity --corner $$corner --samples 200 -j $(JOBS) --out build/profile/$$corner > build/profile_$$corner.log 2>&1 || { tail build/profile_$$corner.log; exit 1; }; \
-	    tclsh scripts/profile.tcl build/profile/$$corner/spec/linearity doc/profile_$$corner.txt doc/profile_$$corner.png || exit 1; \
+	    name=$${corner}$(if $(PROFILE_SEED),_seed$(PROFILE_SEED)); \
+	    signoff sim signoff/kohl_sink.toml linearity --corner $$corner --samples 200 $(if $(PROFILE_SEED),--seed $(PROFILE_SEED)) -j $(JOBS) --out build/profile/$$name > build/profile_$$name.log 2>&1 || { tail build/profile_$$name.log; exit 1; }; \
+	    tclsh scripts/profile.tcl build/profile/$$name/spec/linearity doc/profile_$$name.txt doc/profile_$$name.png || exit 1; \
 	done
 
 # The shortest bench of each block at the five CI corners and at the seven crossings
