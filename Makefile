@@ -121,4 +121,4 @@ CORNER_BENCHES := fullscale linearity compliance stability supply step
 corners: all
 	signoff sim bench/crossings/crossings.toml $(CORNER_BENCHES) --corner $(shell tclsh scripts/corners_table.tcl --corners) --samples 0 -j $(JOBS) --out build/corners > build/corners.log 2>&1 || { tail build/corners.log; exit 1; }
 	signoff sim bench/crossings/crossings.toml startup --corner ss_cold_high --samples 0 -j 1 --out build/corners_startup > build/corners_startup.log 2>&1 || { tail build/corners_startup.log; exit 1; }
-	tclsh scripts/corners_table.tcl build/corners.log build/corners_startup.log > doc/corners.md
+	tclsh scripts/corners_table.tcl build/corners build/corners_startup > doc/corners.md

@@ -233,9 +233,10 @@ scripts.
        ss, 3.6 V, -20 C.
      - serious
      - The bench LED's 1 pF junction capacitance behind its 10 ohm made a
-       10 ps pole. The junction now has none, and the 30 pF across the LED
-       stays.
-     - startup at ss_cold_high (doc/corners.md)
+       10 ps pole, and a junction with no capacitance stopped later runs in
+       steady state. The 30 pF now sits across the junction, behind the
+       series resistance, as in a real LED.
+     - startup at ss_cold_high (doc/corners.md) and at every CI corner
      - met
    * - 7
      - The tails' wire load of 5 fF is low, because the steering pairs sit in

@@ -3,7 +3,7 @@
 # tables of doc/corners.md.
 #
 # Usage: corners_table.tcl --corners    prints the corner list for signoff sim
-#        corners_table.tcl LOG...       writes the document to standard output
+#        corners_table.tcl RUN_FOLDER...  writes the document to standard output
 
 namespace eval corners {
     variable configs {signoff/kohl_sink.limits.toml bench/crossings/crossings.toml}
@@ -27,45 +27,80 @@ proc corners::names {} {
     return $names
 }
 
-# LOG PARSING
-# A bench line reads "BENCH CORNER: name=value, name=value"; a row line reads
-# "row NAME, STATUS on the NETLIST: DETAIL", over every corner of the run. A later log's
-# row replaces an earlier one's.
-proc corners::read_log {path figures_var rows_var netlists_var} {
-    upvar $figures_var figures $rows_var rows $netlists_var netlists
-    if {![file readable $path]} {
-        error "$path: no such log"
-    }
+# RUN PARSING
+# A run is a signoff sim output folder OUT and its log OUT.log. The figures are the
+# "name = value" lines of each deck's run.log under OUT/spec/BENCH/CORNER; a name printed
+# more than once gives its least and greatest. The log's row lines read
+# "row NAME, STATUS on the NETLIST: DETAIL" or "row NAME, not measured: DETAIL", over
+# every corner of the run; a later run's row replaces an earlier one's.
+proc corners::is_number {text} {
+    return [expr {[string is double -strict $text]
+        && ![string match -nocase *nan* $text] && ![string match -nocase *inf* $text]}]
+}
+
+proc corners::read_figures {path bench corner figures_var} {
+    upvar $figures_var figures
     set stream [open $path]
     set number 0
-    set found 0
+    set values {}
     while {[gets $stream line] >= 0} {
         incr number
-        if {[regexp {^(\w+) (\w+): (\w+=.*)$} $line -> bench corner pairs]} {
-            foreach pair [split $pairs ,] {
-                if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]
-                        || ![string is double -strict $value]
-                        || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-                    close $stream
-                    error "$path:$number: cannot read \"$pair\""
-                }
-                dict set figures $bench $name $corner $value
+        if {[regexp {^(\w+)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            if {![is_number $value]} {
+                close $stream
+                error "$path:$number: cannot read \"[string trim $line]\""
             }
-            incr found
-        } elseif {[regexp {^row (\w+), ([a-z ]+?) on the ([^:]+): (.*)$} $line -> row status netlist detail]} {
-            dict set rows $row [list $status $detail]
-            dict set netlists $netlist 1
-        } elseif {[regexp {^row (\w+), (not measured): (.*)$} $line -> row status detail]} {
-            dict set rows $row [list $status $detail]
-        } elseif {[string match "row *" $line]} {
-            close $stream
-            error "$path:$number: cannot read the row line \"$line\""
+            dict lappend values $name $value
         }
     }
     close $stream
-    if {$found == 0} {
-        error "$path: no bench figures"
+    if {[dict size $values] == 0} {
+        error "$path: no figures"
     }
+    dict for {name list} $values {
+        set low [tcl::mathfunc::min {*}$list]
+        set high [tcl::mathfunc::max {*}$list]
+        dict set figures $bench $name $corner [expr {$low == $high ? [list $low] : [list $low $high]}]
+    }
+}
+
+proc corners::read_run {folder figures_var rows_var netlists_var} {
+    upvar $figures_var figures $rows_var rows $netlists_var netlists
+    set log $folder.log
+    if {![file readable $log]} {
+        error "$log: no such log"
+    }
+    set logs [glob -nocomplain [file join $folder spec * * run.log]]
+    if {[llength $logs] == 0} {
+        error "$folder: no run logs under spec/"
+    }
+    foreach path [lsort $logs] {
+        set corner [file tail [file dirname $path]]
+        set bench [file tail [file dirname [file dirname $path]]]
+        read_figures $path $bench $corner figures
+    }
+    set stream [open $log]
+    set number 0
+    while {[gets $stream line] >= 0} {
+        incr number
+        if {[regexp {^row (\w+), ([a-z ]+?) on the ([^:]+): (.*)$} $line -> row status netlist detail]} {
+            dict set rows $row [list $status $detail]
+        } elseif {[regexp {^row (\w+), (not measured): (.*)$} $line -> row status detail]} {
+            dict set rows $row [list $status $detail]
+        } elseif {[regexp {^Not a sign-off\. Schematic of (.*); runs in } $line -> cells]} {
+            if {[string match "* more" $cells]} {
+                close $stream
+                error "$log:$number: the log does not name every block run from its schematic"
+            }
+            foreach cell [split [string map {" and " ", "} $cells] ,] {
+                dict set netlists schematic [string trim $cell] 1
+            }
+        } elseif {[string match "row *" $line]} {
+            close $stream
+            error "$log:$number: cannot read the row line \"$line\""
+        }
+    }
+    close $stream
 }
 
 # DOCUMENT
@@ -73,12 +108,14 @@ proc corners::table {figures rows netlists logs} {
     set names [names]
     set out {}
     lappend out "# Corners" ""
-    if {[dict size $netlists] == 0} {
-        error "no row in the logs says which netlist it ran on"
+    if {![dict exists $netlists schematic]} {
+        error "no log names the blocks run from their schematics"
     }
-    lappend out "Generated by scripts/corners_table.tcl from the logs of the signoff sim runs of `make corners` ([join $logs {, }])." \
-        "Edit the script or rerun the target, not this file. The runs had no mismatch, and signoff" \
-        "reported their rows as run on the [join [lsort [dict keys $netlists]] { and the }]." \
+    set schematic [lsort [dict keys [dict get $netlists schematic]]]
+    lappend out "Generated by scripts/corners_table.tcl from the signoff sim runs of `make corners` ([join $logs {, }])." \
+        "Edit the script or rerun the target, not this file. The runs had no mismatch. signoff ran" \
+        "[join $schematic {, }] from their schematics, as the logs name them, and every" \
+        "other block, the unit array among them, from its extracted layout." \
         "The first five corners are the CI corners. The other seven are the crossings that CI" \
         "leaves out (bench/crossings/crossings.toml)." ""
     foreach bench [lsort [dict keys $figures]] {
@@ -98,7 +135,8 @@ proc corners::table {figures rows netlists logs} {
             set cells {}
             foreach corner $present {
                 if {[dict exists $figures $bench $name $corner]} {
-                    lappend cells [format %.4g [dict get $figures $bench $name $corner]]
+                    set parts [lmap part [dict get $figures $bench $name $corner] {format %.4g $part}]
+                    lappend cells [join $parts " to "]
                 } else {
                     lappend cells "-"
                 }
@@ -129,13 +167,13 @@ proc corners::main {arguments} {
         return
     }
     if {[llength $arguments] == 0} {
-        error "usage: corners_table.tcl --corners | LOG..."
+        error "usage: corners_table.tcl --corners | RUN_FOLDER..."
     }
     set figures {}
     set rows {}
     set netlists {}
     foreach path $arguments {
-        read_log $path figures rows netlists
+        read_run $path figures rows netlists
     }
     puts [table $figures $rows $netlists $arguments]
 }
