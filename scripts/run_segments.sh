@@ -18,43 +18,44 @@ for segment in low_up low_down high_up high_down; do
 done
 : "${SIGNOFF_DIR:?run_segments: SIGNOFF_DIR is not set}"
 
+# Writes DECK's run.sp in FOLDER, with the models, the leaf blocks and any further
+# includes after its title line, and starts ngspice on it in the background.
+pids=()
+start_run() {
+    local deck=$1 folder=$2
+    shift 2
+    {
+        head -n 1 "$deck"
+        echo ".include $SIGNOFF_HEADER"
+        echo ".include $SIGNOFF_NETLIST"
+        for include in "$@"; do
+            echo ".include $include"
+        done
+        tail -n +2 "$deck" | sed "s|\$ROOT|$root|g"
+    } > "$folder/run.sp"
+    (cd "$folder" && exec ngspice -b run.sp > run.log 2>&1) &
+    pids+=($!)
+}
+
 # DECKS
 # The leaf blocks come first, so that ngspice keeps signoff's definitions of them. The
 # co-simulation follows, in a copy that names the compiled logic by a link in the run
 # folder: ngspice lowers the case of a path in sim_args, and an unparsed d_cosim model
 # runs silently with no ports.
-pids=()
 for deck in "${decks[@]}"; do
-    name=$(basename "$deck" .sp)
-    folder="$SIGNOFF_DIR/$name"
+    folder="$SIGNOFF_DIR/$(basename "$deck" .sp)"
     mkdir -p "$folder"
     ln -sf "$root/build/cosim/code_logic.vvp" "$folder/code_logic.vvp"
     sed 's|\$ROOT/build/cosim/code_logic.vvp|./code_logic.vvp|' spice/logic_cosim.spice > "$folder/logic_cosim.spice"
     grep -q 'sim_args=\["./code_logic.vvp"\]' "$folder/logic_cosim.spice" || { echo "run_segments: no d_cosim model in spice/logic_cosim.spice"; exit 1; }
-    {
-        head -n 1 "$deck"
-        echo ".include $SIGNOFF_HEADER"
-        echo ".include $SIGNOFF_NETLIST"
-        echo ".include $folder/logic_cosim.spice"
-        tail -n +2 "$deck" | sed "s|\$ROOT|$root|g"
-    } > "$folder/run.sp"
-    (cd "$folder" && exec ngspice -b run.sp > run.log 2>&1) &
-    pids+=($!)
+    start_run "$deck" "$folder" "$folder/logic_cosim.spice"
 done
 
 # STATIC CORE
 if [ -n "$static" ]; then
-    name=$(basename "$static" .sp)
-    folder="$SIGNOFF_DIR/$name"
+    folder="$SIGNOFF_DIR/$(basename "$static" .sp)"
     mkdir -p "$folder"
-    {
-        head -n 1 "$static"
-        echo ".include $SIGNOFF_HEADER"
-        echo ".include $SIGNOFF_NETLIST"
-        tail -n +2 "$static" | sed "s|\$ROOT|$root|g"
-    } > "$folder/run.sp"
-    (cd "$folder" && exec ngspice -b run.sp > run.log 2>&1) &
-    pids+=($!)
+    start_run "$static" "$folder"
     decks+=("$static")
 fi
 
