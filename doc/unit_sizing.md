@@ -12,7 +12,7 @@ The two terms are independent and each follows Pelgrom area scaling, sigma = A /
 
 sigma_u^2 = (A_beta^2 + (gm/ID)^2 A_VT^2) / (W L)
 
-with the kit's sg13_hv_nmos constants A_VT = 7 mV um and A_beta = 0.5 % um. The cascode adds a negligible share, since its error is divided by the intrinsic gain of the source. In strong inversion gm/ID = 2/V_ov. The low-range unit sits at V_ov of about 0.15 V, which is moderate inversion, so gm/ID is taken from the operating point of each corner rather than from the square law (10.3 /V at tt against 13.3 /V from 2/V_ov).
+with the kit's sg13_hv_nmos constants A_VT = 7 mV um and A_beta = 0.5 % um. The cascode adds a negligible share, since its error is divided by the intrinsic gain of the source. In strong inversion gm/ID = 2/V_ov. The low-range unit sits at V_ov of about 0.15 V, which is moderate inversion, so gm/ID is taken from the operating point of each corner rather than from the square law (10.13 /V at tt from the linearity bench's probe, against 13.3 /V from 2/V_ov).
 
 ## INL of the unary array
 
@@ -36,37 +36,32 @@ Solving the mismatch expression for area gives
 
 W L >= (A_beta^2 + (gm/ID)^2 A_VT^2) / sigma_u^2
 
-At ff_cold the operating point gives gm/ID = 11.5 /V, so (gm/ID) A_VT = 8.0 % um and W L >= 21.7 um^2 for 1.73 %. We take 28.8 um^2 to keep a margin for the gm/ID spread. The W/L of 20 is set by the high range at ss_hot, where the overdrive reaches 0.36 V and the source must stay saturated within the 0.42 V allotted to it; at 1.2 um the source is long enough that its output conductance stays modest at that drain voltage.
+At ff_cold the linearity bench's probe of the unit gives gm/ID = 11.32 /V in the low range (`make corners`, doc/corners.md), so (gm/ID) A_VT = 7.92 % um. The binding row, 99 % of parts within 0.5 LSB at the worst code (sigma_u <= 3.9 %), needs only about 4.2 um^2. The stretch row, all 40 fixed-seed samples within 0.25 LSB with probability 0.9 (sigma_u <= 1.73 %), needs 21.0 um^2. We choose 28.8 um^2 for the stretch row, with a margin for the spread of gm/ID between corners. The W/L of 20 is set by the high range at ss_hot, where the overdrive reaches about 0.36 V and the source must stay saturated within the headroom the unit stack has there. At 1.2 um the source is long enough that its output conductance stays modest at that drain voltage.
 
-## Operating points and predicted sigma_u
+## gm/ID and predicted sigma_u
 
-The numbers below come from schematic operating points of unit_array with range_bias at each corner, with every tail held 50 mV below VSUM.
+The linearity bench probes the unit's gm/ID in each range (a copy of the unit stack on the array's VBN and VCAS, differentiated by a 1 mV step of its gate). The values at every corner are in doc/corners.md, from `make corners` without mismatch. The table gives the mean of the probes over the 200 samples of `make profile` at the two sizing corners, with the sigma_u and mid-code sigma they predict.
 
-| corner | range | gm/ID (1/V) | V_ov (V) | V_DS source (V) | V_dsat (V) | predicted sigma_u |
-|---|---|---|---|---|---|---|
-| tt | low | 10.3 | 0.154 | 0.267 | 0.174 | 1.35 % |
-| tt | high | 5.9 | 0.329 | 0.356 | 0.272 | 0.78 % |
-| ss_hot | low | 9.0 | 0.162 | 0.283 | 0.197 | 1.18 % |
-| ss_hot | high | 5.1 | 0.363 | 0.388 | 0.304 | 0.67 % |
-| ss_cold | low | 11.0 | 0.156 | 0.248 | 0.161 | 1.43 % |
-| ss_cold | high | 6.3 | 0.320 | 0.333 | 0.256 | 0.83 % |
-| sf_cold | low | 11.1 | 0.155 | 0.251 | 0.160 | 1.45 % |
-| sf_cold | high | 6.4 | 0.316 | 0.334 | 0.254 | 0.84 % |
-| ff_cold | low | 11.5 | 0.149 | 0.259 | 0.157 | 1.50 % |
-| ff_cold | high | 6.7 | 0.305 | 0.337 | 0.248 | 0.88 % |
+| corner | gm/ID low range (1/V) | predicted sigma_u | predicted mid-code sigma_INL |
+|---|---|---|---|
+| tt | 10.14 | 1.33 % | 0.053 LSB |
+| ff_cold | 11.32 | 1.48 % | 0.059 LSB |
 
-The predicted mid-code sigma of the low-range INL is 3.97 sigma_u, that is 0.054 LSB at tt and 0.060 LSB at ff_cold.
+The saturation margins of the unit's two devices at IOUT = 1.0 V are printed by the compliance bench (row unit_margin).
 
 ## Check against the mismatch models
 
-We ran the 63 units of unit_array with their gates held at the low-range bias of the corner, using the kit's mismatch sections and five fixed seeds (seed = 1 to 5), and took the spread of the 315 unit currents.
+`make profile` runs the linearity bench on 200 fixed-seed mismatch samples at tt and at ff_cold and compares the spread of the low-range INL at every code with sqrt(k (63 - k) / 63) sigma_u, sigma_u taken from the mean gm/ID of the samples' own probes. The band is the 99 % sampling interval of a standard deviation estimated from 200 samples.
 
-| corner | predicted sigma_u | ngspice sigma_u | 95 % interval of the estimate |
-|---|---|---|---|
-| tt (mos_tt_mismatch) | 1.35 % | 1.29 % | 1.20 % to 1.40 % |
-| ff_cold (mos_ff_mismatch) | 1.50 % | 1.43 % | 1.33 % to 1.56 % |
+| corner, seed | samples | predicted sigma_u | mid-code sigma, measured against predicted | worst code, measured over predicted | codes outside the 99 % band |
+|---|---|---|---|---|---|
+| tt, 1 | 200 | 1.33 % | 0.0591 against 0.0526 LSB | 1.24 at code 24 | 28 of 63, all above |
+| ff_cold, 1 | 200 | 1.48 % | 0.0660 against 0.0587 LSB | 1.24 at code 24 | 28 of 63, all above |
+| tt, 2 | 200 | 1.32 % | 0.0535 against 0.0526 LSB | 1.06 at code 23 | none |
 
-Both predictions fall inside the sampling interval of the simulated spread.
+With seed set 1 the measured spread follows the k (63 - k) shape near the ends, but from code 14 to code 44 it lies 10 to 24 % above the prediction, outside the band of each code. Both corners draw the same random numbers for the same seed, so those two rows are one draw scaled twice, not two checks. Seed set 2 at tt (`make profile PROFILE_CORNERS=tt PROFILE_SEED=2`) lies within 0.95 to 1.06 of the prediction at every code. The sigma estimates of neighbouring codes come from the same samples and move together, so a band for each code is not a band for the whole curve, and a run of codes outside it is less rare than 1 %. The prediction also leaves out the kit's per-device draws of width and length (3 nm each, not scaled with area), a small part of the unit spread. The profile stays on the pending list (mismatch_profile) until a limit on the whole curve is set. The rows at codes 16, 32 and 48 on the first 40 samples of each corner hold the spread to the 99 % band of 40 samples in CI (1.00, 1.14 and 0.98 at every corner in the CI run).
+
+The plots are doc/profile_tt.png and doc/profile_ff_cold.png, and the per-code tables doc/profile_tt.txt and doc/profile_ff_cold.txt. In CI the rows inl_mid_k16, inl_mid_k32 and inl_mid_k48 hold the spread of the normalised INL at three codes to the 99 % band of 40 samples at every corner.
 
 ## Array placement
 

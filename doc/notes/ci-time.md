@@ -40,3 +40,18 @@ several hundred CPU minutes.
   the start-up power-up runs), because with longer steps runs stopped with "timestep too
   small" (doc/notes/bench-transient-cost.md).
 - Result: one whole `.ci/run` held to two cores took 62 minutes, the spec check 3,719 s.
+
+## Second overrun
+
+With the repairs of the full-scale step, the drawn unit array and its rule check, the
+clean-clone CI held to two cores ran far longer than before. Times of single runs, from
+the file times of the run folders:
+
+| bench | before | now | cause |
+|---|---|---|---|
+| linearity, one sample | 8 s | 28 s | the gm/ID probe's four `op` runs each start with gmin stepping (13 s); the two sweeps take 15 s against 8 s |
+| step, one corner | 2.0 min | 7.0 min | maximum step of 1 ns in place of 10 ns (doc/notes/bench-step-led-overshoot.md) |
+
+Not mended yet. The probe can read gm/ID inside the sweeps, from a second probe copy with
+its gate 1 mV higher, with no `op` of its own. The step bench's limit is to be set again
+against the LED capacitance that now sits across the junction.
