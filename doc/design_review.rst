@@ -233,11 +233,11 @@ scripts.
        ss, 3.6 V, -20 C.
      - serious
      - The bench LED's 1 pF junction capacitance behind its 10 ohm made a
-       10 ps pole, and a junction with no capacitance stopped later runs in
-       steady state. The 30 pF now sits across the junction, behind the
-       series resistance, as in a real LED.
+       10 ps pole; without it the run finished. After the step repairs the
+       reference run stops in steady state at four CI corners, with the
+       LED's 30 pF moved across its junction too; not traced yet.
      - startup at ss_cold_high (doc/corners.md) and at every CI corner
-     - met
+     - open, kohl_sink:spec:startup
    * - 7
      - The tails' wire load of 5 fF is low, because the steering pairs sit in
        the driver bank, and the reference sink had no pin capacitance.

@@ -57,41 +57,58 @@ The unit array is drawn in Magic (`make layout`, from `layout/unit_array.tcl`) a
 
 ## Results
 
-Figures from one `bash .ci/run` in a fresh clone on this machine, held to two cores (`taskset -c 0,1`) as on the CI machine; `signoff run signoff/kohl_sink.toml` ended SIGNOFF OPEN. They come from the schematic netlists with estimated wire loads: nothing is extracted yet, and the real-number model does not exist yet. Worst over the five corners unless a row says otherwise.
+Every bench runs the unit array from its extracted layout, with the fingers of each device merged, and the other blocks from their schematics with the estimated wire loads (the netlist column, "extracted array"). Only the unit array is drawn, so no figure is from a fully extracted DAC. The real-number model does not exist yet. Each figure names its run:
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| inl_low, 40 samples a corner | 0.5 LSB | 0.143 LSB | ff_cold | met, 200 of 200 runs |
-| dnl_low, same samples | 0.3 LSB | 0.049 LSB | ff_cold | met |
-| dnl_high, same samples | 0.3 LSB | 0.030 LSB | ff_cold | met |
-| inl_low_stretch | 0.25 LSB | 0.143 LSB | ff_cold | met (stretch) |
-| range_ratio | 3.92 to 4.08 | 3.980 (3.980 to 4.010) | ff_cold | met |
-| fs_error_low | +/-5 % | +0.86 % (-0.59 to +0.86 %) | ff_cold | met |
-| fs_error_high | +/-5 % | +0.36 % (-0.34 to +0.36 %) | ff_cold | met |
-| range ratio and full-scale errors over 40 mismatch samples at tt (own rows) | 3.92 to 4.08, +/-5 % | 3.963 to 4.018, -1.01 to +1.93 % (low), -0.72 to +0.98 % (high) | tt | met |
-| fs_change | 0.5 % | 0.079 % | ff_cold | met |
-| booster_pm_low | 55 deg | 82.4 deg | ff_cold | met |
-| booster_pm_high | 55 deg | 82.6 deg | ff_cold | met |
-| supply_current, tt | 170 uA | 128.8 uA | tt | met |
-| function_sweep, tt | 0 codes | 0 (worst code 0.20 LSB) | tt | met |
-| function_steps | 0 codes | 0 | every corner | met |
-| startup | 0.5 LSB | 5e-5 LSB | sf_cold | met |
-| startup_reference (own row) | +/-5 % of 6.4008 mA | +0.36 % | ff_cold | met |
-| led_unpowered (own row) | 1 uA | 7e-5 uA | ss_hot | met |
-| settle_low, settle_high | 1 us | 0.43 us, 0.27 us | ss_hot | met (stretch) |
-| tail_swing_low, tail_swing_high (own rows) | 0.2 V | 0.025 V, 0.027 V | ss_hot, ff_cold | met |
-| vcas_kick_low, vcas_kick_high (own rows) | 20 mV | 296 mV, 381 mV | ss_hot | missed, pending |
-| vbn_kick_low, vbn_kick_high (own rows) | 20 mV | 55 mV, 84 mV | ss_hot | missed, pending |
-| range_change_peak (own row) | 1.7 mA | 2.29 mA (1.77 to 2.29 mA) | ff_cold | missed, pending |
-| planted fault (a high-range leg that never switches in) | caught | caught | | met |
+- CI: the clean-clone `bash .ci/run` held to two cores (`taskset -c 0,1`), stopped by hand after 60 minutes, once its linearity runs were done, because a run of the start-up bench had shown that its rows would not be measured (below); its linearity figures are used here.
+- corners: `make corners`, the same benches and netlists without mismatch at the five CI corners (and at the seven crossings, in `doc/corners.md`).
+- profile: `make profile`, 200 mismatch samples at tt and at ff_cold (`doc/unit_sizing.md`).
+- dac_sweep sim: `signoff sim signoff/kohl_sink.toml dac_sweep --corner tt`, the whole circuit with its logic.
+- steps sim: `signoff sim signoff/kohl_sink.toml startup dac_steps --corner tt,ss_hot,ss_cold,sf_cold,ff_cold`.
+- unit_array run: `signoff run signoff/unit_array.toml`, which ended SIGNOFF PASS.
 
-The run took 62 minutes of wall time on two cores (signoff's spec check 3,719 s). Wall time of each run in it, with the runs sharing the two cores (median and longest): linearity 0.13 and 0.16 minutes a sample (200 runs), fullscale 0.09 and 0.13 (45), compliance 0.05 and 0.07, stability 0.66 and 0.74, supply 0.97, step 2.0 and 2.3, startup 7.2 and 7.3, dac_steps 5.1 and 6.2, dac_sweep 21.6 (four segments side by side).
+Worst over the five CI corners unless a row says otherwise.
+
+| row | limit | worst | where | netlist | run | status |
+|---|---|---|---|---|---|---|
+| inl_low, 40 samples a corner | 0.5 LSB | 0.191 LSB | ff_cold | extracted array | CI | met |
+| dnl_low, same samples | 0.3 LSB | 0.051 LSB | ff_cold | extracted array | CI | met |
+| dnl_high, same samples | 0.3 LSB | 0.029 LSB | ff_cold | extracted array | CI | met |
+| inl_low_stretch | 0.25 LSB | 0.191 LSB | ff_cold | extracted array | CI | met (stretch) |
+| inl_mid_k16, k32, k48 (own rows, sigma of 40 samples over the prediction) | 0.716 to 1.296 | 1.00, 1.14, 0.98 (the same at every corner, whose samples share their draws) | every corner | extracted array | CI | met |
+| inl_low over 200 samples | 0.5 LSB | 0.183 LSB (tt), 0.204 LSB (ff_cold) | | extracted array | profile | met |
+| range_ratio | 3.92 to 4.08 | 3.977 (3.977 to 4.002) | ff_cold | extracted array | corners | met |
+| fs_error_low | +/-5 % | -1.10 % (-1.10 to +0.46 %) | ss_hot | extracted array | corners | met |
+| fs_error_high | +/-5 % | -1.04 % (-1.04 to -0.12 %) | ss_hot | extracted array | corners | met |
+| fs_change | 0.5 % | 0.080 % | ff_cold | extracted array | corners | met |
+| unit_margin (own row, the smaller device margin at IOUT = 1.0 V) | above 0 | 42.6 mV (13.8 mV at ff, 3.0 V, 85 C) | ss_hot | extracted array | corners | met |
+| booster_pm_low, booster_pm_high | 55 deg | 82.3 deg, 83.4 deg | ff_cold | extracted array | corners | met |
+| supply_current, tt | 170 uA | 128.8 uA | tt | extracted array | corners | met |
+| settle_low, settle_high | 1 us | 0.033 us, 0.094 us | sf_cold, ff_cold | extracted array | corners | met (stretch) |
+| vcas_kick_low, vcas_kick_high (own rows) | 20 mV | 4.9 mV, 18.6 mV | ff_cold | extracted array | corners | met |
+| vbn_kick_low, vbn_kick_high (own rows) | 20 mV | 2.5 mV, 12.5 mV | ff_cold | extracted array | corners | met |
+| up_peak_low, up_peak_high (own rows, LED peak on 0 to 63 over the final level) | 10 % | 0.80 %, 4.34 % | sf_cold, ss_cold | extracted array | corners | met |
+| down_peak_low, down_peak_high (own rows, LED peak on 63 to 0 over the old level) | 10 % | 0.16 %, 0.22 % | ff_cold | extracted array | corners | met |
+| tail_swing_low, tail_swing_high (own rows) | 0.2 V | 0.033 V, 0.088 V | ss_hot | extracted array | corners | met |
+| function_sweep, tt | 0 codes | 0 (worst code 0.21 LSB) | tt | extracted array | dac_sweep sim | met |
+| static_core_difference, tt (own row) | 0.05 LSB | 0.061 LSB | tt, high range code 63 after a range change | extracted array | dac_sweep sim | missed, pending |
+| function_steps | 0 codes | 0 | every corner | extracted array | steps sim | met |
+| range_change_peak (own row) | 1.7 mA | 1.765 mA (1.623 to 1.765 mA) | sf_cold | extracted array | steps sim | missed at sf_cold and ff_cold, pending |
+| range_settle (own row, to 0.5 LSB of code 16 high after code 63 low) | 1 us | 0.127 us (0.085 to 0.127 us) | sf_cold | extracted array | steps sim | met |
+| startup, led_unpowered, startup_reference | 0.5 LSB, 1 uA, +/-5 % | met at ss_hot only | ss_hot | extracted array | steps sim | not measured at four corners, pending |
+| planted faults of the unit array: a tail via moved one pitch (LVS), ties only in the dummy ring (the rule script) | caught | caught, 2 of 2 | | | unit_array run | met |
+| planted fault: a high-range leg that never switches in | caught | not run on this design | | | | open |
+
+The glitch of a full-scale step, printed by the step bench (corners), is -1.49 to -1.76 LSB us on 0 to 63 and +0.43 to +0.60 LSB us on 63 to 0 in the low range, and -0.49 to -0.56 and +0.17 to +0.26 LSB us in the high range. A range change from code 63 low to code 16 high settles to 0.5 LSB of the new level in 0.085 to 0.127 us, and the LED dips to 0.68 to 0.81 mA on the way (dac_steps).
+
+The unit array itself (`signoff run signoff/unit_array.toml`, the unit_array run) ended SIGNOFF PASS, with DRC, LVS, extraction and its array bench (full scale within 0.1 % of 63 replica units at every corner), and the project's rule script finds LU.b at 12.8 um at worst against 20 um and no wide-metal spacing under its limit (`doc/unit_array_layout.md`).
+
+No whole CI run finished on this design. In the stopped run, held to two cores, a linearity sample took 0.47 minutes (median of 200, 0.72 at most), fullscale 0.13, compliance 0.06, stability 0.77 and supply 0.93 minutes, from the file times of its run folders. In the corner and steps runs a step bench took 7.0 minutes a corner, a start-up bench 7.2 and a dac_steps bench 2.0 to 5.4, and the dac_sweep bench 8.0 minutes with its four segments side by side. Together these come to well over an hour on two cores, against 62 minutes before the repairs (`doc/notes/ci-time.md`).
 
 ![Transfer curves at tt](doc/transfer_tt.png)
 
-The transfer curves above are the whole circuit with its logic at tt, from the schematic netlists: every code up and down in both ranges, through the RANGE and CODE pins and the logic in d_cosim, from the dac_sweep run of the CI run above (0 code errors, worst code 0.20 LSB from the run's own full scale). `make dac` draws the same plot from a fresh run.
+The transfer curves above are the whole circuit with its logic at tt, the unit array extracted and the other blocks from their schematics: every code up and down in both ranges, through the RANGE and CODE pins and the logic in d_cosim, from a `signoff sim signoff/kohl_sink.toml dac_sweep --corner tt` run of the present design (0 code errors, worst code 0.21 LSB from the run's own full scale; the worst is code 0 after code 1, where the bench LED's junction goes on discharging its capacitor). `make dac` draws the same plot from a fresh run.
 
-The model, the logic bench and the flow have no bench yet and stand in `signoff/pending`, as do the layout and the parts listed there.
+The model, the logic bench and the flow have no bench yet and stand in `signoff/pending`, as do the other parts listed there.
 
 ## Running it
 

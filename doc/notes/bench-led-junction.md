@@ -1,13 +1,13 @@
-# Bench LED stopping power-up runs
+# Start-up bench stopping in the bench LED
 
 ## What failed
 
-The start-up bench stopped with "timestep too small" in the bench LED at ss, 3.6 V, -20 C, in the run where AVDD comes up first (20 ns step limit). With the output stage and bias repairs of the full-scale step in place, it stopped again at ss_cold, sf_cold and ss at 3.6 V and -20 C, this time in the first run, at 3.6 to 3.8 us, when the output had long settled at 6.36 mA. A shorter step limit (5 ns) stopped at the same instant.
+The start-up bench stopped with "timestep too small" in the bench LED at ss, 3.6 V, -20 C, in the run where AVDD comes up first (20 ns step limit). With the output stage and bias repairs of the full-scale step in place, it stops in its first run instead, the reference run with the supplies present from the start, 2.4 to 3.6 us into it, when the output has long settled at code 63 of the high range. This happens at tt, ss_cold, sf_cold and ff_cold (`signoff sim signoff/kohl_sink.toml startup dac_steps --corner tt,ss_hot,ss_cold,sf_cold,ff_cold`). The bench finishes at ss_hot and at ss, 3.6 V, -20 C.
 
-## Cause
+## What was tried
 
-The LED was a diode with 1 pF of junction capacitance behind its 10 ohm series resistor, and 30 pF across the whole. The 1 pF behind 10 ohm is a 10 ps pole, far below the time step, and it stopped the first runs. Without it, the junction node had no capacitance at all and was held only by the diode's steep exponential and the resistor, and Newton lost that node in steady state at the slow corners.
+- The LED had 1 pF of junction capacitance behind its 10 ohm series resistor, a 10 ps pole far below the time step, and 30 pF across the whole. Removing the 1 pF mended the first case.
+- The 30 pF now sits across the junction, behind the series resistance, as the junction capacitance of a real LED does, and vdiode reads the diode alone. The bench then finished at ss, 3.6 V, -20 C, but not at the four corners above.
+- A step limit of 5 ns in place of 10 ns, and Backward Euler (`maxord=1`) in place of the second-order Gear method, both stopped at the same instant to within 10 ns. A run that ends just before that instant shows every node of the output, the bias and the LED settled.
 
-## Fix
-
-The 30 pF sits across the junction, behind the series resistance, as the junction capacitance of a real LED does, and the junction has no capacitance of its own. vdiode is in series with the diode alone, so the LED current is still read apart from the capacitor's current. The start-up bench then finished at ss, 3.6 V, -20 C (`make corners`, doc/corners.md), and at every CI corner in the CI run.
+The failure does not follow the integration method or the step, so it is not yet traced. The start-up rows stay on the pending list.
