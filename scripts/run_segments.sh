@@ -11,8 +11,9 @@ set -euo pipefail
 prefix=$1
 static=${2:-}
 root=$(pwd)
+segments=(low_up low_down high_up high_down)
 decks=()
-for segment in low_up low_down high_up high_down; do
+for segment in "${segments[@]}"; do
     [ -f "${prefix}_$segment.sp" ] || { echo "run_segments: segment deck ${prefix}_$segment.sp is missing"; exit 1; }
     decks+=("${prefix}_$segment.sp")
 done
@@ -73,12 +74,12 @@ for index in "${!pids[@]}"; do
     fi
 done
 [ "$status" -eq 0 ] || exit 1
-for segment in low_up low_down high_up high_down; do
+for segment in "${segments[@]}"; do
     cat "$SIGNOFF_DIR/$(basename "$prefix")_$segment/samples.txt"
 done > "$SIGNOFF_DIR/samples.txt"
 tclsh scripts/code_errors.tcl "$SIGNOFF_DIR/samples.txt" sweep
 if [ -n "$static" ]; then
-    for segment in low_up low_down high_up high_down; do
+    for segment in "${segments[@]}"; do
         cat "$SIGNOFF_DIR/$(basename "$prefix")_$segment/samples_pin.txt"
     done > "$SIGNOFF_DIR/samples_pin.txt"
     folder="$SIGNOFF_DIR/$(basename "$static" .sp)"
