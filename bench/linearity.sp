@@ -2,9 +2,11 @@ kohl-sink linearity: code ramp in both ranges, IOUT held at 2.0 V
 .include ../spice/dac_analog.spice
 .include fixture.spice
 * A 1 Tohm shunt on every node lets the operating point converge at code 0, where SUM
-* floats and the booster rails; it moves the output by less than 1e-7 LSB.
-.option rshunt=1e12 klu
-.param vddl=1.2 rangebit=0
+* floats and the booster rails; it moves the output by less than 1e-7 LSB. The first
+* point of each sweep goes straight to gmin stepping (noopiter): the plain Newton attempt
+* before it never converged here and cost 1.3 s of each sweep.
+.option rshunt=1e12 klu noopiter
+.param vddl=1.2
 
 * SUPPLIES AND LOAD
 vavdd avdd 0 {vdd}
@@ -18,7 +20,7 @@ xref iref ref_sink
 * It ends at code -1, which the static core takes as code 0: that last point serves the
 * probe below and is not written to the sweep file.
 vcode code 0 0
-vrange range 0 {rangebit}
+vrange range 0 0
 xdut code range iout iref avdd dvdd gate gate static_core
 
 * UNIT GM/ID PROBE
@@ -49,8 +51,7 @@ wrdata sweep_low.txt sink
 let fs_low = sink[0]
 set fs_low = "$&fs_low"
 
-alterparam rangebit=1
-reset
+alter vrange dc=1
 dc vcode 63 -1 -1
 let last = length(v(code)) - 2
 let gmid_high = ln(i(vprobe)[last + 1] / i(vprobe)[last]) / 1e-3
