@@ -29,14 +29,18 @@ proc control_pins {} {
 # resistor of its own: with the diode's own rs, ngspice stopped whole-circuit runs with
 # "timestep too small" at the LED after a one-code step. The 30 pF sits across the
 # junction, behind the series resistance as in a real LED; across the whole LED, with a
-# junction of no capacitance, it stopped power-up runs at the ss corners in steady state
-# (doc/notes/bench-led-junction.md).
+# junction of no capacitance, it stopped power-up runs at the ss corners in steady state.
+# The 1 Gohm across the junction is a real LED's leakage: without it, while the sink is
+# off (the late-reference power-up), the cathode's level hung on picoamperes of diode and
+# drain leakage and the start-up runs stopped with "timestep too small" at the cold
+# corners (doc/notes/bench-led-junction.md). It carries 2 nA at 2 V, outside vdiode.
 line "* BENCH LED"
 line ".model bench_led d(is=1.68e-17 n=2)"
 line ".subckt led_load cathode"
 line "vled anode 0 4.0"
 line "rled anode junction 10"
 line "cled junction cathode 30p"
+line "rleak junction cathode 1g"
 line "* The LED current is read through vdiode, apart from the capacitor's charging current."
 line "vdiode junction diode 0"
 line "dled diode cathode bench_led"

@@ -2,7 +2,11 @@ kohl-sink start-up: code 63 high range after each power-up order
 .include ../spice/dac_core.spice
 .include fixture.spice
 .param vddl=1.2
-.option method=gear reltol=1e-3 klu
+* 10 fF on every node stands for the wiring that the schematics lack. Without it, the
+* power-up runs stopped with "timestep too small" at ss_cold, sf_cold and ff_cold while
+* the supplies ramp; with it they finish there and at tt, and the late-reference run
+* still stops at ss_hot (doc/notes/bench-led-junction.md).
+.option cshunt=10f method=gear reltol=1e-3 klu
 
 * POWER-UP TIMES
 * Reference run: supplies and reference present from the start (the *_from parameters

@@ -1,13 +1,37 @@
-# Start-up bench stopping in the bench LED
+# Start-up bench stopping with "timestep too small"
 
 ## What failed
 
-The start-up bench stopped with "timestep too small" in the bench LED at ss, 3.6 V, -20 C, in the run where AVDD comes up first (20 ns step limit). With the output stage and bias repairs of the full-scale step in place, it stops in its first run instead, the reference run with the supplies present from the start, 2.4 to 3.6 us into it, when the output has long settled at code 63 of the high range. This happens at tt, ss_cold, sf_cold and ff_cold (`signoff sim signoff/kohl_sink.toml startup dac_steps --corner tt,ss_hot,ss_cold,sf_cold,ff_cold`). The bench finishes at ss_hot and at ss, 3.6 V, -20 C.
+The start-up bench stopped with "timestep too small" in the bench LED at ss, 3.6 V, -20 C, in the run where AVDD comes up first (20 ns step limit). With the output stage and bias repairs of the full-scale step in place, it stopped at tt, ss_cold, sf_cold and ff_cold (`signoff sim signoff/kohl_sink.toml startup --corner tt,ss_hot,ss_cold,sf_cold,ff_cold`) and finished at ss_hot and at ss, 3.6 V, -20 C.
 
-## What was tried
+## First trials
+
+These read the failing instant as one of the reference run, in which the output has long settled at code 63 of the high range. That reading was wrong (see below).
 
 - The LED had 1 pF of junction capacitance behind its 10 ohm series resistor, a 10 ps pole far below the time step, and 30 pF across the whole. Removing the 1 pF mended the first case.
 - The 30 pF now sits across the junction, behind the series resistance, as the junction capacitance of a real LED does, and vdiode reads the diode alone. The bench then finished at ss, 3.6 V, -20 C, but not at the four corners above.
-- A step limit of 5 ns in place of 10 ns, and Backward Euler (`maxord=1`) in place of the second-order Gear method, both stopped at the same instant to within 10 ns. A limit of 2 ns in the reference run and 5 ns in the power-up runs finished at tt and ff_cold, but stopped at ss_cold and sf_cold at the same instant as before, and took three times as long. A junction capacitance of 1 pF beside the 30 pF, or a 1 Tohm shunt on every node, each finished at tt (the shunt at ss_cold too) and stopped at the cold corners. A run that ends just before that instant shows every node of the output, the bias and the LED settled.
+- A step limit of 5 ns, Backward Euler (`maxord=1`), a 2 ns / 5 ns limit, 1 pF of junction capacitance beside the 30 pF, and a 1 Tohm shunt on every node: each finished at one or two corners and stopped at the others.
 
-The failure does not follow the integration method or the step, so it is not yet traced. The start-up rows stay on the pending list.
+## What the run logs show
+
+The reference run always finishes. The stops are in the power-up runs, while the supplies ramp or with the reference still off: at tt the late-reference run stopped at 2.768 us, with AVDD at 1.82 V, the sink off, the LED carrying 2.9 pA and its cathode (IOUT) at 3.39 V. A copy of that run ending 10 ns before the stop shows no node moving faster than 30 mV/us.
+
+The element that the message names is not the cause. A copy of the ff_cold late-reference run with a 300 ohm resistor in place of the LED diode stopped at the same instant to within 2 ns, naming the LED's junction node. At ff_cold the stop came as the 63 drivers' level shifters flip together (node b falling at 1.4 V/us, AVDD at 1.91 V, DVDD at 0.64 V), but that is one corner's run.
+
+## Changes and the corners they cover
+
+Each is a whole start-up bench at the five CI corners unless it says otherwise.
+
+| change | finishes at | stops at |
+|---|---|---|
+| before | ss_hot | tt, ss_cold, sf_cold, ff_cold |
+| 1 Gohm across the LED junction (a real LED's leakage) | tt, ss_hot | ss_cold, sf_cold, ff_cold |
+| that, and 10 fF on every node (`cshunt`) | tt, ss_cold, sf_cold, ff_cold | ss_hot |
+| that, with 5 fF | ss_cold | tt, ss_hot, sf_cold, ff_cold |
+| that, with 20 fF | tt, ss_hot, ss_cold, ff_cold | sf_cold |
+| 10 fF and `itl4=100` | tt, ss_cold, sf_cold, ff_cold | ss_hot, at the same instant |
+| 1 Gohm only, and 1 Mohm from the out_stage replica node `rep` to AVSS | tt | ss_hot, ss_cold, sf_cold, ff_cold |
+
+Late-reference runs alone, ff_cold and ss_cold: `rshunt` of 1 Gohm finished at ff_cold only, 10 Gohm at neither; the Sparse solver in place of KLU, `gmin=1e-10` and the trapezoidal method did not mend ff_cold.
+
+The stop moves with every small change and follows no one of them, so its cause is still not traced. The bench keeps the 1 Gohm leakage, which a real LED has and whose 2 nA at 2 V lies outside vdiode (1e-4 LSB of the low range), and the 10 fF, which stands for the wiring that the schematics lack and gives the most corners. The start-up rows are measured at tt, ss_cold, sf_cold and ff_cold and stay on the pending list for ss_hot.

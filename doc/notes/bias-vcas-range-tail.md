@@ -13,3 +13,7 @@ This was traced with a probe run of the segment's deck that wrote out VCAS, VBN,
 ## Fix
 
 Not mended yet. The range_settle row (0.5 LSB in 1 us) holds at 0.12 us, but the last 0.06 LSB takes about 2 us. A packet sized to the whole step would leave a residue that moves with AVDD, since the kick swings from rail to rail, so a larger packet alone does not close it at every corner. The row stays on the pending list.
+
+## Attempts
+
+1. Twice the VCAS replica current at the same current densities (the four 2.5 uA legs to 5 uA, the fixed 10 uA into cas_low to 20 uA, Mctop and Mcbot twice as wide), so that VCAS keeps its level and its node conductance doubles. dac_sweep at tt gave 0.0631 LSB at the same sample, worse than 0.0605, with the worst full-scale error of the sweep at -1.93 % against -0.61 % and 148.8 uA of supply current at tt (supply bench) against 128.8 uA. Not kept. That the error did not fall with a faster VCAS node says the slow replica is not the whole cause.
