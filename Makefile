@@ -107,7 +107,7 @@ JOBS ?= 2
 PROFILE_CORNERS := tt ff_cold
 PROFILE_SEED ?=
 
-.PHONY: profile corners
+.PHONY: profile corners range-tail
 profile: all
 	@for corner in $(PROFILE_CORNERS); do \
 	    name=$${corner}$(if $(PROFILE_SEED),_seed$(PROFILE_SEED)); \
@@ -122,3 +122,12 @@ corners: all
 	signoff sim bench/crossings/crossings.toml $(CORNER_BENCHES) --corner $(shell tclsh scripts/corners_table.tcl --corners) --samples 0 -j $(JOBS) --out build/corners > build/corners.log 2>&1 || { tail build/corners.log; exit 1; }
 	signoff sim bench/crossings/crossings.toml startup --corner ss_cold_high --samples 0 -j 1 --out build/corners_startup > build/corners_startup.log 2>&1 || { tail build/corners_startup.log; exit 1; }
 	tclsh scripts/corners_table.tcl build/corners build/corners_startup > doc/corners.md
+
+# The reference and bias levels after the range change that opens the high-range down
+# segment of the whole-circuit sweep at tt, into doc/range_tail_tt.txt.
+# signoff sim exits 1 while static_core_difference is missed; the record is made all
+# the same, once the bench has given its figures.
+range-tail: all
+	-signoff sim signoff/kohl_sink.toml dac_sweep --corner tt -j $(JOBS) --out build/range_tail > build/range_tail.log 2>&1
+	@grep -q '^dac_sweep tt: code_errors=' build/range_tail.log || { tail build/range_tail.log; exit 1; }
+	bash scripts/range_tail_probe.sh build/range_tail/spec/dac_sweep/tt doc/range_tail_tt.txt

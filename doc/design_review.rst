@@ -234,10 +234,13 @@ scripts.
      - serious
      - The bench LED's 1 pF junction capacitance behind its 10 ohm made a
        10 ps pole; without it the run finished. After the step repairs the
-       reference run stops in steady state at four CI corners, with the
-       LED's 30 pF moved across its junction too; not traced yet.
+       power-up runs (not the reference run) stopped while the supplies
+       ramp. The bench LED now has 1 Gohm of junction leakage and the deck
+       10 fF on every node for the wiring: the bench finishes at four CI
+       corners and still stops at ss_hot; the stop moves with every small
+       change and is not traced (doc/notes/bench-led-junction.md).
      - startup at ss_cold_high (doc/corners.md) and at every CI corner
-     - open, kohl_sink:spec:startup
+     - open at ss_hot, kohl_sink:spec:startup
    * - 7
      - The tails' wire load of 5 fF is low, because the steering pairs sit in
        the driver bank, and the reference sink had no pin capacitance.
@@ -266,4 +269,4 @@ scripts.
      - The whole-circuit sweep also sweeps the static core at tt and compares
        them code by code.
      - dac_sweep: static_core_difference
-     - open, kohl_sink:spec:static_core_difference
+     - met within 0.002 LSB where no range change precedes a sample; 0.0605 LSB after one, from the reference pin's tail (doc/notes/bias-reference-range-tail.md), open, kohl_sink:spec:static_core_difference
