@@ -3,7 +3,9 @@ kohl-sink booster stability: loop gain by Tian's method at codes 1, 8 and 63 in 
 .include fixture.spice
 * A 1 Tohm shunt on every node lets the operating point converge at code 0, where SUM
 * floats and the booster rails; it moves the output by less than 1e-7 LSB.
-.option rshunt=1e12 klu
+* The Sparse solver, not KLU: with KLU the operating point at code 1 of the low range
+* failed at ff_cold (gmin and source stepping both), and Sparse finds it.
+.option rshunt=1e12 sparse
 .param vddl=1.2 rangebit=0 codev=1 u=1
 
 * SUPPLIES AND LOAD
