@@ -840,14 +840,14 @@ C {lab_pin.sym} 2200 2430 0 1 {name=l256 lab=avss}
 T {10 pF holds VGOFF within about 0.13 V while 63 dump gates (about 1.3 pC) rise at once} 2260 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2200 2700 0 0 {name=Ccas
 model=cap_cmim
-w=164e-6
-l=164e-6
+w=172e-6
+l=172e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 2200 2670 0 1 {name=l257 lab=vcas}
 C {lab_pin.sym} 2200 2730 0 1 {name=l258 lab=avss}
-T {40 pF takes the kick of 63 cascode gate-drain capacitances when the tails step from their code-zero level; a buffer is too slow for it} 2260 2690 0 0 0.2 0.2 {}
+T {44 pF takes the kick of 63 cascode gate-drain capacitances when the tails step from their code-zero level; a buffer is too slow for it; 40 pF gave 20.4 mV at ff_cold} 2260 2690 0 0 0.2 0.2 {}
 T {RANGE-EDGE CHARGE PACKET} 0 4200 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 4340 0 0 {name=Mkp
 l=0.45u
