@@ -186,7 +186,7 @@ scripts.
        cascode, one LSB through MC / 63, instead of SUM, so it holds the
        full-scale gate level in its own loop with no switch on the gate.
        The replica's drain sits on a PMOS diode near the cascode's drain
-       level, and VCAS gets 40 pF of MIM capacitance. The step bench starts the step
+       level, and VCAS gets 44 pF of MIM capacitance. The step bench starts the step
        from the operating point at code 0.
      - step: vcas_kick_low/high, vbn_kick_low/high, step_peak_up_low/high
      - met

@@ -51,3 +51,16 @@ Two further trials at tt were run on copies of the dac_steps deck and not kept:
 Both effects come from switching the legs at the cascode gate, which hangs on the IREF
 pin. A cascode gate node of their own, away from the pin, together with a small packet
 on vbp is the next thing to try.
+
+## Fix
+
+The IREF loop's recovery is set by its conductance against the pin's 10 pF, and Rin
+divides it: with the input diode's gm, the node sees about gm / (1 + gm Rin). Rin
+halved from 22 kohm to 11 kohm (the input cascode's gate now 0.11 V below vbp, the pin
+about AVDD - 1.2 V) makes the IREF node about 2.5 times faster. range_change_peak then
+read 1.608 to 1.680 mA over the five CI corners with 40 pF on VCAS, and 1.676 mA at
+sf_cold and 1.658 mA at ff_cold with the 44 pF that VCAS now carries
+(`signoff sim signoff/kohl_sink.toml step dac_steps --corner ff_cold,sf_cold`). The same
+change mends the static-core difference (doc/notes/bias-reference-range-tail.md). With
+40 pF the VCAS kick of the high-range full-scale step read 20.4 mV at ff_cold against
+our 20 mV row, with 11 or 16 kohm alike, so VCAS has 44 pF: 18.9 mV.

@@ -14,10 +14,10 @@ A first reading put the tail on VCAS, which the range-edge packet moves most of 
 - The legs' mirror gate vbp follows it, 0.15 mV above its level at 3.5 us at the first sample, so the legs carry about 0.15 % too little and VBN sits 0.08 mV low. With gm/ID of about 10 at the unit source that is 0.08 % of the unit current, 0.05 LSB at code 63.
 - VCAS is still 1.1 mV low at the first sample. The unit sources and the master share it as their cascode gate, so it moves both alike and is not the cause.
 
-## Attempts
+## Attempts and fix
 
 1. Twice the VCAS replica current at the same current densities (the four 2.5 uA legs to 5 uA, the fixed 10 uA into cas_low to 20 uA, Mctop and Mcbot twice as wide), so that VCAS keeps its level and its node conductance doubles. dac_sweep at tt gave 0.0631 LSB at the same sample, worse than 0.0605, with the worst full-scale error of the sweep at -1.93 % against -0.61 % and 148.8 uA of supply current at tt (supply bench) against 128.8 uA. Not kept.
 
-## Next
+2. Rin halved from 22 kohm to 11 kohm, so that the IREF node, which sees about gm / (1 + gm Rin) of the input diode against its 10 pF, returns about 2.5 times faster. dac_sweep at tt gave 0.0215 LSB with 40 pF on VCAS. Kept, with 44 pF on VCAS (doc/notes/bias-range-charge-packet.md); the figure of the kept design is in the README results.
 
-The charge that the range switch pushes into IREF, or the impedance of the reference input against its 10 pF, is what to mend. The range-change peak has the same origin (doc/notes/bias-range-charge-packet.md). The row stays on the pending list.
+The range-change peak had the same origin (doc/notes/bias-range-charge-packet.md).
