@@ -118,9 +118,13 @@ profile: all
 # The shortest bench of each block at the five CI corners and at the seven crossings
 # that CI leaves out, without mismatch, into doc/corners.md.
 CORNER_BENCHES := fullscale linearity compliance stability supply step
+# signoff sim exits 1 where a row is missed at a crossing; the table is made all the
+# same and shows the figure, once the benches have given their rows.
 corners: all
-	signoff sim bench/crossings/crossings.toml $(CORNER_BENCHES) --corner $(shell tclsh scripts/corners_table.tcl --corners) --samples 0 -j $(JOBS) --out build/corners > build/corners.log 2>&1 || { tail build/corners.log; exit 1; }
-	signoff sim bench/crossings/crossings.toml startup --corner ss_cold_high --samples 0 -j 1 --out build/corners_startup > build/corners_startup.log 2>&1 || { tail build/corners_startup.log; exit 1; }
+	-signoff sim bench/crossings/crossings.toml $(CORNER_BENCHES) --corner $(shell tclsh scripts/corners_table.tcl --corners) --samples 0 -j $(JOBS) --out build/corners > build/corners.log 2>&1
+	@grep -q '^row ' build/corners.log || { tail build/corners.log; exit 1; }
+	-signoff sim bench/crossings/crossings.toml startup --corner ss_cold_high --samples 0 -j 1 --out build/corners_startup > build/corners_startup.log 2>&1
+	@grep -q '^startup ss_cold_high: ' build/corners_startup.log || { tail build/corners_startup.log; exit 1; }
 	tclsh scripts/corners_table.tcl build/corners build/corners_startup > doc/corners.md
 
 # The reference and bias levels after the range change that opens the high-range down

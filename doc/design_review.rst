@@ -199,7 +199,7 @@ scripts.
        both ends on SUM, driven at the same instant by the level shifter that
        drives gon. gon stays at AVDD.
      - step: step_peak_down_low/high; dac_steps: range_change_peak
-     - met for the step peaks; range_change_peak open, kohl_sink:spec:range_change_peak
+     - met; range_change_peak met since Rin is 11 kohm (doc/notes/bias-range-charge-packet.md)
    * - 3
      - After a range change VBN moves 0.76 to 0.94 V on 30 uA of added leg
        current, and the LED stays under 1.5 mA for 105 ns at tt. No document
@@ -210,7 +210,7 @@ scripts.
        edge at AVDD swing rather than from capacitors precharged to the
        level difference; the bias loops correct the rest.
      - dac_steps: range_change_settle, dip printed
-     - met for the settling; the peak stays open with case 2
+     - met
    * - 4
      - The unit cascode has 3.8 mV of saturation margin at ss_hot in the high
        range, the source 84 mV.
@@ -237,8 +237,9 @@ scripts.
        power-up runs (not the reference run) stopped while the supplies
        ramp. The bench LED now has 1 Gohm of junction leakage and the deck
        10 fF on every node for the wiring: the bench finishes at four CI
-       corners and still stops at ss_hot; the stop moves with every small
-       change and is not traced (doc/notes/bench-led-junction.md).
+       corners and still stops at ss_hot, as the 63 level shifters, which
+       come up in the state opposite to reset, flip together when DVDD
+       reaches 0.70 V (doc/notes/bench-led-junction.md).
      - startup at ss_cold_high (doc/corners.md) and at every CI corner
      - open at ss_hot, kohl_sink:spec:startup
    * - 7
@@ -269,4 +270,4 @@ scripts.
      - The whole-circuit sweep also sweeps the static core at tt and compares
        them code by code.
      - dac_sweep: static_core_difference
-     - met within 0.002 LSB where no range change precedes a sample; 0.0605 LSB after one, from the reference pin's tail (doc/notes/bias-reference-range-tail.md), open, kohl_sink:spec:static_core_difference
+     - met since Rin is 11 kohm; it read 0.0605 LSB after a range change before, from the reference pin's slow return (doc/notes/bias-reference-range-tail.md)

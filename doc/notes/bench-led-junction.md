@@ -34,4 +34,10 @@ Each is a whole start-up bench at the five CI corners unless it says otherwise.
 
 Late-reference runs alone, ff_cold and ss_cold: `rshunt` of 1 Gohm finished at ff_cold only, 10 Gohm at neither; the Sparse solver in place of KLU, `gmin=1e-10` and the trapezoidal method did not mend ff_cold.
 
-The stop moves with every small change and follows no one of them, so its cause is still not traced. The bench keeps the 1 Gohm leakage, which a real LED has and whose 2 nA at 2 V lies outside vdiode (1e-4 LSB of the low range), and the 10 fF, which stands for the wiring that the schematics lack and gives the most corners. The start-up rows are measured at tt, ss_cold, sf_cold and ff_cold and stay on the pending list for ss_hot.
+The stop moves with every small change. The bench keeps the 1 Gohm leakage, which a real LED has and whose 2 nA at 2 V lies outside vdiode (1e-4 LSB of the low range), and the 10 fF, which stands for the wiring that the schematics lack and gives the most corners. The start-up rows are measured at tt, ss_cold, sf_cold and ff_cold and stay on the pending list for ss_hot.
+
+## Traced at ss_hot
+
+With Rin at 11 kohm and 44 pF on VCAS, the stop at ss_hot is the one that stays put: 3.351 us into the late-reference run of the whole bench, 2.937 us in a copy of that run alone, the same in every repeat. A copy of the lone run that ends 0.5 ns before the stop shows what happens there. Every driver's level shifter came up with the supply in the state opposite to reset: its node b rose with AVDD and a stayed near 0.3 V, because the cross-coupled PMOS pair decides the state while DVDD is too low for the pull-downs. When DVDD reaches 0.70 V (AVDD 1.76 V), the reset path (s at DVDD, the pull-down and its cascode on b) overcomes the pair, and all 63 level shifters flip together, b falling at 5.9 V/us. ngspice stops in that flip. At ff_cold the stop of the first trials fell on the same flip (b falling at 1.4 V/us, AVDD 1.91 V, DVDD 0.64 V). While DVDD is low the power guard holds every gon low, so the wrong state reaches no switch: where the bench finishes, the LED carries at most 0.2 pA with DVDD at 0 (led_unpowered).
+
+The next thing to try is in the circuit, not the bench: a level shifter that powers up in its reset state (a small capacitor from a to AVDD and from b to AVSS, or a skew of the cross-coupled pair), so that no flip comes with DVDD. That also makes the drivers' power-up state a property of the design rather than of the ramp.

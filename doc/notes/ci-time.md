@@ -55,3 +55,35 @@ the file times of the run folders:
 Not mended yet. The probe can read gm/ID inside the sweeps, from a second probe copy with
 its gate 1 mV higher, with no `op` of its own. The step bench's limit is to be set again
 against the LED capacitance that now sits across the junction.
+
+## Third pass
+
+- The gm/ID probe reads its 1 mV step at the sweep's last point, code -1, which the
+  static core takes as code 0, with no `op` of its own; each sweep's first point goes
+  straight to gmin stepping (`noopiter`), and the range is set by its source without a
+  reload. One linearity run alone took 13.2 s against 27.8 s, with the same figures to
+  the last printed digit except gm/ID (10.099 against 10.130 at tt, the two `op` runs
+  and the sweep converging to within reltol of each other).
+- The full-scale mismatch rows read the code-63 points of the linearity sweeps of the
+  same samples, so the full-scale bench runs once a corner instead of 40 times.
+- The step bench keeps its 1 ns limit. With the LED capacitance across the junction, 2 ns
+  still reported a 3.6 % up-peak in the low range at tt and 5 ns 9.9 %, against 0.4 % at
+  1 ns, and 5 ns saved only a quarter of the run (3.4 against 4.5 minutes alone).
+
+Times from the clean-clone CI run on the design before the Rin change, held to two cores
+(`taskset -c 0,1`), from the file times of its run folders; two runs share the two cores
+at a time, so the sum of the single runs is about twice the wall time:
+
+| bench | runs | median minutes a run | sum |
+|---|---|---|---|
+| linearity | 200 | 0.24 | 48.4 |
+| startup | 5 | 9.16 | 43.7 |
+| step | 5 | 7.21 | 31.6 |
+| dac_sweep | 1 | 24.65 (four segments and the static core) | 24.7 |
+| dac_steps | 5 | 4.82 | 24.5 |
+| stability | 5 | 0.75 | 4.1 |
+| supply, fullscale, compliance | 1, 5, 5 | 0.67, 0.12, 0.06 | 1.6 |
+
+The whole `.ci/run` took 5,637 s (94 minutes), the spec check 5,569 s: under CI's 120
+minutes, over the 60 minutes aimed at. The start-up, step and whole-circuit benches are
+the transient runs left to shorten.
