@@ -59,12 +59,10 @@ The unit array is drawn in Magic (`make layout`, from `layout/unit_array.tcl`) a
 
 Every bench runs the unit array from its extracted layout, with the fingers of each device merged, and the other blocks from their schematics with the estimated wire loads (the netlist column, "extracted array"). Only the unit array is drawn, so no figure is from a fully extracted DAC. The real-number model does not exist yet. Each figure names its run:
 
-- CI: the clean-clone `bash .ci/run` held to two cores (`taskset -c 0,1`), stopped by hand after 60 minutes, once its linearity runs were done, because a run of the start-up bench had shown that its rows would not be measured (below); its linearity figures are used here.
-- corners: `make corners`, the same benches and netlists without mismatch at the five CI corners (and at the seven crossings, in `doc/corners.md`).
-- profile: `make profile`, 200 mismatch samples at tt and at ff_cold (`doc/unit_sizing.md`).
-- dac_sweep sim: `signoff sim signoff/kohl_sink.toml dac_sweep --corner tt`, the whole circuit with its logic.
-- steps sim: `signoff sim signoff/kohl_sink.toml startup dac_steps --corner tt,ss_hot,ss_cold,sf_cold,ff_cold`.
-- unit_array run: `signoff run signoff/unit_array.toml`, which ended SIGNOFF PASS.
+- CI: the clean-clone `bash .ci/run` of commit b480a38, held to two cores (`taskset -c 2,3`), with an empty HOME; it ended SIGNOFF OPEN for kohl_sink (every failure on the pending list) and SIGNOFF PASS for unit_array, exit 0, in 5,512 s.
+- corners: `make corners`, the same benches and netlists without mismatch at the five CI corners and at the seven crossings, in `doc/corners.md`.
+- profile: `make profile`, 200 mismatch samples at tt and at ff_cold (`doc/unit_sizing.md`), run on the design before Rin was halved and VCAS got 44 pF; neither change moves a unit's DC current by more than the 0.1 % of the full-scale rows below, and the profile was not run again.
+- unit_array run: `signoff run signoff/unit_array.toml`, part of CI, SIGNOFF PASS.
 
 Worst over the five CI corners unless a row says otherwise.
 
@@ -74,39 +72,41 @@ Worst over the five CI corners unless a row says otherwise.
 | dnl_low, same samples | 0.3 LSB | 0.051 LSB | ff_cold | extracted array | CI | met |
 | dnl_high, same samples | 0.3 LSB | 0.029 LSB | ff_cold | extracted array | CI | met |
 | inl_low_stretch | 0.25 LSB | 0.191 LSB | ff_cold | extracted array | CI | met (stretch) |
-| inl_mid_k16, k32, k48 (own rows, sigma of 40 samples over the prediction) | 0.716 to 1.296 | 1.00, 1.14, 0.98 (the same at every corner, whose samples share their draws) | every corner | extracted array | CI | met |
+| inl_mid_k16, k32, k48 (own rows, sigma of 40 samples over the prediction) | 0.716 to 1.296 | 1.00, 1.15, 0.98 | tt | extracted array | CI | met |
 | inl_low over 200 samples | 0.5 LSB | 0.183 LSB (tt), 0.204 LSB (ff_cold) | | extracted array | profile | met |
-| range_ratio | 3.92 to 4.08 | 3.977 (3.977 to 4.002) | ff_cold | extracted array | corners | met |
-| fs_error_low | +/-5 % | -1.10 % (-1.10 to +0.46 %) | ss_hot | extracted array | corners | met |
-| fs_error_high | +/-5 % | -1.04 % (-1.04 to -0.12 %) | ss_hot | extracted array | corners | met |
-| fs_change | 0.5 % | 0.080 % | ff_cold | extracted array | corners | met |
-| unit_margin (own row, the smaller device margin at IOUT = 1.0 V) | above 0 | 42.6 mV (13.8 mV at ff, 3.0 V, 85 C) | ss_hot | extracted array | corners | met |
-| booster_pm_low, booster_pm_high | 55 deg | 82.3 deg, 83.4 deg | ff_cold | extracted array | corners | met |
-| supply_current, tt | 170 uA | 128.8 uA | tt | extracted array | corners | met |
-| settle_low, settle_high | 1 us | 0.033 us, 0.094 us | sf_cold, ff_cold | extracted array | corners | met (stretch) |
-| vcas_kick_low, vcas_kick_high (own rows) | 20 mV | 4.9 mV, 18.6 mV | ff_cold | extracted array | corners | met |
-| vbn_kick_low, vbn_kick_high (own rows) | 20 mV | 2.5 mV, 12.5 mV | ff_cold | extracted array | corners | met |
-| up_peak_low, up_peak_high (own rows, LED peak on 0 to 63 over the final level) | 10 % | 0.80 %, 4.34 % | sf_cold, ss_cold | extracted array | corners | met |
-| down_peak_low, down_peak_high (own rows, LED peak on 63 to 0 over the old level) | 10 % | 0.16 %, 0.22 % | ff_cold | extracted array | corners | met |
-| tail_swing_low, tail_swing_high (own rows) | 0.2 V | 0.033 V, 0.088 V | ss_hot | extracted array | corners | met |
-| function_sweep, tt | 0 codes | 0 (worst code 0.21 LSB) | tt | extracted array | dac_sweep sim | met |
-| static_core_difference, tt (own row) | 0.05 LSB | 0.061 LSB | tt, high range code 63 after a range change | extracted array | dac_sweep sim | missed, pending |
-| function_steps | 0 codes | 0 | every corner | extracted array | steps sim | met |
-| range_change_peak (own row) | 1.7 mA | 1.765 mA (1.623 to 1.765 mA) | sf_cold | extracted array | steps sim | missed at sf_cold and ff_cold, pending |
-| range_settle (own row, to 0.5 LSB of code 16 high after code 63 low) | 1 us | 0.127 us (0.085 to 0.127 us) | sf_cold | extracted array | steps sim | met |
-| startup, led_unpowered, startup_reference | 0.5 LSB, 1 uA, +/-5 % | met at ss_hot only | ss_hot | extracted array | steps sim | not measured at four corners, pending |
-| planted faults of the unit array: a tail via moved one pitch (LVS), ties only in the dummy ring (the rule script) | caught | caught, 2 of 2 | | | unit_array run | met |
-| planted fault: a high-range leg that never switches in | caught | not run on this design | | | | open |
+| range_ratio | 3.92 to 4.08 | 3.977 (3.977 to 4.002) | ff_cold | extracted array | CI | met |
+| range_ratio over 40 samples (own row) | 3.92 to 4.08 | 3.961 to 4.010 | tt | extracted array | CI | met |
+| fs_error_low | +/-5 % | -1.04 % (-1.04 to +0.53 %) | ss_hot | extracted array | CI | met |
+| fs_error_high | +/-5 % | -0.99 % (-0.99 to -0.05 %) | ss_hot | extracted array | CI | met |
+| fs_error_low, fs_error_high over 40 samples (own rows) | +/-5 % | -1.37 to +1.24 %, -1.24 to +0.25 % | tt | extracted array | CI | met |
+| fs_change | 0.5 % | 0.079 % | ff_cold | extracted array | CI | met |
+| unit_margin (own row, the smaller device margin at IOUT = 1.0 V) | above 0 | 42.6 mV (13.8 mV at ff, 3.0 V, 85 C) | ss_hot | extracted array | CI, corners | met |
+| booster_pm_low, booster_pm_high | 55 deg | 82.3 deg, 83.4 deg | ff_cold | extracted array | CI | met |
+| supply_current, tt | 170 uA | 128.9 uA | tt | extracted array | CI | met |
+| settle_low, settle_high | 1 us | 0.043 us, 0.104 us | ss_hot, ff_cold | extracted array | CI | met (stretch) |
+| vcas_kick_low, vcas_kick_high (own rows) | 20 mV | 4.6 mV, 18.9 mV (21.2 mV at the crossing ff, 3.0 V, 85 C) | ff_cold | extracted array | CI, corners | met at the CI corners |
+| vbn_kick_low, vbn_kick_high (own rows) | 20 mV | 2.4 mV, 14.0 mV | ff_cold | extracted array | CI | met |
+| up_peak_low, up_peak_high (own rows, LED peak on 0 to 63 over the final level) | 10 % | 0.98 %, 3.29 % | sf_cold, ss_cold | extracted array | CI | met |
+| down_peak_low, down_peak_high (own rows, LED peak on 63 to 0 over the old level) | 10 % | 0.16 %, 0.22 % | ff_cold | extracted array | CI | met |
+| tail_swing_low, tail_swing_high (own rows) | 0.2 V | 0.033 V, 0.088 V | ss_hot | extracted array | CI | met |
+| function_sweep, tt | 0 codes | 0 (worst code 0.21 LSB) | tt | extracted array | CI | met |
+| static_core_difference, tt (own row) | 0.05 LSB | 0.024 LSB | tt | extracted array | CI | met |
+| function_steps | 0 codes | 0 | every corner | extracted array | CI | met |
+| range_change_peak (own row) | 1.7 mA | 1.676 mA (1.608 to 1.676 mA) | sf_cold | extracted array | CI | met |
+| range_settle (own row, to 0.5 LSB of code 16 high after code 63 low) | 1 us | 0.126 us (0.041 to 0.126 us) | ss_hot | extracted array | CI | met |
+| startup, led_unpowered, startup_reference | 0.5 LSB, 1 uA, +/-5 % | 4.9e-5 LSB, 1.8e-7 uA, -0.70 % at the four corners where the bench finishes | tt, sf_cold, ss_cold | extracted array | CI | not measured at ss_hot, pending |
+| planted faults of the unit array: a tail via moved one pitch (LVS), ties only in the dummy ring (the rule script) | caught | caught, 2 of 2 | | | CI | met |
+| planted fault: a high-range leg that never switches in | caught by range_ratio | caught | | | CI | met |
 
-The glitch of a full-scale step, printed by the step bench (corners), is -1.49 to -1.76 LSB us on 0 to 63 and +0.43 to +0.60 LSB us on 63 to 0 in the low range, and -0.49 to -0.56 and +0.17 to +0.26 LSB us in the high range. A range change from code 63 low to code 16 high settles to 0.5 LSB of the new level in 0.085 to 0.127 us, and the LED dips to 0.68 to 0.81 mA on the way (dac_steps).
+The glitch of a full-scale step, printed by the step bench (corners), is in `doc/corners.md`. A range change from code 63 low to code 16 high settles to 0.5 LSB of the new level in 0.041 to 0.126 us, and the LED dips to 0.67 to 0.81 mA on the way (dac_steps, CI).
 
-The unit array itself (`signoff run signoff/unit_array.toml`, the unit_array run) ended SIGNOFF PASS, with DRC, LVS, extraction and its array bench (full scale within 0.1 % of 63 replica units at every corner), and the project's rule script finds LU.b at 12.8 um at worst against 20 um and no wide-metal spacing under its limit (`doc/unit_array_layout.md`).
+The unit array itself (`signoff run signoff/unit_array.toml`, part of CI) ended SIGNOFF PASS, with DRC, LVS, extraction and its array bench (full scale within 0.1 % of 63 replica units at every corner), and the project's rule script finds LU.b at 12.8 um at worst against 20 um and no wide-metal spacing under its limit (`doc/unit_array_layout.md`).
 
-No whole CI run finished on this design. In the stopped run, held to two cores, a linearity sample took 0.47 minutes (median of 200, 0.72 at most), fullscale 0.13, compliance 0.06, stability 0.77 and supply 0.93 minutes, from the file times of its run folders. In the corner and steps runs a step bench took 7.0 minutes a corner, a start-up bench 7.2 and a dac_steps bench 2.0 to 5.4, and the dac_sweep bench 8.0 minutes with its four segments side by side. Together these come to well over an hour on two cores, against 62 minutes before the repairs (`doc/notes/ci-time.md`).
+The CI run took 5,512 s on two cores. Per bench, from the file times of its run folders (two runs share the two cores at a time): linearity 200 runs of 0.25 minutes (median), start-up 5 of 9.0, step 5 of 6.9, dac_steps 5 of 4.8, dac_sweep one of 21.2 (four segments and the static core side by side), stability 5 of 0.9, supply 0.8, fullscale 5 of 0.13 and compliance 5 of 0.06 minutes (`doc/notes/ci-time.md`).
 
 ![Transfer curves at tt](doc/transfer_tt.png)
 
-The transfer curves above are the whole circuit with its logic at tt, the unit array extracted and the other blocks from their schematics: every code up and down in both ranges, through the RANGE and CODE pins and the logic in d_cosim, from a `signoff sim signoff/kohl_sink.toml dac_sweep --corner tt` run of the present design (0 code errors, worst code 0.21 LSB from the run's own full scale; the worst is code 0 after code 1, where the bench LED's junction goes on discharging its capacitor). `make dac` draws the same plot from a fresh run.
+The transfer curves above are the whole circuit with its logic at tt, the unit array extracted and the other blocks from their schematics: every code up and down in both ranges, through the RANGE and CODE pins and the logic in d_cosim, from a `signoff sim signoff/kohl_sink.toml dac_sweep --corner tt` run made before Rin was halved and VCAS got 44 pF, not made again since (0 code errors; the CI run of the present design gives the same 0 code errors and 0.21 LSB, worst code 0.21 LSB from the run's own full scale; the worst is code 0 after code 1, where the bench LED's junction goes on discharging its capacitor). `make dac` draws the same plot from a fresh run.
 
 The model, the logic bench and the flow have no bench yet and stand in `signoff/pending`, as do the other parts listed there.
 
