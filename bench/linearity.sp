@@ -43,9 +43,10 @@ let codes_low = v(code)[0, last]
 let sink_low = -i(vout)[0, last]
 print gmid_low
 echo "$&gmid_low" > gmid_low.txt
+set lowplot = $curplot
 setplot new
-let code = dc1.codes_low
-let sink = dc1.sink_low
+let code = {$lowplot}.codes_low
+let sink = {$lowplot}.sink_low
 setscale code
 wrdata sweep_low.txt sink
 let fs_low = sink[0]
