@@ -2,8 +2,8 @@ kohl-sink linearity: code ramp in both ranges, IOUT held at 2.0 V
 .include ../spice/dac_analog.spice
 .include fixture.spice
 * A 1 Tohm shunt on every node lets the operating point converge at code 0, where SUM
-* floats and the booster rails; it moves the output by less than 1e-7 LSB. The first
-* point of each sweep goes straight to gmin stepping (noopiter): the plain Newton attempt
+* floats and the booster rails; it moves the output by less than 1e-7 LSB. The first point
+* of each sweep goes straight to gmin stepping (noopiter): the plain Newton attempt
 * before it never converged here and cost 1.3 s of each sweep.
 .option rshunt=1e12 klu noopiter
 .param vddl=1.2
@@ -16,10 +16,13 @@ xref iref ref_sink
 
 * CODE RAMP
 * The ramp runs down from code 63, whose operating point is well defined, one whole code
-* a point; a unit's gates move over one code step, so each point starts from the last.
-* It ends at code -1, which the static core takes as code 0: that last point serves the
-* probe below and is not written to the sweep file.
-vcode code 0 0
+* a step (x = 0 to 62 for codes 63 to 1), so each point starts from the last. From code 1
+* it goes to code 0 in eighths (x = 70): code 0, where SUM floats, took gmin stepping
+* again when reached in one step (1,900 iterations, against about 70 for the eighths).
+* It ends at code -1 (x = 71), which the static core takes as code 0: that last point
+* serves the probe below. Only whole codes from 63 to 0 are written to the sweep file.
+vx x 0 0
+bcode code 0 v = pwl(v(x), 0, 63, 62, 1, 70, 0, 71, -1)
 vrange range 0 0
 xdut code range iout iref avdd dvdd gate gate static_core
 
@@ -34,35 +37,50 @@ xprobe_cascode probe_drain xdut.xanalog.vcas probe_mid 0 sg13_hv_nmos w=40u l=0.
 vprobe probe_drain 0 0.65
 
 .control
-* gm/ID = d ln(I) / dVGS over the 1 mV step between code 0 and code -1. The sweep file
-* gets codes 63 to 0 only, from a plot of its own whose scale is the code.
-dc vcode 63 -1 -1
-let last = length(v(code)) - 2
-let gmid_low = ln(i(vprobe)[last + 1] / i(vprobe)[last]) / 1e-3
-let codes_low = v(code)[0, last]
-let sink_low = -i(vout)[0, last]
+* Each range's sweep file gets codes 63 to 0, picked by their step numbers, from a plot of
+* its own whose scale is the code. gm/ID = d ln(I) / dVGS over the 1 mV step between code
+* 0 and code -1.
+dc vx 0 71 1
+let gmid_low = ln(i(vprobe)[71] / i(vprobe)[70]) / 1e-3
 print gmid_low
 echo "$&gmid_low" > gmid_low.txt
+let codes = vector(64)
+let sink = vector(64)
+let k = 0
+while k < 63
+  let sink[k] = -i(vout)[k]
+  let codes[k] = 63 - k
+  let k = k + 1
+end
+let codes[63] = 0
+let sink[63] = -i(vout)[70]
 set lowplot = $curplot
 setplot new
-let code = {$lowplot}.codes_low
-let sink = {$lowplot}.sink_low
+let code = {$lowplot}.codes
+let sink = {$lowplot}.sink
 setscale code
 wrdata sweep_low.txt sink
 let fs_low = sink[0]
 set fs_low = "$&fs_low"
 
 alter vrange dc=1
-dc vcode 63 -1 -1
-let last = length(v(code)) - 2
-let gmid_high = ln(i(vprobe)[last + 1] / i(vprobe)[last]) / 1e-3
-let codes_high = v(code)[0, last]
-let sink_high = -i(vout)[0, last]
+dc vx 0 71 1
+let gmid_high = ln(i(vprobe)[71] / i(vprobe)[70]) / 1e-3
 print gmid_high
+let codes = vector(64)
+let sink = vector(64)
+let k = 0
+while k < 63
+  let sink[k] = -i(vout)[k]
+  let codes[k] = 63 - k
+  let k = k + 1
+end
+let codes[63] = 0
+let sink[63] = -i(vout)[70]
 set highplot = $curplot
 setplot new
-let code = {$highplot}.codes_high
-let sink = {$highplot}.sink_high
+let code = {$highplot}.codes
+let sink = {$highplot}.sink
 setscale code
 wrdata sweep_high.txt sink
 

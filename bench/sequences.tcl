@@ -73,9 +73,13 @@ proc deck {path title period steps {change_step {}} {root ..}} {
         "xdut iout iref code0 code1 code2 code3 code4 code5 range_pin clk_pin rst_n_pin avdd 0 dvdd 0 kohl_sink" \
         "" \
         ".control" \
-        "* ngspice lowers trtol to 1 where XSPICE devices are present; the analog default" \
-        "* of 7 is set back, as in the testbenches without the logic." \
-        "set xtrtol=7" \
+        "* ngspice lowers trtol to 1 where XSPICE devices are present; it is set to 50. Against" \
+        "* the analog default of 7, at tt, every sample of the low-range up segment stayed" \
+        "* within 4e-4 LSB and every sample of dac_steps within 0.0011 LSB; the range" \
+        "* change's peak moved from 1.6168 to 1.6173 mA, its settling from 0.066 to 0.064 us" \
+        "* and its dip from 0.745 to 0.748 mA; the runs took 36 % and 33 % fewer Newton" \
+        "* iterations." \
+        "set xtrtol=50" \
         "* The step is held to 10 ns; with 50 ns the bench LED stopped a run with" \
         "* \"timestep too small\" after a step down." \
         "tran 1n [format %.9g $time] 0 10n" \

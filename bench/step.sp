@@ -17,12 +17,14 @@ xref iref ref_sink
 * an initial condition on both of its nodes: every driver dumps, and the range register
 * holds rangebit. A node set is not enough, because the operating point let the range
 * register fall back to the low range. Code 63 is clocked in at 30 ns (drivers switch on
-* the falling edge at 55 ns), code 0 again at 2 us (falling edge 2.035 us), end at 4 us.
+* the falling edge at 55 ns), code 0 again at 1.25 us (falling edge 1.285 us), end at
+* 2.5 us; each level is read 50 ns before the next change, more than ten times the
+* settling time after either step.
 vreset reset 0 0
-vcode code 0 pwl(0 0 20n 0 20.1n 63 2u 63 2.0001u 0)
+vcode code 0 pwl(0 0 20n 0 20.1n 63 1.25u 63 1.2501u 0)
 vrange range 0 {rangebit}
 vclock clock 0 pwl(0 0 30n 0 30.1n 1 55n 1 55.1n 0
-+ 2.01u 0 2.0101u 1 2.035u 1 2.0351u 0)
++ 1.26u 0 1.2601u 1 1.285u 1 1.2851u 0)
 .ic v(xdut.xcore.xbank.xrng.m)={vddl*rangebit} v(xdut.xcore.xbank.xrng.mo)={vddl*(1-rangebit)}
 .ic v(xdut.xcore.xbank.xdrv0.m)=0 v(xdut.xcore.xbank.xdrv0.mo)={vddl}
 + v(xdut.xcore.xbank.xdrv1.m)=0 v(xdut.xcore.xbank.xdrv1.mo)={vddl}
@@ -93,32 +95,32 @@ xdut code range clock reset iout iref avdd dvdd gate gate driven_core
 * The step is held to 1 ns. With 10 ns the integration overshot the bench LED's turn-on
 * after a step up and reported a 19 % peak in the low range that a 0.5 ns step does not
 * show; with 50 ns the run stopped with "timestep too small" after the step down.
-.tran 0.5n 4u 0 1n
+.tran 0.5n 2.5u 0 1n
 .control
 run
 let lsb = 25.4e-6
 let led = i(v.xled.vdiode)
-meas tran final find led at=1.95u
-meas tran rest find led at=3.95u
+meas tran final find led at=1.2u
+meas tran rest find led at=2.45u
 let band = abs(led - final) - lsb / 2
-meas tran last_out when band=0 cross=last from=55n to=1.95u
+meas tran last_out when band=0 cross=last from=55n to=1.2u
 let settle_low_us = 1e6 * (last_out - 55n)
 meas tran tail_dump find v(xdut.xcore.tail0) at=50n
-meas tran tail_steer find v(xdut.xcore.tail0) at=1.95u
+meas tran tail_steer find v(xdut.xcore.tail0) at=1.2u
 meas tran tail_min_up min v(xdut.xcore.tail0) from=50n to=250n
-meas tran tail_min_down min v(xdut.xcore.tail0) from=2.03u to=2.2u
+meas tran tail_min_down min v(xdut.xcore.tail0) from=1.28u to=1.45u
 meas tran vcas_rest find v(xdut.xcore.xanalog.vcas) at=50n
-meas tran vcas_top max v(xdut.xcore.xanalog.vcas) from=50n to=1.9u
-meas tran vcas_bottom min v(xdut.xcore.xanalog.vcas) from=50n to=1.9u
+meas tran vcas_top max v(xdut.xcore.xanalog.vcas) from=50n to=1.15u
+meas tran vcas_bottom min v(xdut.xcore.xanalog.vcas) from=50n to=1.15u
 meas tran vbn_rest find v(xdut.xcore.xanalog.vbn) at=50n
-meas tran vbn_top max v(xdut.xcore.xanalog.vbn) from=50n to=1.9u
-meas tran vbn_bottom min v(xdut.xcore.xanalog.vbn) from=50n to=1.9u
-meas tran up_top max led from=55n to=1.95u
-meas tran down_top max led from=2.035u to=3.95u
+meas tran vbn_top max v(xdut.xcore.xanalog.vbn) from=50n to=1.15u
+meas tran vbn_bottom min v(xdut.xcore.xanalog.vbn) from=50n to=1.15u
+meas tran up_top max led from=55n to=1.2u
+meas tran down_top max led from=1.285u to=2.45u
 let up_error = led - final
 let down_error = led - rest
-meas tran up_area integ up_error from=55n to=1.95u
-meas tran down_area integ down_error from=2.035u to=3.95u
+meas tran up_area integ up_error from=55n to=1.2u
+meas tran down_area integ down_error from=1.285u to=2.45u
 let tail_swing_low_v = abs(tail_steer - tail_dump)
 let tail_min_low_v = min(tail_min_up, tail_min_down)
 let vcas_kick_low_mv = 1e3 * max(vcas_top - vcas_rest, vcas_rest - vcas_bottom)
@@ -142,27 +144,27 @@ reset
 run
 let lsb = 101.6e-6
 let led = i(v.xled.vdiode)
-meas tran final find led at=1.95u
-meas tran rest find led at=3.95u
+meas tran final find led at=1.2u
+meas tran rest find led at=2.45u
 let band = abs(led - final) - lsb / 2
-meas tran last_out when band=0 cross=last from=55n to=1.95u
+meas tran last_out when band=0 cross=last from=55n to=1.2u
 let settle_high_us = 1e6 * (last_out - 55n)
 meas tran tail_dump find v(xdut.xcore.tail0) at=50n
-meas tran tail_steer find v(xdut.xcore.tail0) at=1.95u
+meas tran tail_steer find v(xdut.xcore.tail0) at=1.2u
 meas tran tail_min_up min v(xdut.xcore.tail0) from=50n to=250n
-meas tran tail_min_down min v(xdut.xcore.tail0) from=2.03u to=2.2u
+meas tran tail_min_down min v(xdut.xcore.tail0) from=1.28u to=1.45u
 meas tran vcas_rest find v(xdut.xcore.xanalog.vcas) at=50n
-meas tran vcas_top max v(xdut.xcore.xanalog.vcas) from=50n to=1.9u
-meas tran vcas_bottom min v(xdut.xcore.xanalog.vcas) from=50n to=1.9u
+meas tran vcas_top max v(xdut.xcore.xanalog.vcas) from=50n to=1.15u
+meas tran vcas_bottom min v(xdut.xcore.xanalog.vcas) from=50n to=1.15u
 meas tran vbn_rest find v(xdut.xcore.xanalog.vbn) at=50n
-meas tran vbn_top max v(xdut.xcore.xanalog.vbn) from=50n to=1.9u
-meas tran vbn_bottom min v(xdut.xcore.xanalog.vbn) from=50n to=1.9u
-meas tran up_top max led from=55n to=1.95u
-meas tran down_top max led from=2.035u to=3.95u
+meas tran vbn_top max v(xdut.xcore.xanalog.vbn) from=50n to=1.15u
+meas tran vbn_bottom min v(xdut.xcore.xanalog.vbn) from=50n to=1.15u
+meas tran up_top max led from=55n to=1.2u
+meas tran down_top max led from=1.285u to=2.45u
 let up_error = led - final
 let down_error = led - rest
-meas tran up_area integ up_error from=55n to=1.95u
-meas tran down_area integ down_error from=2.035u to=3.95u
+meas tran up_area integ up_error from=55n to=1.2u
+meas tran down_area integ down_error from=1.285u to=2.45u
 let tail_swing_high_v = abs(tail_steer - tail_dump)
 let tail_min_high_v = min(tail_min_up, tail_min_down)
 let vcas_kick_high_mv = 1e3 * max(vcas_top - vcas_rest, vcas_rest - vcas_bottom)

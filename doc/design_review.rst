@@ -236,12 +236,17 @@ scripts.
        10 ps pole; without it the run finished. After the step repairs the
        power-up runs (not the reference run) stopped while the supplies
        ramp. The bench LED now has 1 Gohm of junction leakage and the deck
-       10 fF on every node for the wiring: the bench finishes at four CI
-       corners and still stops at ss_hot, as the 63 level shifters, which
-       come up in the state opposite to reset, flip together when DVDD
-       reaches 0.70 V (doc/notes/bench-led-junction.md).
+       10 fF on every node for the wiring. At ss_hot the 63 level shifters
+       came up in the state opposite to reset and flipped together when
+       reset arrived; each level shifter now has 40 fF from b to AVSS and a
+       hold transistor on b, so it powers up in its reset state, and the
+       bench finishes at ss_hot. It still stops at ff_cold, in the DVDD-first
+       run at an instant when nothing in the circuit moves; ten recorded
+       trials of the bench and solver did not mend that
+       (doc/notes/bench-led-junction.md,
+       doc/notes/driver-level-shifter-power-up.md).
      - startup at ss_cold_high (doc/corners.md) and at every CI corner
-     - open at ss_hot, kohl_sink:spec:startup
+     - open at ff_cold, kohl_sink:spec:startup
    * - 7
      - The tails' wire load of 5 fF is low, because the steering pairs sit in
        the driver bank, and the reference sink had no pin capacitance.

@@ -73,6 +73,17 @@ proc place::mos {name model d g s b w l ng comment} {
     lappend items [format {T {%s} %d %d 0 0 0 0.2 0.2 {}} $comment [expr {$x - 20}] [expr {$y + 45}]]
 }
 
+# cap NAME TOP BOTTOM W L COMMENT: a kit MIM capacitor, W and L in um.
+proc place::cap {name top bottom w l comment} {
+    variable items
+    lassign [next_slot] x y
+    lappend items [format "C {sg13g2_pr/cap_cmim.sym} %d %d 0 0 {name=%s\nmodel=cap_cmim\nw=%se-6\nl=%se-6\nm=1\nspiceprefix=X\n}" \
+        $x $y $name $w $l]
+    net_label $x [expr {$y - 30}] $top 1
+    net_label $x [expr {$y + 30}] $bottom 1
+    lappend items [format {T {%s} %d %d 0 0 0 0.2 0.2 {}} $comment [expr {$x - 20}] [expr {$y + 45}]]
+}
+
 # sub NAME SYMBOL {PIN DX DY NET ...} COMMENT: DX and DY place each net label on the
 # symbol's pin, relative to the symbol's origin.
 proc place::sub {name symbol connections comment} {
@@ -114,7 +125,8 @@ proc place::register {q_comment s_comment} {
 
 # level_shifter B_COMMENT: the cross-coupled AVDD level shifter shared by switch_driver and
 # range_latch. q pulls a low and s pulls b low, each through a thin input under an hv
-# cascode whose gate sits at DVDD.
+# cascode whose gate sits at DVDD. The pair powers up with b low, the state that reset
+# sets, and hold keeps it there while DVDD is not valid.
 proc place::level_shifter {b_comment} {
     set lvn sg13_lv_nmos
     set hvn sg13_hv_nmos
@@ -126,6 +138,8 @@ proc place::level_shifter {b_comment} {
     mos Mcb $hvn b dvdd xb avss 6 0.45 1 {cascode at DVDD}
     mos Mda $lvn xa q dvss dvss 3 0.13 1 {thin input, never sees more than DVDD}
     mos Mdb $lvn xb s dvss dvss 3 0.13 1 $b_comment
+    mos Mgb $hvn b hold avss avss 0.3 0.45 1 {the power guard holds b low while DVDD is not valid}
+    cap Cb b avss 5.2 5.2 {40 fF, twice the load on a: with both supplies rising together the guard may not hold, and the pair powers up with b low, the reset state, so nothing flips when reset arrives}
 }
 
 proc place::write_file {path text} {

@@ -41,3 +41,26 @@ The stop moves with every small change. The bench keeps the 1 Gohm leakage, whic
 With Rin at 11 kohm and 44 pF on VCAS, the stop at ss_hot is the one that stays put: 3.351 us into the late-reference run of the whole bench, 2.937 us in a copy of that run alone, the same in every repeat. A copy of the lone run that ends 0.5 ns before the stop shows what happens there. Every driver's level shifter came up with the supply in the state opposite to reset: its node b rose with AVDD and a stayed near 0.3 V, because the cross-coupled PMOS pair decides the state while DVDD is too low for the pull-downs. When DVDD reaches 0.70 V (AVDD 1.76 V), the reset path (s at DVDD, the pull-down and its cascode on b) overcomes the pair, and all 63 level shifters flip together, b falling at 5.9 V/us. ngspice stops in that flip. At ff_cold the stop of the first trials fell on the same flip (b falling at 1.4 V/us, AVDD 1.91 V, DVDD 0.64 V). While DVDD is low the power guard holds every gon low, so the wrong state reaches no switch: where the bench finishes, the LED carries at most 0.2 pA with DVDD at 0 (led_unpowered).
 
 The next thing to try is in the circuit, not the bench: a level shifter that powers up in its reset state (a small capacitor from a to AVDD and from b to AVSS, or a skew of the cross-coupled pair), so that no flip comes with DVDD. That also makes the drivers' power-up state a property of the design rather than of the ramp.
+
+That last paragraph's reading of the guard was wrong for this run: with both supplies rising together, hold stayed low through the whole ramp at ss_hot (doc/notes/driver-level-shifter-power-up.md), so nothing held the SUM gates low while the shifters sat in the steering state.
+
+## The level shifter mended, and the trials after it
+
+Each row is a whole start-up bench at the five CI corners (`signoff sim signoff/kohl_sink.toml startup --corner tt,ss_hot,ss_cold,sf_cold,ff_cold`), with 1 Gohm of LED leakage and 10 fF on every node unless it says otherwise.
+
+| change | finishes at | stops at |
+|---|---|---|
+| hold pulls b low (no capacitor) | tt, ss_cold, ff_cold | ss_hot (3.335 us, late reference, as hold falls), sf_cold (1.573 us, AVDD first, with the power guard's chain and the booster moving) |
+| that, and `abstol=1e-10` | tt | ss_hot, ss_cold, sf_cold, ff_cold |
+| that, without the 10 fF (ss_hot, sf_cold, ff_cold only) | ss_hot | sf_cold, ff_cold |
+| hold on b, and the LED junction as a behavioural current with the diode's equation | tt, ss_cold, ff_cold | ss_hot, sf_cold; the message names the junction node instead of the diode |
+| the design before, with that behavioural junction | tt, ss_cold | ss_hot, sf_cold; ff_cold's reference run lost its operating point |
+| 40 fF from b to AVSS and hold on b (the design now) | tt, ss_hot, ss_cold, sf_cold | ff_cold: the DVDD-first run, 1.534 us in |
+| that, with the behavioural junction | tt, ss_hot, ss_cold, sf_cold | ff_cold, at the same instant |
+| that, with the Sparse solver in place of KLU | tt, ss_hot; stopped before the end | sf_cold: the reference run's operating point failed |
+| that, with a 100 ns step limit in the power-up runs | ss_hot | tt, ss_cold, sf_cold, ff_cold |
+| that, with 10 Mohm of LED leakage in place of 1 Gohm | tt, ff_cold; stopped before the end | sf_cold (15.03 us, late reference, as the reference ramp ends) |
+
+A copy of the whole ff_cold bench ending 0.6 ns before the stop shows nothing moving: AVDD at 0, DVDD at 0.40 V and rising at 0.27 V/us, every register node following it, IOUT and the LED junction at 4.0 V. The step shrinks from 20 ns to 2.5e-20 s with no event in the circuit to resolve. The same run alone (the DVDD-first run in a deck of its own, at ff_cold) finishes, with the diode and with the behavioural junction; the stop depends on the runs before it in the same ngspice session, which leave nothing in the circuit but do leave the solver's state.
+
+The design keeps the capacitor and the hold transistor, which give the drivers a defined power-up state, and the bench keeps the diode LED, 1 Gohm and 10 fF. After these trials, the three rows are measured at tt, ss_hot, ss_cold and sf_cold and stay on the pending list for ff_cold, with their best figures from the four corners where the bench finishes.

@@ -87,3 +87,30 @@ at a time, so the sum of the single runs is about twice the wall time:
 The whole `.ci/run` took 5,637 s (94 minutes), the spec check 5,569 s: under CI's 120
 minutes, over the 60 minutes aimed at. The start-up, step and whole-circuit benches are
 the transient runs left to shorten.
+
+## Fourth pass
+
+Single runs timed alone on one core, with the settings before and after:
+
+- Linearity: ngspice starts every DC sweep from nothing, so each sweep's first point takes
+  gmin stepping (about 1,700 iterations), and code 0, where SUM floats, took it again
+  inside each sweep (about 1,900 iterations, against 5 for an ordinary point). The ramp
+  now reaches code 0 from code 1 in eighths of a code (about 70 iterations for the
+  eight points), stepping a second source that sets the code; only whole codes are
+  written to the sweep files. One run at ff_cold took 8.3 s against 13.6 s, with the
+  same figures to the printed digits. A single sweep over both ranges was tried and
+  dropped: at ff_cold the high range, run upwards, needed gmin stepping at 59 points
+  and the run took 2.5 minutes.
+- Whole-circuit decks (dac_sweep segments, dac_steps): the truncation-error factor is
+  50 instead of 7 (`bench/sequences.tcl` says what each figure moved by). The
+  low-range up segment alone took 308 s against 482 s at tt; a 20 ns step limit in
+  place of 10 ns saved 3 %, and a factor of 20 gave 395 s.
+- Step: each level is held 1.2 us instead of 1.95 us (2.5 us a range in place of 4 us),
+  still more than ten times the slowest settling of the corners.
+- Start-up: a 100 ns step limit in the power-up runs stopped four of the five corners
+  (doc/notes/bench-led-junction.md); the runs keep 20 ns, and the bench stays the
+  longest per corner.
+
+Not changed: the dac_sweep period (300 ns a code), whose cost is mostly the 128 clock
+edges of a segment (about 50 time points each at the old tolerance), and the start-up
+windows, which the locked row sets (50 us after the last supply or the reference).
