@@ -59,9 +59,9 @@ The unit array is drawn in Magic (`make layout`, from `layout/unit_array.tcl`) a
 
 Every bench runs the unit array from its extracted layout, with the fingers of each device merged, and the other blocks from their schematics with the estimated wire loads (the netlist column, "extracted array"). Only the unit array is drawn, so no figure is from a fully extracted DAC. The real-number model does not exist yet. Each figure names its run:
 
-- CI: the clean-clone `bash .ci/run` of commit b480a38, held to two cores (`taskset -c 2,3`), with an empty HOME; it ended SIGNOFF OPEN for kohl_sink (every failure on the pending list) and SIGNOFF PASS for unit_array, exit 0, in 5,512 s.
-- corners: `make corners`, the same benches and netlists without mismatch at the five CI corners and at the seven crossings, in `doc/corners.md`.
-- profile: `make profile`, 200 mismatch samples at tt and at ff_cold (`doc/unit_sizing.md`), run on the design before Rin was halved and VCAS got 44 pF; neither change moves a unit's DC current by more than the 0.1 % of the full-scale rows below, and the profile was not run again.
+- CI: the clean-clone `bash .ci/run` of commit bac9096, held to two cores (`taskset -c 0,1`), with an empty HOME; it ended SIGNOFF OPEN for kohl_sink (every failure on the pending list) and SIGNOFF PASS for unit_array, exit 0, in 4,706 s.
+- corners: `make corners` on the same commit, the same benches and netlists without mismatch at the five CI corners and at the seven crossings, in `doc/corners.md`.
+- profile: `make profile`, 200 mismatch samples at tt and at ff_cold (`doc/unit_sizing.md`), run on the design before Rin was halved, VCAS got 44 pF and the level shifters got their power-up capacitor; the first two move a unit's DC current by no more than the 0.1 % of the full-scale rows below, the linearity bench's static core holds no level shifter, and the profile was not run again.
 - unit_array run: `signoff run signoff/unit_array.toml`, part of CI, SIGNOFF PASS.
 
 Worst over the five CI corners unless a row says otherwise.
@@ -84,29 +84,29 @@ Worst over the five CI corners unless a row says otherwise.
 | booster_pm_low, booster_pm_high | 55 deg | 82.3 deg, 83.4 deg | ff_cold | extracted array | CI | met |
 | supply_current, tt | 170 uA | 128.9 uA | tt | extracted array | CI | met |
 | settle_low, settle_high | 1 us | 0.043 us, 0.104 us | ss_hot, ff_cold | extracted array | CI | met (stretch) |
-| vcas_kick_low, vcas_kick_high (own rows) | 20 mV | 4.6 mV, 18.9 mV (21.2 mV at the crossing ff, 3.0 V, 85 C) | ff_cold | extracted array | CI, corners | met at the CI corners |
+| vcas_kick_low, vcas_kick_high (own rows) | 20 mV | 4.6 mV, 18.9 mV (21.3 mV at the crossing ff, 3.0 V, 85 C) | ff_cold | extracted array | CI, corners | met at the CI corners, missed at that crossing (pending) |
 | vbn_kick_low, vbn_kick_high (own rows) | 20 mV | 2.4 mV, 14.0 mV | ff_cold | extracted array | CI | met |
-| up_peak_low, up_peak_high (own rows, LED peak on 0 to 63 over the final level) | 10 % | 0.98 %, 3.29 % | sf_cold, ss_cold | extracted array | CI | met |
-| down_peak_low, down_peak_high (own rows, LED peak on 63 to 0 over the old level) | 10 % | 0.16 %, 0.22 % | ff_cold | extracted array | CI | met |
-| tail_swing_low, tail_swing_high (own rows) | 0.2 V | 0.033 V, 0.088 V | ss_hot | extracted array | CI | met |
+| up_peak_low, up_peak_high (own rows, LED peak on 0 to 63 over the final level) | 10 % | 0.91 %, 3.19 % | ss_cold | extracted array | CI | met |
+| down_peak_low, down_peak_high (own rows, LED peak on 63 to 0 over the old level) | 10 % | 0.25 %, 0.24 % | ss_cold, ff_cold | extracted array | CI | met |
+| tail_swing_low, tail_swing_high (own rows) | 0.2 V | 0.030 V, 0.087 V | ss_hot | extracted array | CI | met |
 | function_sweep, tt | 0 codes | 0 (worst code 0.21 LSB) | tt | extracted array | CI | met |
 | static_core_difference, tt (own row) | 0.05 LSB | 0.024 LSB | tt | extracted array | CI | met |
 | function_steps | 0 codes | 0 | every corner | extracted array | CI | met |
 | range_change_peak (own row) | 1.7 mA | 1.676 mA (1.608 to 1.676 mA) | sf_cold | extracted array | CI | met |
-| range_settle (own row, to 0.5 LSB of code 16 high after code 63 low) | 1 us | 0.126 us (0.041 to 0.126 us) | ss_hot | extracted array | CI | met |
-| startup, led_unpowered, startup_reference | 0.5 LSB, 1 uA, +/-5 % | 4.9e-5 LSB, 1.8e-7 uA, -0.70 % at the four corners where the bench finishes | tt, sf_cold, ss_cold | extracted array | CI | not measured at ss_hot, pending |
+| range_settle (own row, to 0.5 LSB of code 16 high after code 63 low) | 1 us | 0.122 us (0.041 to 0.122 us) | ss_hot | extracted array | CI | met |
+| startup, led_unpowered, startup_reference | 0.5 LSB, 1 uA, +/-5 % | 2.5e-4 LSB, 1.8e-7 uA, -0.99 % at the four corners where the bench finishes | ss_hot, sf_cold, ss_hot | extracted array | CI | not measured at ff_cold, pending |
 | planted faults of the unit array: a tail via moved one pitch (LVS), ties only in the dummy ring (the rule script) | caught | caught, 2 of 2 | | | CI | met |
 | planted fault: a high-range leg that never switches in | caught by range_ratio | caught | | | CI | met |
 
-The glitch of a full-scale step, printed by the step bench (corners), is in `doc/corners.md`. A range change from code 63 low to code 16 high settles to 0.5 LSB of the new level in 0.041 to 0.126 us, and the LED dips to 0.67 to 0.81 mA on the way (dac_steps, CI).
+The glitch of a full-scale step, printed by the step bench (corners), is in `doc/corners.md`. A range change from code 63 low to code 16 high settles to 0.5 LSB of the new level in 0.041 to 0.122 us, and the LED dips to 0.72 to 0.96 mA on the way (dac_steps, CI).
 
 The unit array itself (`signoff run signoff/unit_array.toml`, part of CI) ended SIGNOFF PASS, with DRC, LVS, extraction and its array bench (full scale within 0.1 % of 63 replica units at every corner), and the project's rule script finds LU.b at 12.8 um at worst against 20 um and no wide-metal spacing under its limit (`doc/unit_array_layout.md`).
 
-The CI run took 5,512 s on two cores. Per bench, from the file times of its run folders (two runs share the two cores at a time): linearity 200 runs of 0.25 minutes (median), start-up 5 of 9.0, step 5 of 6.9, dac_steps 5 of 4.8, dac_sweep one of 21.2 (four segments and the static core side by side), stability 5 of 0.9, supply 0.8, fullscale 5 of 0.13 and compliance 5 of 0.06 minutes (`doc/notes/ci-time.md`).
+The CI run took 4,706 s on two cores. Per bench, from the file times of its run folders (two runs share the two cores at a time): linearity 200 runs of 0.17 minutes (median), start-up 5 of 9.7, step 5 of 5.9, dac_steps 5 of 3.6, dac_sweep one of 17.7 (four segments and the static core side by side), stability 5 of 0.9, supply 0.8, fullscale 5 of 0.13 and compliance 5 of 0.06 minutes (`doc/notes/ci-time.md`).
 
 ![Transfer curves at tt](doc/transfer_tt.png)
 
-The transfer curves above are the whole circuit with its logic at tt, the unit array extracted and the other blocks from their schematics: every code up and down in both ranges, through the RANGE and CODE pins and the logic in d_cosim, from a `signoff sim signoff/kohl_sink.toml dac_sweep --corner tt` run made before Rin was halved and VCAS got 44 pF, not made again since (0 code errors; the CI run of the present design gives the same 0 code errors and 0.21 LSB, worst code 0.21 LSB from the run's own full scale; the worst is code 0 after code 1, where the bench LED's junction goes on discharging its capacitor). `make dac` draws the same plot from a fresh run.
+The transfer curves above are the whole circuit with its logic at tt, the unit array extracted and the other blocks from their schematics: every code up and down in both ranges, through the RANGE and CODE pins and the logic in d_cosim, from the `make dac` run of the present design (`signoff sim signoff/kohl_sink.toml dac_sweep --corner tt`: 0 code errors, worst code 0.21 LSB from the run's own full scale; the worst is code 0 after code 1, where the bench LED's junction goes on discharging its capacitor). `make dac` draws the same plot from a fresh run.
 
 The model, the logic bench and the flow have no bench yet and stand in `signoff/pending`, as do the other parts listed there.
 

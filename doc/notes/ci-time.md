@@ -114,3 +114,19 @@ Single runs timed alone on one core, with the settings before and after:
 Not changed: the dac_sweep period (300 ns a code), whose cost is mostly the 128 clock
 edges of a segment (about 50 time points each at the old tolerance), and the start-up
 windows, which the locked row sets (50 us after the last supply or the reference).
+
+With these changes the clean-clone CI run of commit bac9096, held to two cores
+(`taskset -c 0,1`), took 4,706 s (78 minutes), the spec check 4,632 s:
+
+| bench | runs | median minutes a run | sum |
+|---|---|---|---|
+| linearity | 200 | 0.17 | 34.4 |
+| startup | 5 | 9.74 | 47.5 |
+| step | 5 | 5.93 | 29.3 |
+| dac_sweep | 1 | 17.73 (four segments and the static core) | 17.7 |
+| dac_steps | 5 | 3.58 | 16.6 |
+| stability | 5 | 0.89 | 5.8 |
+| supply, fullscale, compliance | 1, 5, 5 | 0.77, 0.13, 0.06 | 1.8 |
+
+That is still over the 60 minutes aimed at. The start-up bench is now a third of the
+whole, and its three 65 us power-up runs at a 20 ns step limit are the next to shorten.
