@@ -85,7 +85,7 @@ Worst over the five CI corners unless a row says otherwise.
 | supply_current, tt | 170 uA | 128.9 uA | tt | extracted array | CI | met |
 | settle_low, settle_high | 1 us | 0.043 us, 0.104 us | ss_hot, ff_cold | extracted array | CI | met (stretch) |
 | vcas_kick_low, vcas_kick_high (own rows) | 20 mV | 4.6 mV, 18.9 mV (21.3 mV at the crossing ff, 3.0 V, 85 C) | ff_cold | extracted array | CI, corners | met at the CI corners, missed at that crossing (pending) |
-| vbn_kick_low, vbn_kick_high (own rows) | 20 mV | 2.4 mV, 14.0 mV | ff_cold | extracted array | CI | met |
+| vbn_kick_low, vbn_kick_high (own rows) | 20 mV | 2.3 mV, 14.0 mV | ff_cold | extracted array | CI | met |
 | up_peak_low, up_peak_high (own rows, LED peak on 0 to 63 over the final level) | 10 % | 0.91 %, 3.19 % | ss_cold | extracted array | CI | met |
 | down_peak_low, down_peak_high (own rows, LED peak on 63 to 0 over the old level) | 10 % | 0.25 %, 0.24 % | ss_cold, ff_cold | extracted array | CI | met |
 | tail_swing_low, tail_swing_high (own rows) | 0.2 V | 0.030 V, 0.087 V | ss_hot | extracted array | CI | met |
