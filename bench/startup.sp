@@ -7,6 +7,11 @@ kohl-sink start-up: code 63 high range after each power-up order
 * the supplies ramp; with it they finish there and at tt, and the late-reference run
 * still stops at ss_hot (doc/notes/bench-led-junction.md).
 .option cshunt=10f method=gear reltol=1e-3 klu
+* KLU keeps the pivot order of its last full factorisation and re-pivots only on an exactly
+* zero pivot. At ff_cold the AVDD-first run then stopped 1.534 us in (AVDD at 1.10 V, the
+* booster and the power guard moving) with the solution nan at every retry; a larger
+* relative pivot threshold makes it pivot again there (doc/notes/bench-led-junction.md).
+.option pivrel=0.1
 
 * POWER-UP TIMES
 * Reference run: supplies and reference present from the start (the *_from parameters

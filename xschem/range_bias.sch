@@ -840,14 +840,14 @@ C {lab_pin.sym} 2200 2430 0 1 {name=l256 lab=avss}
 T {10 pF holds VGOFF within about 0.13 V while 63 dump gates (about 1.3 pC) rise at once} 2260 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2200 2700 0 0 {name=Ccas
 model=cap_cmim
-w=172e-6
-l=172e-6
+w=179.6e-6
+l=179.6e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 2200 2670 0 1 {name=l257 lab=vcas}
 C {lab_pin.sym} 2200 2730 0 1 {name=l258 lab=avss}
-T {44 pF takes the kick of 63 cascode gate-drain capacitances when the tails step from their code-zero level; a buffer is too slow for it; 40 pF gave 20.4 mV at ff_cold} 2260 2690 0 0 0.2 0.2 {}
+T {48 pF takes the kick of 63 cascode gate-drain capacitances when the tails step from their code-zero level; a buffer is too slow for it; 44 pF gave 21.3 mV at ff, 3.0 V, 85 C} 2260 2690 0 0 0.2 0.2 {}
 T {RANGE-EDGE CHARGE PACKET} 0 4200 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 4340 0 0 {name=Mkp
 l=0.45u
@@ -886,11 +886,11 @@ C {lab_pin.sym} 720 4370 0 1 {name=l268 lab=kick}
 T {0.35 pF: AVDD x 0.35 pF over 6.5 pF moves VBN by its 0.18 V range step at tt} 680 4390 0 0 0.17 0.17 {}
 C {sg13g2_pr/cap_cmim.sym} 1080 4340 0 0 {name=Ckcas
 model=cap_cmim
-w=41.7e-6
-l=41.7e-6
+w=43.7e-6
+l=43.7e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1080 4310 0 1 {name=l269 lab=vcas}
 C {lab_pin.sym} 1080 4370 0 1 {name=l270 lab=kick}
-T {2.6 pF: the same for VCAS, 0.19 V on 43 pF, which its 7.5 uA of leg current would take 1 us to slew} 1040 4390 0 0 0.17 0.17 {}
+T {2.85 pF: the same for VCAS, 0.19 V on 47 pF, which its 7.5 uA of leg current would take 1 us to slew} 1040 4390 0 0 0.17 0.17 {}
