@@ -135,3 +135,14 @@ range-tail: all
 	-signoff sim signoff/kohl_sink.toml dac_sweep --corner tt -j $(JOBS) --out build/range_tail > build/range_tail.log 2>&1
 	@grep -q '^dac_sweep tt: code_errors=' build/range_tail.log || { tail build/range_tail.log; exit 1; }
 	bash scripts/range_tail_probe.sh build/range_tail/spec/dac_sweep/tt doc/range_tail_tt.txt
+
+# AVSS RETURN
+# The linearity bench at tt with 0, 0.1, 0.3 and 1 ohm between the array's AVSS grid and
+# the master diode's ground, into doc/avss_return_tt.txt.
+AVSS_RETURN_OHMS := 0 0.1 0.3 1.0
+
+.PHONY: avss-return
+avss-return: all
+	signoff sim bench/avss_return/avss_return.toml avss_return --corner tt --samples 0 --at ravss=$$(echo $(AVSS_RETURN_OHMS) | tr " " ,) -j $(JOBS) --out build/avss_return > build/avss_return.log 2>&1 || { tail build/avss_return.log; exit 1; }
+	tclsh scripts/avss_return.tcl build/avss_return.log doc/avss_return_tt.txt $(AVSS_RETURN_OHMS)
+	@cat doc/avss_return_tt.txt

@@ -107,25 +107,108 @@ line ""
 # The driver registers hold state that a DC or AC analysis cannot set, so the DC and
 # small-signal testbenches use this core. The code node is continuous: bit i moves from
 # dump to SUM as the code goes from i to i + 1, so each code is reached in small steps.
-line "* STATIC CORE"
 set tails {}
 for {set bit 0} {$bit < 63} {incr bit} {
     lappend tails tail$bit
 }
-line ".subckt static_core code range iout iref avdd dvdd gb gc"
-line "brng rng 0 v = 'v(avdd) * (v(range) > 0.5 ? 1 : 0)'"
-line "brngb rng_b 0 v = 'v(avdd) * (v(range) > 0.5 ? 0 : 1)'"
-line "xanalog iout iref rng rng_b hold vgoff sum gb gc avdd 0 dvdd 0 gon0 goff0 [join $tails] dac_analog"
-for {set bit 0} {$bit < 63} {incr bit} {
-    set share "min(max(v(code) - $bit, 0), 1)"
-    line "bon$bit non$bit 0 v = 'v(avdd) * $share'"
-    line "boff$bit noff$bit 0 v = 'v(vgoff) * (1 - $share)'"
-    line "ron$bit non$bit gon$bit 1k"
-    line "roff$bit noff$bit goff$bit 1k"
-    line "xpair$bit gon$bit goff$bit tail$bit sum avdd 0 steer_pair"
+proc static_core {name grounds analog extra} {
+    line ".subckt $name code range iout iref avdd dvdd gb gc"
+    line "brng rng 0 v = 'v(avdd) * (v(range) > 0.5 ? 1 : 0)'"
+    line "brngb rng_b 0 v = 'v(avdd) * (v(range) > 0.5 ? 0 : 1)'"
+    line "xanalog iout iref rng rng_b hold vgoff sum gb gc avdd $grounds dvdd 0 gon0 goff0 [join $::tails] $analog"
+    foreach text $extra {
+        line $text
+    }
+    for {set bit 0} {$bit < 63} {incr bit} {
+        set share "min(max(v(code) - $bit, 0), 1)"
+        line "bon$bit non$bit 0 v = 'v(avdd) * $share'"
+        line "boff$bit noff$bit 0 v = 'v(vgoff) * (1 - $share)'"
+        line "ron$bit non$bit gon$bit 1k"
+        line "roff$bit noff$bit goff$bit 1k"
+        line "xpair$bit gon$bit goff$bit tail$bit sum avdd 0 steer_pair"
+    }
+    line ".ends $name"
 }
-line ".ends static_core"
+line "* STATIC CORE"
+static_core static_core 0 dac_analog {}
+
+# ARRAY RETURN
+# dac_analog again, with the array's sources on a port of their own (avss_array), read
+# from the netlist that spice/top.tcl typed out so that it cannot drift from it. The
+# static core beside it returns the array to ground through {ravss}, while the master
+# diode, the output stage and the steering pairs stay on node 0: the resistance that the
+# array and the master share in the AVSS route.
+set stream [open [file join $here .. spice dac_analog.spice]]
+set netlist [split [read $stream] \n]
+close $stream
+set start [lsearch -regexp $netlist {^\.subckt dac_analog }]
+set end [lsearch -exact $netlist {.ends dac_analog}]
+if {$start < 0 || $end < $start} {
+    error "spice/dac_analog.spice holds no subcircuit dac_analog"
+}
+set copy {}
+set found 0
+foreach text [lrange $netlist $start $end] {
+    set words [split $text]
+    set at [lsearch -all -exact $words avss]
+    switch -- [lindex $words 0] {
+        .subckt {
+            if {[llength $at] != 1} {
+                error "spice/dac_analog.spice: the dac_analog ports do not hold avss exactly once"
+            }
+            set words [linsert [lreplace $words 1 1 dac_analog_array_return] [expr {$at + 1}] avss_array]
+        }
+        xarray {
+            if {[llength $at] != 1} {
+                error "spice/dac_analog.spice: the array line does not hold avss exactly once"
+            }
+            set words [lreplace $words $at $at avss_array]
+            incr found
+        }
+        .ends {
+            set words {.ends dac_analog_array_return}
+        }
+    }
+    lappend copy [join $words]
+}
+if {$found != 1} {
+    error "spice/dac_analog.spice: dac_analog holds $found array lines, not one"
+}
+
+line ""
+line "* ARRAY RETURN"
+line "* Typed out from spice/dac_analog.spice by bench/fixture.tcl, with the array on avss_array."
+foreach text $copy {
+    line $text
+}
+line ""
+static_core static_core_array_return "0 array_avss" dac_analog_array_return {
+    "rarray_avss array_avss 0 {ravss}"
+}
 
 set stream [open [file join $here fixture.spice] w]
 puts $stream [join $lines \n]
+close $stream
+
+# ARRAY RETURN DECK
+# The linearity deck on the static core above, typed out from bench/linearity.sp so that
+# both measure the same way.
+set stream [open [file join $here linearity.sp]]
+set deck [split [read -nonewline $stream] \n]
+close $stream
+set dut [lsearch -all -exact $deck "xdut code range iout iref avdd dvdd gate gate static_core"]
+set supply [lsearch -all -exact $deck ".param vddl=1.2"]
+if {[llength $dut] != 1 || [llength $supply] != 1} {
+    error "bench/linearity.sp: expected one static_core line and one .param vddl line"
+}
+set deck [lreplace $deck $dut $dut "xdut code range iout iref avdd dvdd gate gate static_core_array_return"]
+set deck [linsert $deck [expr {$supply + 1}] \
+    "* Resistance from the array's AVSS grid to the ground of the master diode, in ohm. At 0" \
+    "* ngspice warns and takes 1e-12 ohm." \
+    ".param ravss=0"]
+set deck [lreplace $deck 0 0 \
+    "kohl-sink linearity with a resistance in the array's AVSS return" \
+    "* Generated by bench/fixture.tcl from bench/linearity.sp; edit those, not this file."]
+set stream [open [file join $here linearity_array_return.sp] w]
+puts $stream [join $deck \n]
 close $stream

@@ -26,6 +26,56 @@ The nets are carried as follows.
 
 The tails leave one edge, towards the driver bank and its steering pairs.
 
+## AVSS return of the master diode
+
+The master diode in range_bias sets VBN above its own source, and the units copy it above theirs. Any resistance that carries the array's current between the units' sources and the master's source shortens every unit's VGS by I_FS R, which moves both full scales and the range ratio but not INL (doc/notes/bias-avss-return.md). The master's source therefore returns through the array's AVSS grid, not along its own path to the pin. range_bias and the sense line are not drawn yet, so this is the plan for the integration.
+
+- A sense line joins the source of the master stack (the source of its lowest device) to the array's AVSS grid and carries nothing but the master's 10 or 40 uA. Every other AVSS device of range_bias keeps its own return to the pin.
+- The sense line lands on the west ends of the Metal5 straps of grid rows r3 and r4, beside the VBN spine. The column straps feed the pin bus on the north edge, so the middle rows sit at about the mean source potential of the units, while the pin bus sits below it.
+- Its own resistance carries only the master's current, so it moves full scale the other way and far less: about +0.010 %/ohm (low) and +0.023 %/ohm (high) by (gm/ID) I, an estimate from the probed gm/ID that was not simulated. A few ohms of Metal2 cost under 0.1 %.
+- The lower plates of the MIM capacitors below return to AVSS but carry no DC current, so they add nothing to the shared resistance.
+
+The limit on the resistance that the integration may add between the array's AVSS grid and the master's source comes from the shift per ohm recorded by `make avss-return` at tt (doc/avss_return_tt.txt): -1.62 %/ohm of low-range full scale, -3.63 %/ohm of high-range full scale and -0.0822/ohm of range ratio, from 0-ohm figures of -0.28 %, -0.50 % and 3.991. The resistance only lowers full scale and the ratio, so only the lower bounds bind.
+
+| budget | binding figure | largest resistance, tt record |
+|---|---|---|
+| fs_error_high within +/-5 % | -0.50 % to -5 % | 1.24 ohm |
+| fs_error_low within +/-5 % | -0.28 % to -5 % | 2.91 ohm |
+| range_ratio within 3.92 to 4.08 | 3.991 to 3.92 | 0.87 ohm |
+| range ratio moved by 0.2 % at most | 0.0080 | 0.097 ohm |
+
+Two runs narrow these figures. Starting from the lowest ratio of the 40 mismatch samples at tt in the CI run of commit bac9096 (3.961, extracted array), the ratio row holds up to 0.50 ohm. The same bench at the other CI corners (the corner run in the note) is steepest at ff_cold, where 0.1 ohm moves the ratio by 0.246 % against 0.215 % at tt, so the 0.2 % budget is 0.081 ohm there.
+
+For the datasheet we take 0.08 ohm as the largest resistance between the array's AVSS grid and the master's source. It keeps the range ratio within 0.2 % at every corner run and costs about 0.35 % of high-range full scale at ff_cold, leaving the rows' margins to process and mismatch.
+
+## Holding capacitors
+
+The VCAS and VGOFF holding capacitors and the two range-edge packets in range_bias are cap_cmim squares, with plates on Metal5 and TopMetal1. They cannot sit over the array, whose AVSS grid uses both layers, so they are placed beside it.
+
+| capacitor | value | plate | plate area | place |
+|---|---|---|---|---|
+| VCAS holding (XCcas) | 48 pF | 179.6 um square | 32,256 um^2 | east of the array against the VCAS spine, south edges level, 11.6 um taller than the array |
+| VGOFF holding (XCgoff) | 10 pF | 82 um square | 6,724 um^2 | west, beside range_bias at the corner nearest the driver bank, which takes VGOFF to the dump gates |
+| VCAS packet (XCkcas) | 2.85 pF | 43.7 um square | 1,910 um^2 | in range_bias, beside the inverter that drives the kick node |
+| VBN packet (XCkbn) | 0.35 pF | 15.3 um square | 234 um^2 | in range_bias, beside the same inverter |
+| total | 61.2 pF | | 41,124 um^2 | |
+
+The plates add up to 1.75 times the array's 23,520 um^2, so the array and its capacitors take 64,644 um^2 before range_bias, the driver bank and the spacing round each plate. The areas are those of the plates in the range_bias netlist, not of a drawn layout.
+
+```
+                north: AVSS pin bus
++------------+  +-------------+  +------------------+
+| range_bias |  |             |  |                  |
+| packets    |  | unit array  |  | VCAS holding     |
++------------+  | 140 x 168   |  | 179.6 x 179.6    |
+| VGOFF      |  |             |  |                  |
+| 82 x 82    |  |             |  |                  |
++------------+  +-------------+  +------------------+
+                south: tails to the driver bank
+```
+
+The sketch is not to scale.
+
 ## Switching order
 
 The thermometer bit of each site is set by `spice/unit_order.tcl`, which the netlist generator (`spice/unit_array.tcl`) and the layout script both read, so the layout and the schematic follow the same order.
@@ -104,7 +154,7 @@ The estimates below are for the wiring outside the array, which stays estimated 
 
 The linearity figures are from `signoff sim signoff/kohl_sink.toml linearity --corner tt -j 1` (bench/linearity.sp with scripts/linearity.tcl), the full-scale change from the compliance bench (bench/compliance.sp) and the step figures from the step bench (bench/step.sp) in the same way. These runs were made before the repairs of the full-scale step (the code-zero replica loop and 40 pF on VCAS), so the step figures of the present design are in the README, from the CI run. The extracted array adds about 0.66 pF of wiring to VCAS.
 
-With capacitance only, the DC benches see the extracted array differ from the schematic only in its devices. Devices are numbered in another order than in the schematic, and in the single-finger netlist each finger has its own mismatch draw, so a given seed gives each unit other errors than in the schematic. The INL figures are therefore different draws of the same spread. Because only capacitance is extracted and a DC operating point does not depend on it, these benches cannot show a gradient or an IR drop along the AVSS straps.
+With capacitance only, the DC benches see the extracted array differ from the schematic only in its devices. Devices are numbered in another order than in the schematic, and in the single-finger netlist each finger has its own mismatch draw, so a given seed gives each unit other errors than in the schematic. The INL figures are therefore different draws of the same spread. Because only capacitance is extracted and a DC operating point does not depend on it, these benches cannot show a gradient or an IR drop along the AVSS straps. The effect of a resistance shared by the array and the master is measured apart, by `make avss-return` (AVSS return of the master diode, above).
 
 ## Merged fingers
 
