@@ -37,7 +37,7 @@ Sixty-three equal sg13_hv cascoded unit sinks are steered by NMOS differential p
 |---|---|---|
 | unit_cell | xschem | sg13_hv source 24 um / 1.2 um (28.8 um2) under a 40 um / 0.5 um cascode; sigma_u of 1.5 % at ff_cold by the statistical method in `doc/unit_sizing.md` |
 | unit_array | SPICE, typed out by `spice/unit_array.tcl`; drawn in Magic by `layout/unit_array.tcl` | 63 units on an 8 x 8 grid with a tied-off centre site and a ring of 36 dummies, in a point-symmetric switching order that cancels linear gradients; 140 um x 168 um (`doc/unit_array_layout.md`) |
-| range_bias | xschem | cascoded PMOS input diode at IREF with 11 kohm setting its cascode gate (a fast return of the IREF pin after a range change), four 10 uA legs switched at their cascode gates, a 205 um2 master stack at the unit's current density, VCAS, VSUM and VGOFF replicas that follow the range, 10 pF holding VGOFF when all units dump at once, 44 pF holding VCAS on a full-scale step, a charge packet into VBN and VCAS on the range edge (0.35 pF and 2.6 pF from an inverter on the range bit), and the power guard |
+| range_bias | xschem | cascoded PMOS input diode at IREF with 11 kohm setting its cascode gate (a fast return of the IREF pin after a range change), four 10 uA legs switched at their cascode gates, a 205 um2 master stack at the unit's current density, VCAS, VSUM and VGOFF replicas that follow the range, 10 pF holding VGOFF when all units dump at once, 48 pF holding VCAS on a full-scale step (at the ff, 3.0 V, 85 C crossing too), a charge packet into VBN and VCAS on the range edge (0.35 pF and 2.85 pF from an inverter on the range bit), and the power guard |
 | steer_pair | xschem | the two 4 um / 0.5 um sg13_hv steering switches, shared by switch_driver and the DC testbenches |
 | switch_driver | xschem, typed out by `xschem/switch_driver.tcl` | falling-edge static master-slave register in thin oxide (transmission gates, long-channel keepers, asynchronous clear to dump), level shifter to AVDD that powers up in its reset state (40 fF from b to AVSS, and a transistor that the power guard turns on), output stage that crosses the two gates high, and a dummy switch on SUM (2 um / 1.0 um, both ends on SUM) that takes back the SUM-side switch's channel charge; 34 transistors and a capacitor with its steering pair |
 | range_latch | xschem, typed out by `xschem/range_latch.tcl` | the same register and level shifter for the range bit, forced to the low range by reset or the power guard |

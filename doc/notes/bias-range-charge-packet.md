@@ -64,3 +64,5 @@ sf_cold and 1.658 mA at ff_cold with the 44 pF that VCAS now carries
 change mends the static-core difference (doc/notes/bias-reference-range-tail.md). With
 40 pF the VCAS kick of the high-range full-scale step read 20.4 mV at ff_cold against
 our 20 mV row, with 11 or 16 kohm alike, so VCAS has 44 pF: 18.9 mV.
+
+VCAS has since grown to 48 pF with a 2.85 pF packet, for the kick at the ff, 3.0 V, 85 C crossing (doc/notes/bias-vcas-kick-crossing.md).

@@ -33,7 +33,7 @@ which leaves the error at -1.5 mV and +8 mV.
 At code 0 SUM still rises until the output cascode cuts off (to about 1.1 V low, 1.35 V
 high). When the units are steered in, SUM falls and pulls the cascode gate down through
 its gate-source capacitance, and the tails dip below their steered level for some tens
-of nanoseconds. VCAS carries 44 pF of MIM capacitance to hold it through that dip. The
+of nanoseconds. VCAS carries 48 pF of MIM capacitance to hold it through that dip. The
 step testbench starts each range from the operating point at code 0, which is the
 settled state.
 
