@@ -101,19 +101,28 @@ layout-plot: layout
 
 # RECORDS OUTSIDE CI
 # The mismatch profile: 200 fixed-seed samples of the linearity bench at tt and ff_cold,
-# the low-range INL spread at each code against the unary prediction. PROFILE_SEED draws
-# another set of samples.
+# the low-range INL spread at each code and its mean over codes 8 to 55 against the unary
+# prediction, with their 99 % bands. PROFILE_SEED draws another set of samples.
 JOBS ?= 2
 PROFILE_CORNERS := tt ff_cold
 PROFILE_SEED ?=
+PROFILE_NAME = $(1)$(if $(PROFILE_SEED),_seed$(PROFILE_SEED))
 
-.PHONY: profile corners range-tail
+.PHONY: profile profile-order corners range-tail
 profile: all
+	@mkdir -p build/profile
 	@for corner in $(PROFILE_CORNERS); do \
-	    name=$${corner}$(if $(PROFILE_SEED),_seed$(PROFILE_SEED)); \
+	    name=$(call PROFILE_NAME,$${corner}); \
 	    signoff sim signoff/kohl_sink.toml linearity --corner $$corner --samples 200 $(if $(PROFILE_SEED),--seed $(PROFILE_SEED)) -j $(JOBS) --out build/profile/$$name > build/profile_$$name.log 2>&1 || { tail build/profile_$$name.log; exit 1; }; \
 	    tclsh scripts/profile.tcl build/profile/$$name/spec/linearity doc/profile_$$name.txt doc/profile_$$name.png || exit 1; \
 	done
+
+# The same samples at tt with the units switched in the permuted order of the fixture's
+# static_core_permuted, beside the thermometer-order sweeps that make profile left.
+profile-order: all
+	@test -d build/profile/$(call PROFILE_NAME,tt)/spec/linearity || { echo "no tt sweeps of this seed set: run make profile PROFILE_CORNERS=tt first"; exit 1; }
+	signoff sim bench/permuted/permuted.toml linearity_permuted --corner tt --samples 200 $(if $(PROFILE_SEED),--seed $(PROFILE_SEED)) -j $(JOBS) --out build/profile_order/$(call PROFILE_NAME,tt) > build/profile_order_$(call PROFILE_NAME,tt).log 2>&1 || { tail build/profile_order_$(call PROFILE_NAME,tt).log; exit 1; }
+	tclsh scripts/profile.tcl --order build/profile/$(call PROFILE_NAME,tt)/spec/linearity build/profile_order/$(call PROFILE_NAME,tt)/spec/linearity_permuted bench/fixture.spice doc/profile_order_$(call PROFILE_NAME,tt).txt doc/profile_order_$(call PROFILE_NAME,tt).png
 
 # The shortest bench of each block at the five CI corners and at the seven crossings
 # that CI leaves out, without mismatch, into doc/corners.md.
