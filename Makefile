@@ -110,6 +110,7 @@ PROFILE_NAME = $(1)$(if $(PROFILE_SEED),_seed$(PROFILE_SEED))
 
 .PHONY: profile profile-order corners range-tail
 profile: all
+	bash scripts/packages.sh
 	@mkdir -p build/profile
 	@for corner in $(PROFILE_CORNERS); do \
 	    name=$(call PROFILE_NAME,$${corner}); \
@@ -120,6 +121,7 @@ profile: all
 # The same samples at tt with the units switched in the permuted order of the fixture's
 # static_core_permuted, beside the thermometer-order sweeps that make profile left.
 profile-order: all
+	bash scripts/packages.sh
 	@test -d build/profile/$(call PROFILE_NAME,tt)/spec/linearity || { echo "no tt sweeps of this seed set: run make profile PROFILE_CORNERS=tt first"; exit 1; }
 	signoff sim bench/permuted/permuted.toml linearity_permuted --corner tt --samples 200 $(if $(PROFILE_SEED),--seed $(PROFILE_SEED)) -j $(JOBS) --out build/profile_order/$(call PROFILE_NAME,tt) > build/profile_order_$(call PROFILE_NAME,tt).log 2>&1 || { tail build/profile_order_$(call PROFILE_NAME,tt).log; exit 1; }
 	tclsh scripts/profile.tcl --order build/profile/$(call PROFILE_NAME,tt)/spec/linearity build/profile_order/$(call PROFILE_NAME,tt)/spec/linearity_permuted bench/fixture.spice doc/profile_order_$(call PROFILE_NAME,tt).txt doc/profile_order_$(call PROFILE_NAME,tt).png
