@@ -236,7 +236,7 @@ proc profile::plot {png table columns title} {
         "set ylabel 'sigma of INL (LSB)'" \
         "set xrange \[0:63\]" \
         "set grid" \
-        "set key top right" \
+        "set key bottom center" \
         "plot '$table' using 1:$band_low:$band_high with filledcurves fc rgb '#d8e4f0' title '99 % band of one code', \\" \
         "     '$table' using 1:$expected with lines lc rgb '#1f4e79' lw 2 title 'predicted'"]
     set colours {#b03020 #208040}
