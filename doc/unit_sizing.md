@@ -40,28 +40,46 @@ At ff_cold the linearity bench's probe of the unit gives gm/ID = 11.32 /V in the
 
 ## gm/ID and predicted sigma_u
 
-The linearity bench probes the unit's gm/ID in each range (a copy of the unit stack on the array's VBN and VCAS, differentiated by a 1 mV step of its gate). The values at every corner are in doc/corners.md, from `make corners` without mismatch. The table gives the mean of the probes over the 200 samples of `make profile` at the two sizing corners, with the sigma_u and mid-code sigma they predict.
+The linearity bench probes the unit's gm/ID in each range (a copy of the unit stack on the array's VBN and VCAS, differentiated by a 1 mV step of its gate). The values at every corner are in doc/corners.md, from `make corners` without mismatch. The table gives the mean of the probes over the 200 samples of `make profile` at the two sizing corners (CI's seeds), with the sigma_u and mid-code sigma they predict. The tt row is from the present design and the ff_cold row from the earlier design described below.
 
 | corner | gm/ID low range (1/V) | predicted sigma_u | predicted mid-code sigma_INL |
 |---|---|---|---|
-| tt | 10.14 | 1.33 % | 0.053 LSB |
+| tt | 10.10 | 1.32 % | 0.052 LSB |
 | ff_cold | 11.32 | 1.48 % | 0.059 LSB |
 
 The saturation margins of the unit's two devices at IOUT = 1.0 V are printed by the compliance bench (row unit_margin).
 
 ## Check against the mismatch models
 
-`make profile` runs the linearity bench on 200 fixed-seed mismatch samples at tt and at ff_cold and compares the spread of the low-range INL at every code with sqrt(k (63 - k) / 63) sigma_u, sigma_u taken from the mean gm/ID of the samples' own probes. The band is the 99 % sampling interval of a standard deviation estimated from 200 samples.
+`make profile` runs the linearity bench on 200 fixed-seed mismatch samples at tt and at ff_cold (`PROFILE_CORNERS` picks the corners, and `PROFILE_SEED=N` the seed set N, whose samples run at seeds 10000 N + 1 to 10000 N + 200; CI's seeds are 1 to 200). `scripts/profile.tcl` compares the spread of the low-range INL at every code with sqrt(k (63 - k) / 63) sigma_u, sigma_u taken from the mean gm/ID of the samples' own probes.
 
-| corner, seed | samples | predicted sigma_u | mid-code sigma, measured against predicted | worst code, measured over predicted | codes outside the 99 % band |
-|---|---|---|---|---|---|
-| tt, 1 | 200 | 1.33 % | 0.0591 against 0.0526 LSB | 1.24 at code 24 | 28 of 63, all above |
-| ff_cold, 1 | 200 | 1.48 % | 0.0660 against 0.0587 LSB | 1.24 at code 24 | 28 of 63, all above |
-| tt, 2 | 200 | 1.32 % | 0.0535 against 0.0526 LSB | 1.06 at code 23 | none |
+The check rests on one figure for the whole curve, the mean over codes 8 to 55 of the measured spread over the predicted one. Neighbouring codes share their samples, so their spreads move together, and the band of one code says little about a run of codes. The 99 % band of the whole-curve ratio is taken from a Monte Carlo of the same statistic (`profile::curve_band`): 4,000 trials at seed 1 of Tcl's generator, each 200 samples of 63 independent Gaussian units of the set's own sigma_u, measured as the bench's sweeps are (endpoint line through codes 0 and 63, spread at each code, ratio to the prediction). The band's edges are the 0.5 % and 99.5 % points of the trials. For 200 samples it is 0.915 to 1.080 about a median of 0.998. Called by hand with seeds 2 and 3, `profile::curve_band` moves the edges by less than 0.005. The band of one code, the 99 % interval of a standard deviation estimated from 200 samples (0.872 to 1.130 of the prediction), is still printed for each code.
 
-With seed set 1 the measured spread follows the k (63 - k) shape near the ends, but from code 14 to code 44 it lies 10 to 24 % above the prediction, outside the band of each code. Both corners draw the same random numbers for the same seed, so those two rows are one draw scaled twice, not two checks. Seed set 2 at tt (`make profile PROFILE_CORNERS=tt PROFILE_SEED=2`) lies within 0.95 to 1.06 of the prediction at every code. The sigma estimates of neighbouring codes come from the same samples and move together, so a band for each code is not a band for the whole curve, and a run of codes outside it is less rare than 1 %. The prediction also leaves out the kit's per-device draws of width and length (3 nm each, not scaled with area), a small part of the unit spread. The profile stays on the pending list (mismatch_profile) until a limit on the whole curve is set. The rows at codes 16, 32 and 48 on the first 40 samples of each corner hold the spread to the 99 % band of 40 samples in CI (1.00, 1.14 and 0.98 at every corner in the CI run).
+| set at tt | seeds | mean gm/ID (1/V) | sigma_u | mid-code sigma, measured against predicted | codes outside the band of one code | whole-curve ratio | inside 0.915 to 1.080 |
+|---|---|---|---|---|---|---|---|
+| CI's seeds | 1 to 200 | 10.103 | 1.321 % | 0.0591 against 0.0524 LSB | 28, all above (worst 1.24 at code 24) | 1.125 | no, 0.045 above |
+| seed set 2 | 20001 to 20200 | 10.097 | 1.320 % | 0.0535 against 0.0524 LSB | none | 1.021 | yes |
+| seed set 3 | 30001 to 30200 | 10.094 | 1.320 % | 0.0521 against 0.0524 LSB | none | 0.980 | yes |
+| seed set 4 | 40001 to 40200 | 10.096 | 1.320 % | 0.0543 against 0.0524 LSB | none | 1.038 | yes |
 
-The plots are doc/profile_tt.png and doc/profile_ff_cold.png, and the per-code tables doc/profile_tt.txt and doc/profile_ff_cold.txt. In CI the rows inl_mid_k16, inl_mid_k32 and inl_mid_k48 hold the spread of the normalised INL at three codes to the 99 % band of 40 samples at every corner.
+All four sets are runs of the present design, the unit array extracted and the other blocks from their schematics. Each was simulated by the command that `make profile PROFILE_CORNERS=tt` runs (with `PROFILE_SEED=2`, 3 and 4), `signoff sim signoff/kohl_sink.toml linearity --corner tt --samples 200 --seed N -j 3`, and measured by `scripts/profile.tcl` on its folder. The tables are doc/profile_tt.txt and doc/profile_tt_seed2.txt to doc/profile_tt_seed4.txt, with a plot of each.
+
+### Switching order
+
+The set of CI's seeds misses its band. To tell an effect of the circuit that follows the code (a drain-voltage effect or a gradient that grows with the code in thermometer order) from an alignment of these particular draws with the thermometer order, `make profile-order` sweeps the same 200 samples on `static_core_permuted` (bench/fixture.tcl, through bench/linearity_permuted.sp). That core holds the same instances in the same order as `static_core`, so every sample draws the same devices, and switches the bits in a fixed shuffled order. Bit 0 stays first because its gates also move the out_stage booster's sense from the one-LSB replica to SUM. The two sweeps' full scales agree within 2.5e-10 in every sample, so the draws are the same. The permuted sweep was simulated by the command of that target, `signoff sim bench/permuted/permuted.toml linearity_permuted --corner tt --samples 200 -j 3`, and compared by `scripts/profile.tcl --order`.
+
+| sweep of CI's seeds | whole-curve ratio |
+|---|---|
+| thermometer order (linearity bench) | 1.125 |
+| permuted order (linearity_permuted bench) | 1.041 |
+| unit steps of the permuted sweep, summed in thermometer order | 1.125 |
+| unit steps of the thermometer sweep, summed in the permuted order | 1.041 |
+
+The excess moves with the draws, not with the code. Summed again from its own unit steps in the other order, each sweep gives the other sweep's INL within 2e-5 LSB at every code of every sample, so a unit's current does not depend on which other units are on, and nothing in the circuit follows the code at this level. The kit draws each device on its own, with no gradient. The set of CI's seeds therefore holds draws whose thermometer-order sums happen to spread about 12 % more than independent units predict, which the 99 % band counts as a miss, while the same units in another order and the other three seed sets follow the prediction. The record is doc/profile_order_tt.txt with its plot.
+
+The prediction leaves out the kit's per-device draws of width and length (3 nm each, not scaled with area). Taking the current as proportional to W/L, the length draw of the 1.2 um source adds 0.25 % in quadrature, which raises sigma_u by about 1.8 % (an estimate from the kit's constants, not simulated) and accounts for part of the mean ratio of the three other sets, 1.013. The ff_cold record (doc/profile_ff_cold.txt) was made on the design before Rin was halved, VCAS got its holding capacitor (now 48 pF) and the level shifters got their power-up capacitor, with the earlier script, and has no whole-curve ratio. It draws the same random numbers as the tt set of CI's seeds and shows the same excess (28 codes outside the band of one code, worst 1.24 at code 24). It was not run again.
+
+In CI the rows inl_mid_k16, inl_mid_k32 and inl_mid_k48 hold the spread of the normalised INL at three codes on the first 40 samples to the 99 % band of 40 samples at every corner (1.00, 1.15 and 0.98 at tt in the CI run).
 
 ## Array placement
 
