@@ -107,11 +107,12 @@ line ""
 # The driver registers hold state that a DC or AC analysis cannot set, so the DC and
 # small-signal testbenches use this core. The code node is continuous: bit i moves from
 # dump to SUM as the code goes from i to i + 1, so each code is reached in small steps.
-# order lists the bits in the order they switch in.
 set tails {}
 for {set bit 0} {$bit < 63} {incr bit} {
     lappend tails tail$bit
 }
+
+# order lists the bits by the code at which they switch in.
 proc static_core {name order} {
     global tails
     line ".subckt $name code range iout iref avdd dvdd gb gc"
@@ -138,8 +139,8 @@ static_core static_core $thermometer
 
 # PERMUTED STATIC CORE
 # The same instances in the same order, so a mismatch sample draws the same devices, with
-# the bits switched in a fixed shuffled order. The mismatch profile tells an effect that
-# follows the code from one that follows the draws of particular units by this core.
+# the bits switched in a fixed shuffled order. The mismatch profile uses it to tell an
+# effect that follows the code from one that follows the draws of particular units.
 # Bit 0 stays first: its gates also move the booster's sense from the replica to SUM.
 set permuted $thermometer
 expr {srand(63)}
