@@ -9,9 +9,11 @@ kohl-sink start-up: code 63 high range after each power-up order
 .option cshunt=10f method=gear reltol=1e-3 klu
 * KLU keeps the pivot order of its last full factorisation and re-pivots only on an exactly
 * zero pivot. At ff_cold the AVDD-first run then stopped 1.534 us in (AVDD at 1.10 V, the
-* booster and the power guard moving) with the solution nan at every retry; a larger
-* relative pivot threshold makes it pivot again there (doc/notes/bench-led-junction.md).
-.option pivrel=0.1
+* booster and the power guard moving) with the solution nan at every retry. pivrel=0.1
+* mends that, but the late-reference run at ss_cold then stopped 2.147 us in with the LED
+* junction nan; the junction carries picoamperes while the sink is off, below the default
+* abstol of 1 pA, and 0.1 pA lets both finish (doc/notes/bench-led-junction.md).
+.option pivrel=0.1 abstol=1e-13
 
 * POWER-UP TIMES
 * Reference run: supplies and reference present from the start (the *_from parameters

@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification, the locked limits and the plan. They worked cases by hand from
 the kit's model files; nothing was simulated in the review itself. A second
-round of cases came later, also worked by hand against the plan, and a third
-after the first landing. Each case below names the testbench or run that now
-covers it. The status column says what stands in the last CI run, with the
+round of cases came later, also worked by hand against the plan, a third
+after the first landing and a fourth after the array was drawn. Each case
+below names the testbench or run that now covers it. The status column says what stands in the last CI run, with the
 pending key of a case still open; figures are in the README results table.
 
 First round
@@ -186,7 +186,8 @@ scripts.
        cascode, one LSB through MC / 63, instead of SUM, so it holds the
        full-scale gate level in its own loop with no switch on the gate.
        The replica's drain sits on a PMOS diode near the cascode's drain
-       level, and VCAS gets 44 pF of MIM capacitance. The step bench starts the step
+       level, and VCAS gets 44 pF of MIM capacitance (48 pF since the fourth
+       round, case 6). The step bench starts the step
        from the operating point at code 0.
      - step: vcas_kick_low/high, vbn_kick_low/high, step_peak_up_low/high
      - met
@@ -205,8 +206,8 @@ scripts.
        current, and the LED stays under 1.5 mA for 105 ns at tt. No document
        gave a settling time.
      - serious
-     - An inverter on the range bit kicks 0.35 pF into VBN and 2.6 pF into
-       VCAS on the range edge, with no static current. It charges from the
+     - An inverter on the range bit kicks 0.35 pF into VBN and 2.6 pF (now
+       2.85 pF) into VCAS on the range edge, with no static current. It charges from the
        edge at AVDD swing rather than from capacitors precharged to the
        level difference; the bias loops correct the rest.
      - dac_steps: range_change_settle, dip printed
@@ -246,7 +247,8 @@ scripts.
        (doc/notes/bench-led-junction.md,
        doc/notes/driver-level-shifter-power-up.md).
      - startup at ss_cold_high (doc/corners.md) and at every CI corner
-     - open at ff_cold, kohl_sink:spec:startup
+     - met at every CI corner since the deck sets pivrel and abstol (fourth
+       round, case 1)
    * - 7
      - The tails' wire load of 5 fF is low, because the steering pairs sit in
        the driver bank, and the reference sink had no pin capacitance.
@@ -276,3 +278,84 @@ scripts.
        them code by code.
      - dac_sweep: static_core_difference
      - met since Rin is 11 kohm; it read 0.0605 LSB after a range change before, from the reference pin's slow return (doc/notes/bias-reference-range-tail.md)
+
+Fourth round
+------------
+
+A read of the landing with the drawn array: its netlists and layout, a
+clean-clone CI, 40 mismatch samples at three corners on seeds that CI does
+not use, a third 200-sample profile set, the whole-circuit benches at five
+corners the project had not run, and probe runs of pulses from code 0, of
+the power-up bench with solver options and of a resistance in the array's
+AVSS return. Every binding row held wherever it ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 16 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - 1
+     - The locked start-up rows were not measured at ff_cold. The stop was in
+       the AVDD-first run, 1.534 us in with AVDD at 1.10 V, not in the
+       DVDD-first run as the bench's note said, and the solution was nan at
+       every retry: KLU's stale pivot order.
+     - serious
+     - The start-up deck sets pivrel=0.1 for the pivot order and abstol=1e-13
+       for the LED junction's picoamperes, without which the late-reference
+       run stopped at ss_cold. A 50 ns or 100 ns step limit still stops, so
+       the 20 ns limit stays (doc/notes/bench-led-junction.md).
+     - startup at every CI corner
+     - met
+   * - 2
+     - The 200-sample profile of CI's seeds lies above the predicted mid-code
+       profile (28 codes outside the band of one code), while other seed
+       sets do not. The excess exists only in thermometer order.
+     - serious
+     - A whole-curve statistic, the mean over codes 8 to 55 of measured over
+       predicted sigma, with a 99 % band from a Monte Carlo of 200 samples of
+       independent units (0.915 to 1.080). Four seed sets at tt give 1.125,
+       1.021, 0.980 and 1.038. The same samples switched in a shuffled order
+       give 1.041, so the excess follows the draws of CI's set and not the
+       code (doc/unit_sizing.md, doc/notes/profile-thermometer-draws.md).
+     - make profile, make profile-order
+     - open, mismatch_profile: CI's set lies above the band
+   * - 3
+     - PULSE_CASE
+     - minor (coverage)
+     - PULSE_FIX
+     - PULSE_COVER
+     - PULSE_STATUS
+   * - 4
+     - A resistance shared by the array's sources and the master diode's
+       source moves both full scales and the range ratio while INL stays
+       put, and capacitance-only extraction cannot show it.
+     - serious (integration)
+     - The floor plan returns the master's source through a sense line to
+       the array's AVSS grid and limits the resistance the integration may
+       add to 0.08 ohm. make avss-return records -1.62 %/ohm (low),
+       -3.63 %/ohm (high) and -0.082/ohm on the range ratio at tt
+       (doc/notes/bias-avss-return.md, doc/unit_array_layout.md).
+     - make avss-return, doc/avss_return_tt.txt
+     - recorded; the datasheet states the limit
+   * - 5
+     - The VCAS and VGOFF holding capacitors take more area than the array.
+     - minor
+     - The floor plan places them and counts their area: 41,124 um^2 of MIM
+       with the range-edge packets, 1.75 times the array
+       (doc/unit_array_layout.md).
+     - doc/unit_array_layout.md
+     - recorded
+   * - 6
+     - The VCAS kick of the high-range full-scale step was 21.3 mV at the
+       crossing ff, 3.0 V, 85 C, over our 20 mV row.
+     - minor
+     - VCAS holds 48 pF and its range-edge packet is 2.85 pF; the kick reads
+       19.8 mV at that crossing and at most 17.5 mV at the CI corners
+       (doc/notes/bias-vcas-kick-crossing.md).
+     - step at the crossings (make corners) and at every CI corner
+     - met

@@ -55,12 +55,30 @@ Each row is a whole start-up bench at the five CI corners (`signoff sim signoff/
 | that, without the 10 fF (ss_hot, sf_cold, ff_cold only) | ss_hot | sf_cold, ff_cold |
 | hold on b, and the LED junction as a behavioural current with the diode's equation | tt, ss_cold, ff_cold | ss_hot, sf_cold; the message names the junction node instead of the diode |
 | the design before, with that behavioural junction | tt, ss_cold | ss_hot, sf_cold; ff_cold's reference run lost its operating point |
-| 40 fF from b to AVSS and hold on b (the design now) | tt, ss_hot, ss_cold, sf_cold | ff_cold: the DVDD-first run, 1.534 us in |
+| 40 fF from b to AVSS and hold on b (the design now) | tt, ss_hot, ss_cold, sf_cold | ff_cold: the AVDD-first run, 1.534 us in |
 | that, with the behavioural junction | tt, ss_hot, ss_cold, sf_cold | ff_cold, at the same instant |
 | that, with the Sparse solver in place of KLU | tt, ss_hot; stopped before the end | sf_cold: the reference run's operating point failed |
 | that, with a 100 ns step limit in the power-up runs | ss_hot | tt, ss_cold, sf_cold, ff_cold |
 | that, with 10 Mohm of LED leakage in place of 1 Gohm | tt, ff_cold; stopped before the end | sf_cold (15.03 us, late reference, as the reference ramp ends) |
 
-A copy of the whole ff_cold bench ending 0.6 ns before the stop shows nothing moving: AVDD at 0, DVDD at 0.40 V and rising at 0.27 V/us, every register node following it, IOUT and the LED junction at 4.0 V. The step shrinks from 20 ns to 2.5e-20 s with no event in the circuit to resolve. The same run alone (the DVDD-first run in a deck of its own, at ff_cold) finishes, with the diode and with the behavioural junction; the stop depends on the runs before it in the same ngspice session, which leave nothing in the circuit but do leave the solver's state.
+The ff_cold stop was first read as one of the DVDD-first run, with AVDD at 0 and nothing in the circuit moving, and the same run in a deck of its own was said to finish. Both readings were wrong. The stop is in the AVDD-first run, 1.534 us in, with AVDD at 1.10 V while the booster and the power guard move, and with `set ngdebug` the solution is nan at every retry (see the next section).
 
 The design keeps the capacitor and the hold transistor, which give the drivers a defined power-up state, and the bench keeps the diode LED, 1 Gohm and 10 fF. After these trials, the three rows are measured at tt, ss_hot, ss_cold and sf_cold and stay on the pending list for ff_cold, with their best figures from the four corners where the bench finishes.
+
+## The KLU pivot order
+
+ngspice's KLU keeps the pivot order of its last full factorisation and re-pivots only on an exactly zero pivot, so a pivot that has become tiny but not zero gives a nan solution at every retry and the step shrinks to nothing. That is the ff_cold stop above. Each row below is a whole start-up bench (copies of the signoff run folder of `signoff sim signoff/kohl_sink.toml startup`, run with ngspice alone) with the design and bench of the table above.
+
+| change | finishes at | stops at |
+|---|---|---|
+| `pivrel=0.1` (default 1e-3) | tt, ss_hot, sf_cold, ff_cold | ss_cold: the late-reference run, 2.147 us in, the LED junction nan |
+| `pivrel=0.3` | ff_cold | ss_cold, at the same instant |
+| `pivrel=0.1` for the AVDD-first run alone, 1e-3 for the others | ff_cold | ss_cold, at the same instant |
+| the late-reference run second, at 1e-3, then `pivrel=0.1` | (not run to the end) | ss_cold, at the same instant |
+| the Sparse solver for the three power-up runs, with 1e-3 or 0.1 | ff_cold | ss_cold, at the same instant |
+
+The whole bench with `pivrel=0.01` stopped there too. Run in a deck of its own at ss_cold, the late-reference run stopped at the same instant with pivrel 1e-3, 0.1 and 0.5 and with `pivtol=1e-20`, stopped 6 us in with `reltol=1e-4`, and finished with a 10 ns step limit or with `abstol=1e-13`. With the sink off the LED junction carries picoamperes, under the default abstol of 1 pA, so its current converges to no digit. The AVDD-first run at ff_cold alone finished with the default pivrel, so the pivot order that fails there is the one left by the reference run before it; `abstol=1e-13` without `pivrel` still stopped at ff_cold (14.75 us in).
+
+The deck now has `pivrel=0.1 abstol=1e-13`, and the bench finishes at all five CI corners with the three rows met: error 3.4e-4 LSB (ss_hot), LED current with DVDD at 0 of 1.8e-7 uA (sf_cold) and a reference error of -0.99 % (ss_hot), against 0.5 LSB, 1 uA and +/-5 %.
+
+The 20 ns step limit of the power-up runs is still needed. With the same options, a 50 ns limit stopped at ss_cold (1.95 us into the AVDD-first run, and 16.8 us into a later run) and a 100 ns limit at all five corners, each naming the LED diode.
