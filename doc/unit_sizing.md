@@ -77,7 +77,7 @@ The set of CI's seeds misses its band. To tell an effect of the circuit that fol
 
 The excess moves with the draws, not with the code. Summed again from its own unit steps in the other order, each sweep gives the other sweep's INL within 2e-5 LSB at every code of every sample, so a unit's current does not depend on which other units are on, and nothing in the circuit follows the code at this level. The kit draws each device on its own, with no gradient. The set of CI's seeds therefore holds draws whose thermometer-order sums happen to spread about 12 % more than independent units predict, which the 99 % band counts as a miss, while the same units in another order and the other three seed sets follow the prediction. The record is doc/profile_order_tt.txt with its plot.
 
-The prediction leaves out the kit's per-device draws of width and length (3 nm each, not scaled with area). Taking the current as proportional to W/L, the length draw of the 1.2 um source adds 0.25 % in quadrature, which raises sigma_u by about 1.8 % (an estimate from the kit's constants, not simulated) and accounts for part of the mean ratio of the three other sets, 1.013. The ff_cold record (doc/profile_ff_cold.txt) was made on the design before Rin was halved, VCAS got its holding capacitor (now 48 pF) and the level shifters got their power-up capacitor, with the earlier script, and has no whole-curve ratio. It draws the same random numbers as the tt set of CI's seeds and shows the same excess (28 codes outside the band of one code, worst 1.24 at code 24). It was not run again.
+The prediction leaves out the kit's per-device draws of width and length (3 nm each, not scaled with area). Taking the current as proportional to W/L, the length draw of the 1.2 um source adds 0.25 % in quadrature, which raises sigma_u by about 1.8 % (an estimate from the kit's constants, not simulated) and accounts for part of the mean ratio of the three other sets, 1.013. The ff_cold record (doc/profile_ff_cold.txt) is a run of the present design with CI's seeds, by the command that `make profile PROFILE_CORNERS=ff_cold` runs (`signoff sim signoff/kohl_sink.toml linearity --corner ff_cold --samples 200 -j 2`), measured by `scripts/profile.tcl`. Its mean gm/ID gives sigma_u of 1.474 %, and its whole-curve ratio is 1.126 against a band of 0.915 to 1.080, with 28 codes outside the band of one code. It draws the same random numbers as the tt set of CI's seeds, so it is that set's draws scaled to another corner and not a second check.
 
 In CI the rows inl_mid_k16, inl_mid_k32 and inl_mid_k48 hold the spread of the normalised INL at three codes on the first 40 samples to the 99 % band of 40 samples at every corner (1.00, 1.15 and 0.98 at tt in the CI run).
 
