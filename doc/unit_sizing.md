@@ -45,7 +45,7 @@ The linearity bench probes the unit's gm/ID in each range (a copy of the unit st
 | corner | gm/ID low range (1/V) | predicted sigma_u | predicted mid-code sigma_INL |
 |---|---|---|---|
 | tt | 10.10 | 1.32 % | 0.052 LSB |
-| ff_cold | 11.32 | 1.48 % | 0.059 LSB |
+| ff_cold | 11.28 | 1.47 % | 0.059 LSB |
 
 The saturation margins of the unit's two devices at IOUT = 1.0 V are printed by the compliance bench (row unit_margin).
 
