@@ -325,11 +325,19 @@ AVSS return. Every binding row held wherever it ran.
      - make profile, make profile-order
      - open, mismatch_profile: CI's set lies above the band
    * - 3
-     - PULSE_CASE
+     - Pulses from code 0 to mid codes after a stay at code 0 peaked 14.7 %
+       (0 to 40 low) and 14.4 % (0 to 8 high) over the final level at tt,
+       for about 20 ns, and no row saw steps other than 0 to 63.
      - minor (coverage)
-     - PULSE_FIX
-     - PULSE_COVER
-     - PULSE_STATUS
+     - No circuit change. The LED current rises from below; the peaks were
+       the integration running past the LED's turn-on with a 10 ns step
+       limit, and a 0.25 ns limit gives 0.41 % at most. The pulse bench
+       (and now the step bench) makes the step control follow the LED
+       current (doc/notes/bench-pulse-led-peak.md). The whole-circuit decks
+       at 10 ns keep the plain control, so range_change_peak may read high.
+     - pulse: pulse_peak_low/high, pulse_settle_low/high, charge and width
+       printed
+     - met
    * - 4
      - A resistance shared by the array's sources and the master diode's
        source moves both full scales and the range ratio while INL stays
