@@ -18,3 +18,7 @@ peak. The same 1 us run with a 0.5 ns or a 1 ns step limit shows no peak at all
 
 The step deck limits the time step to 1 ns. A run of both ranges takes a few minutes
 longer.
+
+## Step control on the LED current
+
+The step deck now makes the step control follow the LED current (a 1 uF capacitor on the seventh power of that current, as in the pulse testbench, doc/notes/bench-pulse-led-peak.md) and holds the step to 5 ns instead of 1 ns. At tt every figure of the deck lies within 3 % of the 1 ns deck's and the run takes 3.0 instead of 6.7 minutes on a loaded machine (`signoff sim signoff/kohl_sink.toml step --corner tt`). At the other CI corners the kicks, tails and settling times move by less than 2 %, and the 0 to 63 peaks drop where the 1 ns deck still ran past the LED's knee: up_peak_high reads 2.17 % at ff_cold at worst, against 3.21 % at ss_cold with 1 ns (`signoff sim signoff/kohl_sink.toml step --corner ss_hot,ss_cold,sf_cold,ff_cold`). The high-range VCAS kick at the crossing ff, 3.0 V, 85 C reads 19.89 mV against 19.77 mV (`signoff sim bench/crossings/crossings.toml step --corner ff_hot_low --samples 0`).
