@@ -59,11 +59,8 @@ The unit array is drawn in Magic (`make layout`, from `layout/unit_array.tcl`) a
 
 Every bench runs the unit array from its extracted layout, with the fingers of each device merged, and the other blocks from their schematics with the estimated wire loads (the netlist column, "extracted array"). Only the unit array is drawn, so no figure is from a fully extracted DAC. The real-number model does not exist yet. Each figure names its run:
 
-- CI: the clean-clone `bash .ci/run` of commit bac9096, the design before VCAS grew from 44 to 48 pF (which moves no DC figure), held to two cores (`taskset -c 0,1`), with an empty HOME; it ended SIGNOFF OPEN for kohl_sink (every failure on the pending list) and SIGNOFF PASS for unit_array, exit 0, in 4,706 s.
-- corners: `make corners` on the present design with the step deck's earlier 1 ns limit, the same benches and netlists without mismatch at the five CI corners and at the seven crossings, in `doc/corners.md`.
-- steps: `signoff sim signoff/kohl_sink.toml step dac_steps --corner tt,ss_hot,ss_cold,sf_cold,ff_cold` on the present design (48 pF on VCAS), with the step deck's earlier 1 ns limit and no step control on the LED current; `doc/notes/bias-vcas-kick-crossing.md`.
-- startup: `signoff sim signoff/kohl_sink.toml startup --corner tt,ss_hot,ss_cold,sf_cold,ff_cold` on the present design and deck (`doc/notes/bench-led-junction.md`).
-- pulse: `signoff sim signoff/kohl_sink.toml pulse --corner tt,ss_hot,ss_cold,sf_cold,ff_cold` on the present design and deck (`doc/notes/bench-pulse-led-peak.md`).
+- CI: the clean-clone `bash .ci/run` of commit 64ffb3f, held to two cores (`taskset -c 0,1`), with an empty HOME; it ended SIGNOFF OPEN for kohl_sink (every failure on the pending list) and SIGNOFF PASS for unit_array, exit 0, in 4,461 s.
+- corners: `make corners` on the present design with the step deck's earlier 1 ns limit and no step control on the LED current, the same benches and netlists without mismatch at the five CI corners and at the seven crossings, in `doc/corners.md`.
 - profile: `make profile` on the present design, 200 mismatch samples at tt with CI's seeds and three other seed sets, and at ff_cold with CI's seeds, and `make profile-order`, the CI set swept in a permuted switching order (`doc/unit_sizing.md`).
 - avss-return: `make avss-return` on the present design at tt, with the same bench at the other CI corners (`doc/notes/bias-avss-return.md`).
 - unit_array run: `signoff run signoff/unit_array.toml`, part of CI, SIGNOFF PASS.
@@ -88,30 +85,30 @@ Worst over the five CI corners unless a row says otherwise.
 | unit_margin (own row, the smaller device margin at IOUT = 1.0 V) | above 0 | 42.6 mV (13.8 mV at ff, 3.0 V, 85 C) | ss_hot | extracted array | CI, corners | met |
 | booster_pm_low, booster_pm_high | 55 deg | 82.3 deg, 83.4 deg | ff_cold | extracted array | CI | met |
 | supply_current, tt | 170 uA | 128.9 uA | tt | extracted array | CI | met |
-| settle_low, settle_high | 1 us | 0.043 us, 0.104 us | ss_hot, ff_cold | extracted array | CI | met (stretch) |
-| vcas_kick_low, vcas_kick_high (own rows) | 20 mV | 4.2 mV, 17.5 mV (19.8 mV at the crossing ff, 3.0 V, 85 C) | ff_cold | extracted array | steps, corners | met |
-| vbn_kick_low, vbn_kick_high (own rows) | 20 mV | 2.3 mV, 13.9 mV | ff_cold | extracted array | steps | met |
-| up_peak_low, up_peak_high (own rows, LED peak on 0 to 63 over the final level) | 10 % | 0.93 %, 3.21 % | ss_cold | extracted array | steps | met |
-| pulse_peak_low, pulse_peak_high (own rows, LED peak over the final level on pulses from code 0 to 8 and 40, from the operating point and after 2 us at code 0) | 10 % | 0.54 %, 0.75 % | ss_cold, ff_cold | extracted array | pulse | met |
-| pulse_settle_low, pulse_settle_high (own rows, to 0.5 LSB) | 1 us | 0.277 us, 0.031 us | ss_hot | extracted array | pulse | met |
+| settle_low, settle_high | 1 us | 0.043 us, 0.105 us | ss_hot, ff_cold | extracted array | CI | met (stretch) |
+| vcas_kick_low, vcas_kick_high (own rows) | 20 mV | 4.2 mV, 17.6 mV (19.8 mV at the crossing ff, 3.0 V, 85 C) | ff_cold | extracted array | CI, corners | met |
+| vbn_kick_low, vbn_kick_high (own rows) | 20 mV | 2.3 mV, 14.2 mV | ff_cold | extracted array | CI | met |
+| up_peak_low, up_peak_high (own rows, LED peak on 0 to 63 over the final level) | 10 % | 0.70 %, 2.17 % | ff_cold | extracted array | CI | met |
+| pulse_peak_low, pulse_peak_high (own rows, LED peak over the final level on pulses from code 0 to 8 and 40, from the operating point and after 2 us at code 0) | 10 % | 0.54 %, 0.75 % | ss_cold, ff_cold | extracted array | CI | met |
+| pulse_settle_low, pulse_settle_high (own rows, to 0.5 LSB) | 1 us | 0.277 us, 0.031 us | ss_hot | extracted array | CI | met |
 | down_peak_low, down_peak_high (own rows, LED peak on 63 to 0 over the old level) | 10 % | 0.25 %, 0.24 % | ss_cold, ff_cold | extracted array | CI | met |
 | tail_swing_low, tail_swing_high (own rows) | 0.2 V | 0.030 V, 0.087 V | ss_hot | extracted array | CI | met |
 | function_sweep, tt | 0 codes | 0 (worst code 0.21 LSB) | tt | extracted array | CI | met |
-| static_core_difference, tt (own row) | 0.05 LSB | 0.024 LSB | tt | extracted array | CI | met |
+| static_core_difference, tt (own row) | 0.05 LSB | 0.025 LSB | tt | extracted array | CI | met |
 | function_steps | 0 codes | 0 | every corner | extracted array | CI | met |
-| range_change_peak (own row) | 1.7 mA | 1.678 mA (1.607 to 1.678 mA) | sf_cold | extracted array | steps | met |
-| range_settle (own row, to 0.5 LSB of code 16 high after code 63 low) | 1 us | 0.120 us (0.040 to 0.120 us) | ss_hot | extracted array | steps | met |
-| startup, led_unpowered, startup_reference | 0.5 LSB, 1 uA, +/-5 % | 3.4e-4 LSB, 1.8e-7 uA, -0.995 % | ss_hot, sf_cold, ss_hot | extracted array | startup | met |
+| range_change_peak (own row) | 1.7 mA | 1.678 mA (1.607 to 1.678 mA) | sf_cold | extracted array | CI | met |
+| range_settle (own row, to 0.5 LSB of code 16 high after code 63 low) | 1 us | 0.120 us (0.040 to 0.120 us) | ss_hot | extracted array | CI | met |
+| startup, led_unpowered, startup_reference | 0.5 LSB, 1 uA, +/-5 % | 3.4e-4 LSB, 1.8e-7 uA, -0.995 % | ss_hot, sf_cold, ss_hot | extracted array | CI | met |
 | planted faults of the unit array: a tail via moved one pitch (LVS), ties only in the dummy ring (the rule script) | caught | caught, 2 of 2 | | | CI | met |
 | planted fault: a high-range leg that never switches in | caught by range_ratio | caught | | | CI | met |
 
-The glitch of a full-scale step, printed by the step bench (corners), is in `doc/corners.md`. A range change from code 63 low to code 16 high settles to 0.5 LSB of the new level in 0.040 to 0.120 us, and the LED dips to 0.70 to 0.94 mA on the way (dac_steps, steps). The whole-circuit decks run at a 10 ns step limit with the plain step control, which reported false LED peaks on pulses (`doc/notes/bench-pulse-led-peak.md`), so the range-change peak may read high.
+The glitch of a full-scale step, printed by the step bench (corners), is in `doc/corners.md`. A range change from code 63 low to code 16 high settles to 0.5 LSB of the new level in 0.040 to 0.120 us, and the LED dips to 0.70 to 0.94 mA on the way (dac_steps, CI). The whole-circuit decks run at a 10 ns step limit with the plain step control, which reported false LED peaks on pulses (`doc/notes/bench-pulse-led-peak.md`), so the range-change peak may read high.
 
 A resistance in AVSS that the array's sources share with the master diode's source moves full scale by -1.62 %/ohm (low range) and -3.63 %/ohm (high range) and the range ratio by -0.082/ohm at tt, while INL stays put (avss-return, `doc/avss_return_tt.txt`). The floor plan returns the master's source through a sense line to the array's AVSS grid and allows the integration 0.08 ohm there (`doc/unit_array_layout.md`).
 
 The unit array itself (`signoff run signoff/unit_array.toml`, part of CI) ended SIGNOFF PASS, with DRC, LVS, extraction and its array bench (full scale within 0.1 % of 63 replica units at every corner), and the project's rule script finds LU.b at 12.8 um at worst against 20 um and no wide-metal spacing under its limit (`doc/unit_array_layout.md`).
 
-The CI run took 4,706 s on two cores. Per bench, from the file times of its run folders (two runs share the two cores at a time): linearity 200 runs of 0.17 minutes (median), start-up 5 of 9.7, step 5 of 5.9, dac_steps 5 of 3.6, dac_sweep one of 17.7 (four segments and the static core side by side), stability 5 of 0.9, supply 0.8, fullscale 5 of 0.13 and compliance 5 of 0.06 minutes (`doc/notes/ci-time.md`).
+The CI run took 4,461 s on two cores. Per bench, from the file times of its run folders (two runs share the two cores at a time): linearity 200 runs of 0.14 minutes (median), start-up 5 of 8.9, step 5 of 3.6, pulse 5 of 3.4, dac_steps 5 of 3.1, dac_sweep one of 15.8 (four segments and the static core side by side), stability 5 of 0.8, supply 0.75, fullscale 5 of 0.11 and compliance 5 of 0.05 minutes (`doc/notes/ci-time.md`).
 
 ![Transfer curves at tt](doc/transfer_tt.png)
 

@@ -130,3 +130,14 @@ With these changes the clean-clone CI run of commit bac9096, held to two cores
 
 That is still over the 60 minutes aimed at. The start-up bench is now a third of the
 whole, and its three 65 us power-up runs at a 20 ns step limit are the next to shorten.
+
+## Pulse bench and step control
+
+The pulse testbench added about 17 CPU minutes over the five CI corners. The step deck
+now makes the step control follow the LED current and holds the step to 5 ns instead of
+1 ns (doc/notes/bench-step-led-overshoot.md), which about halves its runs. The start-up
+deck's pivrel and abstol options, which let it finish at every corner, left its run time
+where it was. The clean-clone CI of commit 64ffb3f took 4,461 s on two cores, with these
+medians of a run from the run folders' file times: start-up 8.9 minutes, step 3.6,
+pulse 3.4, dac_steps 3.1, dac_sweep 15.8 (once), stability 0.8, supply 0.75, linearity
+0.14 (200 runs), fullscale 0.11 and compliance 0.05.
