@@ -5,14 +5,14 @@
 # Usage: avss_return.tcl LOG RECORD RESISTANCE... where LOG is the output of signoff sim
 # with --at ravss=..., and every RESISTANCE given, 0 among them, must have its run in it.
 
+source [file join [file dirname [file normalize [info script]]] linearity.tcl]
+
 namespace eval avss_return {
     variable figures {fs_error_low_pct fs_error_high_pct range_ratio inl_low_lsb inl_high_lsb}
     variable shifted {fs_error_low_pct fs_error_high_pct range_ratio}
 }
 
-proc avss_return::finite {value} {
-    expr {[string is double -strict $value] && ![catch {expr {abs($value) < 1e300}} small] && $small}
-}
+interp alias {} ::avss_return::finite {} ::linearity::is_number
 
 # LOG
 # Returns the corner and a dict from resistance to a dict of figures. A run line reads
