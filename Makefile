@@ -44,6 +44,13 @@ build/rtl/code_logic.json: rtl/code_logic.sv
 	@mkdir -p $(@D)
 	yosys -q -p 'read_slang $<; synth -top code_logic; check -assert; write_json $@'
 
+# REAL-NUMBER MODEL
+all: build/model/kohl_sink_model_tb.vvp
+
+build/model/kohl_sink_model_tb.vvp: model/kohl_sink_model.sv model/kohl_sink_model_tb.sv rtl/code_logic.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
 # TESTS
 unit:
 	tclsh tests/all.tcl
