@@ -1,10 +1,10 @@
-// Real-number model of the kohl-sink DAC around its own code_logic, for simulation only.
-// It leaves out glitches and charge injection, the dip of a range change, power-up, and
-// any supply or temperature dependence beyond the per-corner parameters it reads.
+// Real-number model of the kohl-sink DAC around code_logic, for simulation only.
+// It leaves out glitches and charge injection, the dip of a range change, power-up, and any
+// supply or temperature dependence beyond its per-corner parameters. Code 0 sinks no current.
 `timescale 1ns / 1ps
 module kohl_sink_model #(
     parameter string PARAMS = "",         // parameter file, replaced by +params=FILE
-    parameter real   UPDATE_NS = 1.0      // refresh of i_iout while settling
+    parameter real   UPDATE_NS = 1.0      // refresh step of i_iout
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -115,6 +115,8 @@ module kohl_sink_model #(
 
         while ($fgets(line, file) != 0) begin
             line_number++;
+            while (line.len() > 0 && (line[line.len() - 1] == "\n" || line[line.len() - 1] == "\r"))
+                line = line.substr(0, line.len() - 2);
             name = "";
             value_text = "";
             extra = "";
@@ -125,7 +127,7 @@ module kohl_sink_model #(
                 $fatal(1, "kohl_sink_model: %s line %0d is not a name and a number: %s",
                        path, line_number, line);
             void'($sscanf(value_text, "%f", value));
-            if (value != value || value - value != 0.0)
+            if (value - value != 0.0)     // an exponent out of range reads as inf
                 $fatal(1, "kohl_sink_model: %s line %0d holds no finite value: %s",
                        path, line_number, line);
 

@@ -1,8 +1,8 @@
-// Icarus testbench of the real-number model: code sweeps, full scale into the bench LED and a timing check.
+// Icarus testbench of the real-number model: code sweeps, LED full scale and a timing check.
 `timescale 1ns / 1ps
 module kohl_sink_model_tb;
     localparam real PERIOD_NS = 100.0;
-    localparam real SETTLE_TAUS = 25.0;   // leaves exp(-25) of a step
+    localparam real SETTLE_TAUS = 40.0;   // leaves exp(-40) of a step, below rounding
 
     // BENCH LED
     // The 1 Gohm leakage across the junction is left out (2 nA at 2 V).
@@ -112,7 +112,7 @@ module kohl_sink_model_tb;
         if (upper <= 0.0)
             $fatal(1, "kohl_sink_model_tb: no model current at %.1f V", LED_SUPPLY);
         model_current(led_voltage(upper), sink);
-        if (sink > upper)
+        if (sink > upper * (1.0 + 1e-12))
             $fatal(1, "kohl_sink_model_tb: the LED load line has no crossing below %g A", upper);
 
         while (upper - lower > 1e-11 * upper) begin
