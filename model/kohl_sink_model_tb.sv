@@ -14,8 +14,9 @@ module kohl_sink_model_tb;
     localparam real LED_XTI = 3.0;
     localparam real KELVIN = 273.15;
     localparam real TNOM = 27.0 + KELVIN;
-    localparam real BOLTZMANN = 1.380649e-23;
-    localparam real CHARGE = 1.602176634e-19;
+    // ngspice's own constants, which differ from CODATA 2018 by 0.6 uV on the cathode
+    localparam real BOLTZMANN = 1.38064852e-23;
+    localparam real CHARGE = 1.6021766208e-19;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;

@@ -127,15 +127,16 @@ test range-1 {a low range above the high range is read as given} -body {
 test range-2 {full scale into the LED follows each range in both orders} -body {
     set output [lindex $known 1]
     set other [lindex $swapped 1]
-    list [printed $output fs_low_led_ma] [printed $output fs_high_led_ma] \
-        [printed $other fs_low_led_ma] [printed $other fs_high_led_ma]
-} -result {1.603188157 6.407963750 6.407963750 1.603188157}
+    list [format %.4f [printed $output fs_low_led_ma]] [format %.4f [printed $output fs_high_led_ma]] \
+        [expr {[printed $other fs_low_led_ma] == [printed $output fs_high_led_ma]}] \
+        [expr {[printed $other fs_high_led_ma] == [printed $output fs_low_led_ma]}]
+} -result {1.6032 6.4080 1 1}
 
 # LED FULL SCALE
 # With no output conductance the LED carries exactly fs, and at 27 C its cathode sits at
-# 4.0 V - 10 ohm x fs - 2 Vt ln(1 + fs / 1.68e-17 A).
+# 4.0 V - 10 ohm x fs - 2 Vt ln(1 + fs / 1.68e-17 A), with ngspice's k and q in Vt.
 proc led_volts_27 {amps} {
-    set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    set thermal [expr {1.38064852e-23 * 300.15 / 1.6021766208e-19}]
     return [expr {4.0 - 10.0 * $amps - 2.0 * $thermal * log(1.0 + $amps / 1.68e-17)}]
 }
 

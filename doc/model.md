@@ -1,0 +1,123 @@
+# Real-number model
+
+`model/kohl_sink_model.sv` is a real-number SystemVerilog model of the whole DAC, for simulation only. It contains the product's own `code_logic` (rtl/code_logic.sv, unchanged), registers standing for the driver bank and the range latch, and a few equations that turn the applied thermometer and range into the current sunk at IOUT for a given IOUT voltage. It reads its parameters from a plain text file at time 0, one set per corner.
+
+The model leaves out glitches and charge injection, the dip of a range change, power-up, and any dependence on supply and temperature beyond the parameters it is given. Code 0 sinks no current in the model, so the zero-scale current of the transistors (leakage of the dumped units) is not there.
+
+## Ports
+
+| port | type | function |
+|---|---|---|
+| clk | logic | CLK pin |
+| rst_n | logic | RST_N pin, asynchronous |
+| code[5:0] | logic | CODE pins |
+| range_in | logic | RANGE pin |
+| v_iout | input real | IOUT voltage (V) |
+| i_iout | output real | current sunk into IOUT (A) |
+
+| parameter | default | function |
+|---|---|---|
+| PARAMS | "" | path of the parameter file; a `+params=FILE` plusarg on the simulator's command line takes its place |
+| UPDATE_NS | 1.0 | step at which i_iout is refreshed (ns) |
+
+i_iout is also refreshed at once whenever v_iout changes, so a testbench that drives v_iout can read the new current a picosecond later.
+
+## Timing
+
+- `code_logic` captures CODE and RANGE on CLK rising, as in the product.
+- The model's driver registers take `therm` and `range_q` on CLK falling, so a code reaches the units on the next falling edge.
+- RST_N low clears `code_logic` and the driver registers at once, to code 0 (every unit dumped) and the low range, as the product's driver registers and range latch are cleared.
+
+## Equations
+
+For the applied range r (low or high) and thermometer bits:
+
+- S = sum of unit_r[k] over the steered bits k (therm[k] = 1), and S63_r = sum of all 63 unit_r[k].
+- Settled current at v_ref: I_ref = fs_r S / S63_r. The units set the shape of the transfer curve and full scale sets its scale.
+- Settled output conductance: G = gout_r S / S63_r, so the steered fraction carries its share of the code-63 conductance.
+- Output: i_iout = I_ref(t) + G(t) (v_iout - v_ref), which settles to (S / S63_r) (fs_r + gout_r (v_iout - v_ref)).
+- Settling: at each change of the applied state (CLK falling or reset) at t0, I_ref and G move from their present values X_old to the new settled values X_new as X(t) = X_new + (X_old - X_new) exp(-(t - t0) / tau). The exponential is evaluated exactly at each refresh, so there is no integration error, and a change that comes while the output is settling starts from where the output is.
+
+A range change at a fixed code therefore moves the output first-order from one full scale to the other, without the dip of the transistors.
+
+## Parameters
+
+The file holds one `name value` pair a line. A line whose first character after blanks is `#` is a comment, and blank lines are skipped. A value must be a plain decimal number.
+
+| name | unit | meaning | source, per corner |
+|---|---|---|---|
+| v_ref | V | IOUT voltage at which fs and the units are taken | the model bench, the IOUT level of the extracted array's code sweep (2.0 V) |
+| fs_low, fs_high | A | current at code 63 at v_ref | the model bench, code 63 of the extracted array's code sweep at 2.0 V |
+| gout_low, gout_high | S | dI/dV at IOUT at code 63 | the model bench, the output-stage sweep |
+| tau | s | settling time constant | the model bench, the whole-circuit step |
+| unit_low_0 ... unit_low_62 | A | current of each unit of the low range, unit k steered from code k + 1 | the model bench, the steps of the extracted array's code sweep at 2.0 V |
+| unit_high_0 ... unit_high_62 | A | the same for the high range | as above |
+
+The model stops the simulation with `$fatal` and a message naming the file and line for:
+
+- a missing file, or no PARAMS and no `+params=`,
+- a line that is not exactly a name and a number, or a value that overflows,
+- an unknown name (unit_low_63, for example) or one given twice,
+- a missing name,
+- a unit, fs or tau that is not above zero.
+
+Icarus's vvp then exits with status 1, which the tests check. An unknown thermometer or range bit in the driver registers (a clock edge before reset) is reported with `$error` and counted as dumped and low.
+
+## Testbench
+
+`model/kohl_sink_model_tb.sv` is built by `make all` into build/model/kohl_sink_model_tb.vvp and run as
+
+```
+mkdir -p build/model/tt
+vvp -n build/model/kohl_sink_model_tb.vvp +params=FILE +out=build/model/tt +temp=27
+tclsh scripts/linearity.tcl low=build/model/tt/sweep_low.txt high=build/model/tt/sweep_high.txt
+```
+
+The run folder must exist. The testbench clocks CLK at 100 ns and resets the model. Then, for the low and the high range, it sets each code 0 to 63 on the pins a quarter period before CLK rises, waits 40 tau after the falling edge that applies it, and reads i_iout with v_iout at v_ref. It then solves the bench LED's load line at code 63 in each range and checks the model's timing.
+
+| output | content |
+|---|---|
+| DIR/sweep_low.txt, DIR/sweep_high.txt | `code current` a line, codes 0 to 63, `%.10e`, as ngspice's wrdata writes them for scripts/linearity.tcl |
+| `fs_low_led_ma = <value>`, `fs_high_led_ma = <value>` | current into the bench LED at code 63 (mA) |
+| `v_low_led = <value>`, `v_high_led = <value>` | IOUT voltage at that current (V) |
+| `model_timing_errors = N` | failed timing checks |
+
+The timing check loads code 20 low and then code 40 high. It requires that code 40 high is taken by `code_logic` on CLK rising but reaches neither the driver registers nor the output before CLK falls, and that it is applied on the falling edge and settles to the sweep's code 40 high. A change of range alone at code 40 must follow `range_q` on the falling edge. RST_N pulled low between edges must clear the code register and the driver registers at once and bring the output to zero, and after its release code 63 high must be applied again only on a falling edge. Any failed check, a missing or garbled `+params`, `+out` or `+temp`, or a run folder that cannot be written ends the run through `$fatal` with exit status 1.
+
+### Bench LED
+
+The LED is the `led_load` of bench/fixture.spice: 4.0 V, 10 ohm and the diode `bench_led` (is = 1.68e-17 A, n = 2). Its 1 Gohm leakage is left out, because it carries about 2 nA (1e-6 of the low full scale) at 2 V, and its 30 pF does not matter once settled. The saturation current is scaled to the temperature given by `+temp` as ngspice scales a diode with the default EG = 1.11 eV, XTI = 3 and TNOM = 27 C:
+
+- Is(T) = Is exp((T / TNOM - 1) EG / (n Vt) + (XTI / n) ln(T / TNOM)), with Vt = k T / q at T,
+- v_iout = 4.0 V - 10 ohm i - n Vt ln(1 + i / Is(T)).
+
+k and q are ngspice's own values (1.38064852e-23 J/K, 1.6021766208e-19 C). The testbench bisects on the LED current i between 0 and the model's current at 4.0 V, setting v_iout to the load line at each trial and reading i_iout back, down to 1e-11 of the current. The crossing is unique for a non-negative output conductance, and the testbench stops if the bracket does not hold.
+
+We checked Is(T) and the cathode voltage against ngspice 45 with a scratch deck, which is not kept, of the bench LED alone: the same model card, 4.0 V and 10 ohm, and a DC current source of 1.6 or 6.4 mA from the cathode to ground, with `.op` at -20, 27 and 85 C and `.options reltol=1e-6 vntol=1e-9 abstol=1e-15 gmin=1e-20`, run by `ngspice -b`. Is(T) of ngspice was taken back from the junction voltage as i / (exp(v_j / (n Vt)) - 1). The testbench figures come from the model with tests/cases/model_flat.params (no output conductance, so the LED carries exactly fs), from `vvp -n build/model/kohl_sink_model_tb.vvp +params=tests/cases/model_flat.params +out=DIR +temp=T`.
+
+| T | Is(T), testbench formula | Is(T), ngspice (the same at both currents unless given) | cathode at 1.6 mA, testbench / ngspice | cathode at 6.4 mA, testbench / ngspice |
+|---|---|---|---|---|
+| -20 C | 2.422195533e-19 A | 2.422195533e-19 A | 2.394720112 / 2.394720112 V | 2.286236722 / 2.286236722 V |
+| 27 C | 1.680000000e-17 A | 1.679999999e-17 A (at 1.6 mA), 1.680000000e-17 A (at 6.4 mA) | 2.318951082 / 2.318951082 V | 2.199238305 / 2.199238305 V |
+| 85 C | 7.071933953e-16 A | 7.071933953e-16 A | 2.228052892 / 2.228052892 V | 2.094482573 / 2.094482573 V |
+
+The two agree to the nine places printed. With ngspice's default tolerances and gmin, the same deck lands up to 15 uV from these figures, and with CODATA 2018 constants in place of ngspice's the testbench would read 0.5 to 0.7 uV low.
+
+## Tests
+
+`make unit` runs tests/model.test, which compiles the model and its testbenches from the present sources and runs them on the parameter files in tests/cases/model_*.params. The known case has equal units but for unit_low_10 at 1.5 units and unit_high_50 at 0.5 units, fs of 1.6 and 6.4 mA, and 10 and 40 uS.
+
+- Every code of both sweeps is held to 1e-6 of its known current, and scripts/linearity.tcl must find DNL +0.488 LSB at code 11 of the low range and -0.496 LSB at code 51 of the high range.
+- A file with the two ranges swapped must give the swapped sweeps and LED currents.
+- With no output conductance, the LED current must be exactly fs, the cathode the hand figure at 27 C and the ngspice figures above at -20 and 85 C within 10 uV.
+- With the known conductances, the printed current and voltage must lie on both the model's line and the LED's curve.
+- A short testbench, tests/cases/model_settle_tb.sv, applies code 63 low and then code 0 one time constant later, and the samples must follow the exponential from the present value to 1e-12 A.
+- Each bad file, a missing file and a missing or garbled plusarg must end vvp with exit status 1 and its message.
+
+At this commit `make unit` passes these 26 tests with the other test files. The model has not been run with a parameter file of a corner yet, so no figure here compares it with the transistors.
+
+## Icarus notes
+
+- Icarus 13 compares strings wrongly in a `case` statement (a name fell into the first item), so the parameter names are matched with an `if` chain.
+- It does not take unpacked arrays as task ports, so the sweep task writes the testbench's arrays directly.
+- `before` is a keyword of SystemVerilog and cannot name a variable.
