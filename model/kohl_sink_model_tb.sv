@@ -133,7 +133,7 @@ module kohl_sink_model_tb;
     task automatic expect_true(input bit condition, input string what);
         if (!condition) begin
             timing_errors++;
-            $display("timing error at %0t ns: %s", $realtime, what);
+            $display("timing error at %0.3f ns: %s", $realtime, what);
         end
     endtask
 
@@ -212,7 +212,7 @@ module kohl_sink_model_tb;
         wait (dut.loaded);
         settle_ns = SETTLE_TAUS * dut.tau * 1e9;
         v_iout = dut.v_ref;
-        #(2.5 * PERIOD_NS);
+        #(2.25 * PERIOD_NS);            // released in the low phase, clear of the edges
         rst_n = 1'b1;
 
         sweep(1'b0, "sweep_low.txt");
