@@ -98,7 +98,9 @@ First round
      - Prediction from each corner's operating-point gm/ID; unit sized at
        ff_cold for sigma_u of 1.73 % or less.
      - linearity on 40 samples at every corner; inl_low_stretch; rows
-       inl_mid_k16, inl_mid_k32 and inl_mid_k48; `make profile`
+       inl_mid_k16, inl_mid_k32 and inl_mid_k48; `make profile`; the model
+       bench's parameters through 1000 draws of the unit sigma
+       (`make inl-yield`)
      - met
    * - 10
      - A free-running 20 MHz clock makes the whole-circuit sweep take 38 to
@@ -210,7 +212,8 @@ scripts.
        2.85 pF) into VCAS on the range edge, with no static current. It charges from the
        edge at AVDD swing rather than from capacitors precharged to the
        level difference; the bias loops correct the rest.
-     - dac_steps: range_change_settle, dip printed
+     - dac_steps: range_change_settle, dip printed; a range change at code
+       63 (`make range-recovery`)
      - met
    * - 4
      - The unit cascode has 3.8 mV of saturation margin at ss_hot in the high
@@ -276,7 +279,9 @@ scripts.
      - serious
      - The whole-circuit sweep also sweeps the static core at tt and compares
        them code by code.
-     - dac_sweep: static_core_difference
+     - dac_sweep: static_core_difference; model: model_fs at every corner
+       compares a model made from the static core's sweeps with the whole
+       circuit's full scale at the bench LED
      - met since Rin is 11 kohm; it read 0.0605 LSB after a range change before, from the reference pin's slow return (doc/notes/bias-reference-range-tail.md)
 
 Fourth round

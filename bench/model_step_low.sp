@@ -1,0 +1,48 @@
+kohl-sink model parameters: whole-circuit step of the low range into the bench LED
+.include $ROOT/spice/dac_core.spice
+.include $ROOT/bench/fixture.spice
+.param vddl=1.2
+.option method=gear reltol=1e-3 klu
+
+* SUPPLIES AND LOAD
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vddl}
+xled iout led_load
+xref iref ref_sink
+
+* STEP CONTROL
+* As in the step testbench: the capacitor's truncation error holds the step where the
+* LED current changes fast, and its source draws nothing from the circuit.
+bstep stepctl 0 v = pwr(1k * i(v.xled.vdiode), 7)
+cstep stepctl 0 1u
+
+* SEQUENCE
+* The run starts in reset, which sets every register without an initial condition and
+* gives an operating point in half the time that one with the registers' initial
+* conditions takes. Reset is released at 10 ns and code 63 is clocked in at 30 ns; the
+* drivers switch on the falling edge at 55 ns. The step settles to 0.5 LSB within
+* 0.04 us at every corner of the step testbench, so the level is read from 0.3 to 0.4 us.
+vreset reset 0 pwl(0 1 10n 1 10.1n 0)
+vcode code 0 pwl(0 0 20n 0 20.1n 63)
+vrange range 0 0
+vclock clock 0 pwl(0 0 30n 0 30.1n 1 55n 1 55.1n 0)
+
+xdut code range clock reset iout iref avdd dvdd gate gate driven_core
+
+* RUNS
+* The time constant is the charge that the LED misses after the falling edge, over its
+* settled current: a first-order step with that constant delivers the same charge, which
+* is what the LED's light in a pulse follows. The model takes the low range's.
+.control
+tran 0.5n 0.4u 0 5n
+let led = i(v.xled.vdiode)
+meas tran fs_low_led avg led from=0.3u to=0.4u
+let deficit = fs_low_led - led
+meas tran missed integ deficit from=55n to=0.4u
+let tau = missed / fs_low_led
+meas tran iout_low_led avg v(iout) from=0.3u to=0.4u
+echo "$&tau" > tau.txt
+echo "$&fs_low_led" > fs_low_led.txt
+print tau
+.endc
+.end

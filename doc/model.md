@@ -103,6 +103,34 @@ We checked Is(T) and the cathode voltage against ngspice 45 with a scratch deck,
 
 The two agree to the nine places printed. With ngspice's default tolerances and gmin, the same deck lands up to 15 uV from these figures, and with CODATA 2018 constants in place of ngspice's the testbench would read 0.5 to 0.7 uV low.
 
+## Model bench
+
+The model bench (`model` in signoff/kohl_sink.toml, scripts/model_bench.tcl) makes a parameter file at each CI corner from three ngspice runs of the transistors and then runs the model with it. The runs go side by side, each in a folder of its own under the bench's run folder.
+
+| deck | circuit | gives |
+|---|---|---|
+| bench/model_static.sp | static core with the extracted unit array, IOUT forced | a DC sweep from code 63 to 0 at 2.0 V in each range: fs and the 63 unit currents (the steps between codes); and IOUT at 2.5 V and 2.0 V at code 63: gout as the slope between them |
+| bench/model_step_low.sp | whole circuit (drivers, range latch, extracted array) into the bench LED | from reset, code 63 low clocked in: tau and the low range's full scale at the LED |
+| bench/model_step_high.sp | the same | from the operating point at code 0 high, set by initial conditions, code 63 clocked in: the high range's full scale at the LED |
+
+The two IOUT levels bound the LED's cathode voltage at full scale, 2.09 to 2.39 V from 85 C to -20 C by the bench LED table above, so the slope holds where the model uses it. tau is the charge the LED misses after the applying clock edge, over the settled current, so the model's first-order step delivers the same charge as the transistors. It is taken in the low range, whose LED edge is the slower.
+
+The script writes the parameters into model.params in the run folder, runs the model's testbench at the corner's temperature, and prints:
+
+| figure | meaning |
+|---|---|
+| fs_low_led_ma, fs_high_led_ma | the model's full scale at the bench LED |
+| fs_low_led_transistor_ma, fs_high_led_transistor_ma | the whole circuit's, from the step runs |
+| fs_low_agreement_pct, fs_high_agreement_pct | model against transistors, in % of the transistors' figure |
+| fs_agreement_pct | the larger magnitude of the two, judged by the row model_fs (1 %) |
+| tau_ns | the time constant given to the model |
+| timing_errors | the testbench's timing checks, row model_timing |
+| inl_low_lsb ... dnl_high_lsb | scripts/linearity.tcl on the model's sweeps, rows model_inl_low/high (0.5 LSB) and model_dnl_low/high (0.3 LSB) |
+
+The planted fault tests/faults/tail_on_neighbour.patch wires the array's tail 40 onto tail 39 in the netlist of dac_analog; the model then reads a DNL of -1 LSB at code 41, which the row model_dnl_low must catch at every corner.
+
+A range change does not stand in for the high range's own run. After code 63 low to code 63 high the full scale comes back over microseconds (`make range-recovery`, doc/notes/bias-vcas-range-recovery.md), so a reading within a microsecond of the change is low by about 1.5 %.
+
 ## Tests
 
 `make unit` runs tests/model.test, which compiles the model and its testbenches from the present sources and runs them on the parameter files in tests/cases/model_*.params. The known case has equal units but for unit_low_10 at 1.5 units and unit_high_50 at 0.5 units, fs of 1.6 and 6.4 mA, and 10 and 40 uS.
@@ -114,7 +142,7 @@ The two agree to the nine places printed. With ngspice's default tolerances and 
 - A short testbench, tests/cases/model_settle_tb.sv, applies code 63 low and then code 0 one time constant later, and the samples must follow the exponential from the present value to 1e-12 A.
 - Each bad file, a missing file and a missing or garbled plusarg must end vvp with exit status 1 and its message.
 
-At this commit `make unit` passes these 26 tests with the other test files. The model has not been run with a parameter file of a corner yet, so no figure here compares it with the transistors.
+`make unit` runs these 26 tests with the other test files. The model bench's own measurement script has its tests in tests/model_bench.test.
 
 ## Icarus notes
 
