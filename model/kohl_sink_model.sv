@@ -161,7 +161,9 @@ module kohl_sink_model #(
             else if ($sscanf(name, "unit_high_%d", index) == 1)
                 unit_high[index] = value;
 
-            if (name == "fs_low" || name == "fs_high" || name == "tau" || name.substr(0, 4) == "unit_")
+            // A unit may be zero or below: a dead or reversed unit is what the transistors
+            // show under a fault, and the model reproduces it.
+            if (name == "fs_low" || name == "fs_high" || name == "tau")
                 if (value <= 0.0)
                     $fatal(1, "kohl_sink_model: %s line %0d gives %s = %g, not above zero",
                            path, line_number, name, value);
@@ -178,6 +180,9 @@ module kohl_sink_model #(
             sum_low += unit_low[unit];
             sum_high += unit_high[unit];
         end
+        if (sum_low <= 0.0 || sum_high <= 0.0)
+            $fatal(1, "kohl_sink_model: %s gives unit sums of %g (low) and %g (high), not both above zero",
+                   path, sum_low, sum_high);
     endtask
 
     string parameter_path = PARAMS;

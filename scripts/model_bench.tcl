@@ -18,6 +18,8 @@ namespace eval modelbench {
 
 # UNIT CURRENTS
 # Unit k is steered from code k + 1, so its current is the step from code k to k + 1.
+# A step of zero or below is kept: a dead unit is what the transistors show under a
+# fault, and the model reproduces it.
 proc modelbench::unit_currents {currents} {
     variable units
     if {[llength $currents] != $units + 1} {
@@ -25,11 +27,7 @@ proc modelbench::unit_currents {currents} {
     }
     set result {}
     for {set unit 0} {$unit < $units} {incr unit} {
-        set step [expr {[lindex $currents [expr {$unit + 1}]] - [lindex $currents $unit]}]
-        if {$step <= 0} {
-            error "unit $unit carries [format %.4g $step] A, not above zero"
-        }
-        lappend result $step
+        lappend result [expr {[lindex $currents [expr {$unit + 1}]] - [lindex $currents $unit]}]
     }
     return $result
 }

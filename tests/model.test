@@ -114,6 +114,13 @@ test sweep-high-2 {the narrow unit gives DNL -0.496 at code 51} -body {
         [format %.3f [dict get $figures fs_high_ua]]
 } -result [list 51 [format %.6f [expr {0.5 * 63 / 62.5 - 1}]] 6400.000]
 
+# DEAD UNIT
+test dead-unit-1 {a unit of zero is taken as measured: DNL -1 at code 21 of the high range} -body {
+    set run [run_params model_zero_unit.params 27]
+    set figures [linearity::figures high [file join [lindex $run 2] sweep_high.txt]]
+    list [lindex $run 0] [dict get $figures dnl_high_code] [format %.6f [dict get $figures dnl_high_signed_lsb]]
+} -result {0 21 -1.000000}
+
 # RANGES IN BOTH ORDERS
 set swapped [run_params model_swapped.params 27]
 set swapped_out [lindex $swapped 2]
@@ -195,7 +202,7 @@ foreach {params message} {
     model_garbled.params {*line 38 is not a name and a number: unit_low_30 25e-6A*}
     model_extra_field.params {*line 7 is not a name and a number: tau 10e-9 s*}
     model_no_value.params {*line 6 is not a name and a number: gout_high*}
-    model_zero_unit.params {*gives unit_high_20 = 0, not above zero*}
+    model_zero_sum.params {*gives unit sums of 0.0015875 (low) and 0 (high), not both above zero*}
     model_negative_tau.params {*gives tau = -1e-08, not above zero*}
     model_overflow.params {*line 4 holds no finite value*}
 } {

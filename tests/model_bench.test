@@ -27,13 +27,10 @@ test units-1 {unit k is the step from code k to k + 1, so a double unit 39 shows
         [format %.3g [lindex $units 40]]
 } -result {63 2.5e-05 5e-05 2.5e-05}
 
-test units-2 {a unit that sinks no current is refused} -body {
-    modelbench::unit_currents [ramp 25e-6 {12 -25e-6}]
-} -returnCodes error -result {unit 11 carries 0 A, not above zero}
-
-test units-3 {a falling step is refused} -body {
-    modelbench::unit_currents [ramp 25e-6 {30 -30e-6}]
-} -returnCodes error -match glob -result {unit 29 carries -5e-06 A*}
+test units-2 {a dead unit is kept as measured, in either direction of its error} -body {
+    list [format %.3g [lindex [modelbench::unit_currents [ramp 25e-6 {12 -25e-6}]] 11]] \
+        [format %.3g [lindex [modelbench::unit_currents [ramp 25e-6 {30 -30e-6}]] 29]]
+} -result {0 -5e-06}
 
 test units-4 {a sweep short of 64 codes is refused} -body {
     modelbench::unit_currents [lrange [ramp 25e-6] 0 62]

@@ -49,6 +49,8 @@ Sixty-three equal sg13_hv cascoded unit sinks are steered by NMOS differential p
 
 The DC and small-signal testbenches (linearity, fullscale, compliance, stability) use a static core (`static_core` in `bench/fixture.spice`): the drivers and the range latch are replaced by sources at the levels they give in steady state, because their registers hold state that a DC or AC analysis cannot set (`doc/notes/bench-dc-loading.md`). The whole-circuit sweep (dac_sweep) also sweeps the static core at tt, every code in both ranges, and the row static_core_difference holds the largest per-code difference between the two to 0.05 LSB. The drivers and the logic act in the transient testbenches (supply, step, startup) and in the whole-circuit runs (dac_sweep, dac_steps), where code_logic runs in Icarus through ngspice's d_cosim.
 
+`model/kohl_sink_model.sv` is a real-number SystemVerilog model of the whole DAC for system simulation (`doc/model.md`). It contains the product's code_logic, applies code and range on CLK falling as the driver registers do, and sums the 63 unit currents of the selected range, scaled to full scale, with the output conductance at the IOUT voltage and a first-order step of time constant tau. It leaves out glitches, the range-change dip, power-up and supply dependence. Its parameters come from the model bench at each CI corner: the unit currents and full scale from a code sweep of the static core with the extracted array, the output conductance from two IOUT levels, and tau from a whole-circuit step into the bench LED. The bench compares the model's full scale at the bench LED with the whole circuit's in each range (row model_fs, 1 %), and the model's own INL and DNL have rows of their own.
+
 ## Layout
 
 The unit array is drawn in Magic (`make layout`, from `layout/unit_array.tcl`) and signed off by its own configuration, `signoff/unit_array.toml`: the kit's DRC deck, LVS against `spice/unit_array.spice`, extraction of its wiring capacitance, and an array bench that holds its full scale to 63 replica units. `make layout-rules` also measures two of the kit's rules with the project's own script (`scripts/layout_rules.tcl`), LU.b (N+ outside a well within 20 um of a substrate tie) and the spacing beside wide metal, and `make test` runs it. The DAC's benches simulate the extracted array with the fingers of each device merged (`make layout-merged`, `scripts/merge_fingers.tcl`), which signoff checks against the schematic. The other blocks are not drawn yet and run from their schematics.
@@ -136,6 +138,7 @@ Five records are made outside CI: `make corners` runs the shortest bench of each
 | xschem/ | leaf cells as xschem schematics with symbols |
 | spice/ | hand-written and typed-out SPICE above the leaves (unit_array, driver_bank, dac_core, kohl_sink) |
 | rtl/ | code_logic in SystemVerilog |
+| model/ | the real-number model of the DAC and its Icarus testbench |
 | bench/ | ngspice testbenches, one deck a bench |
 | layout/ | Magic scripts that draw the unit array and write its CIF, and the layout plot |
 | scripts/ | measurements (INL and DNL, code errors, layout rules), the finger merge, tables and plots, in Tcl |

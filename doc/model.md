@@ -59,7 +59,7 @@ The model stops the simulation with `$fatal` and a message naming the file and l
 - a line that is not exactly a name and a number, or a value that overflows,
 - an unknown name (unit_low_63, for example) or one given twice,
 - a missing name,
-- a unit, fs or tau that is not above zero.
+- fs or tau that is not above zero, or units of a range whose sum is not above zero. A single unit may be zero or negative, because a dead unit is what the transistors show under a fault (the model bench's planted fault), and the model reproduces it.
 
 Icarus's vvp then exits with status 1, which the tests check. An unknown thermometer or range bit in the driver registers (a clock edge before reset) is reported with `$error` and counted as dumped and low.
 
@@ -141,8 +141,9 @@ A range change does not stand in for the high range's own run. After code 63 low
 - With the known conductances, the printed current and voltage must lie on both the model's line and the LED's curve.
 - A short testbench, tests/cases/model_settle_tb.sv, applies code 63 low and then code 0 one time constant later, and the samples must follow the exponential from the present value to 1e-12 A.
 - Each bad file, a missing file and a missing or garbled plusarg must end vvp with exit status 1 and its message.
+- A high-range unit of zero must be taken as measured, with DNL -1 LSB at its code.
 
-`make unit` runs these 26 tests with the other test files. The model bench's own measurement script has its tests in tests/model_bench.test.
+`make unit` runs these 27 tests with the other test files. The model bench's own measurement script has its tests in tests/model_bench.test.
 
 ## Icarus notes
 
