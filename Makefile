@@ -164,3 +164,12 @@ avss-return: all
 	signoff sim bench/avss_return/avss_return.toml avss_return --corner tt --samples 0 --at ravss=$$(echo $(AVSS_RETURN_OHMS) | tr " " ,) -j $(JOBS) --out build/avss_return > build/avss_return.log 2>&1 || { tail build/avss_return.log; exit 1; }
 	tclsh scripts/avss_return.tcl build/avss_return.log doc/avss_return_tt.txt $(AVSS_RETURN_OHMS)
 	@cat doc/avss_return_tt.txt
+
+# A range change at full scale, code 63 low to code 63 high, at the five CI corners: the
+# settling to 0.5 LSB of the level 4.6 us after the change, and the error 1 and 2 us after.
+.PHONY: range-recovery
+range-recovery: all
+	bash scripts/packages.sh
+	signoff sim bench/range_recovery/range_recovery.toml range_recovery --corner tt,ss_hot,ss_cold,sf_cold,ff_cold -j $(JOBS) --out build/range_recovery > build/range_recovery.log 2>&1 || { tail build/range_recovery.log; exit 1; }
+	grep '^range_recovery ' build/range_recovery.log > doc/range_recovery.txt
+	@cat doc/range_recovery.txt
