@@ -115,7 +115,7 @@ PROFILE_CORNERS := tt ff_cold
 PROFILE_SEED ?=
 PROFILE_NAME = $(1)$(if $(PROFILE_SEED),_seed$(PROFILE_SEED))
 
-.PHONY: profile profile-order corners range-tail
+.PHONY: profile profile-order corners range-tail inl-yield
 profile: all
 	bash scripts/packages.sh
 	@mkdir -p build/profile
@@ -153,6 +153,23 @@ range-tail: all
 	-signoff sim signoff/kohl_sink.toml dac_sweep --corner tt -j $(JOBS) --out build/range_tail > build/range_tail.log 2>&1
 	@grep -q '^dac_sweep tt: code_errors=' build/range_tail.log || { tail build/range_tail.log; exit 1; }
 	bash scripts/range_tail_probe.sh build/range_tail/spec/dac_sweep/tt doc/range_tail_tt.txt
+
+# Low-range INL yield: 1000 draws of the model's units at the unit sigma of CI's 40
+# transistor samples, against the Brownian bridge and the samples, into doc/inl_yield.md.
+YIELD_CORNERS := tt ff_cold
+YIELD_SEED_tt := 1
+YIELD_SEED_ff_cold := 2
+YIELD_DRAWS := 1000
+
+inl-yield: all
+	bash scripts/packages.sh
+	@mkdir -p build/inl_yield
+	@for corner in $(YIELD_CORNERS); do \
+	    signoff sim signoff/kohl_sink.toml linearity --corner $$corner --samples 40 -j $(JOBS) --out build/inl_yield/linearity_$$corner > build/inl_yield/linearity_$$corner.log 2>&1 || { tail build/inl_yield/linearity_$$corner.log; exit 1; }; \
+	    signoff sim signoff/kohl_sink.toml model --corner $$corner --out build/inl_yield/model_$$corner > build/inl_yield/model_$$corner.log 2>&1 || { tail build/inl_yield/model_$$corner.log; exit 1; }; \
+	done
+	tclsh scripts/inl_yield.tcl --draws $(YIELD_DRAWS) --jobs $(JOBS) build/model/kohl_sink_model_tb.vvp build/inl_yield doc/inl_yield.md doc/inl_yield.png \
+	    $(foreach corner,$(YIELD_CORNERS),$(corner) $(YIELD_SEED_$(corner)) build/inl_yield/linearity_$(corner)/spec/linearity build/inl_yield/model_$(corner)/spec/model/$(corner)/model.params)
 
 # AVSS RETURN
 # The linearity bench at tt with 0, 0.1, 0.3 and 1 ohm between the array's AVSS grid and
