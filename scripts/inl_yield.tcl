@@ -502,8 +502,8 @@ proc inl_yield::corner_table {result} {
     foreach limit $limits {
         set passed [dict get $result model_within_$limit]
         lassign [dict get $result interval_$limit] lower upper
-        lappend lines [format "| within %s LSB | %d, %s (%s to %s) | %s | %s | %d of %d |" \
-            $limit $passed [format_yield [expr {double($count - $passed) / $count}]] \
+        lappend lines [format "| within %s LSB | %d of %d (%s to %s) | %s | %s | %d of %d |" \
+            $limit $passed $count \
             [format_yield [expr {1.0 - $lower}]] [format_yield [expr {1.0 - $upper}]] \
             [format_yield [dict get $result bridge_$limit]] \
             [format_yield [dict get $result bridge_discrete_$limit]] \
@@ -540,18 +540,18 @@ proc inl_yield::write_record {doc png work results} {
         "- sigma_u is the pooled relative spread of the transistor samples' 63 low-range unit steps (code k + 1 less code k). Each step is divided by unit_low_k of the nominal parameter file, which takes out the systematic part, and then by the mean of its sample, so full-scale and bias errors drop out. Each sample's mean costs one degree of freedom." \
         "- Each model draw sets unit_low_k to its nominal value times 1 + sigma_u z, with z standard normal from Marsaglia's polar method on Tcl's rand() after srand(SEED). The high range is left nominal. Full scale stays at fs_low of the nominal file, so only the shape moves." \
         "- Each draw runs through the model's testbench (build/model/kohl_sink_model_tb.vvp) and scripts/linearity.tcl takes the worst INL of its low-range sweep, as it does for the transistor samples. The nominal file itself gives the systematic worst INL below." \
-        "- The yield is the share of draws within the limit, with its Clopper-Pearson [expr {round(100 * $confidence)}] % interval in parentheses." \
-        "- The Brownian bridge predicts P(worst INL <= x) = K(x / (sigma_u sqrt(63))), K the Kolmogorov distribution, for independent units. The 64 codes sample the bridge, and their largest error falls short of the continuous maximum by about 0.5826 sigma_u, so the corrected column uses K(x / (sigma_u sqrt(63)) + 0.5826 / sqrt(63)). The bridge leaves out the nominal file's systematic INL." \
+        "- The yield is the share of draws within the limit, given as a count with its Clopper-Pearson [expr {round(100 * $confidence)}] % interval in parentheses." \
+        "- The Brownian bridge predicts P(worst INL <= x) = K(x / (sigma_u sqrt(63))), K the Kolmogorov distribution, for independent units. The 64 codes sample the bridge, and their largest error falls short of the continuous maximum by about 0.5826 sigma_u, so the corrected column uses K(x / (sigma_u sqrt(63)) + 0.5826 / sqrt(63)), the continuity correction of Broadie, Glasserman and Kou (A continuity correction for discrete barrier options, Mathematical Finance, 1997). The bridge leaves out the nominal file's systematic INL." \
         "" \
-        "Seeds: model draws [join $seeds {, }]. Transistor samples: CI's seeds 1 to 40 at every corner." \
+        "The model draws use seed [join $seeds { and }], and the transistor samples CI's seeds 1 to 40 at every corner." \
         ""
     foreach result $results {
         lappend text "## [dict get $result corner]" "" \
-            [format "sigma_u is %.3f %% from %d unit steps of %d samples (%d degrees of freedom, 99 %% interval %.3f to %.3f %%). The nominal file gives a worst INL of %.4f LSB. The model draws use seed %d and the testbench runs at %s C." \
+            [format "sigma_u is %.3f %% from %d unit steps of %d samples (%d degrees of freedom, 99 %% interval %.3f to %.3f %%). The nominal file gives a worst INL of %.2g LSB, and the model's testbench runs at %s C." \
                 [expr {100 * [dict get $result sigma_u]}] [dict get $result steps] \
                 [dict get $result sample_count] [dict get $result freedom] \
                 {*}[lmap value [dict get $result sigma_band] {expr {100 * $value}}] \
-                [dict get $result nominal_worst] [dict get $result seed] [dict get $result temperature]] \
+                [dict get $result nominal_worst] [dict get $result temperature]] \
             "" [corner_table $result] ""
         set expected [expr {[dict get $result bridge_discrete_0.25] * [dict get $result draws]}]
         if {$expected < 1} {
