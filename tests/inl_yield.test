@@ -333,7 +333,7 @@ test run-3 {the record names both figures and the plot is drawn} -body {
 test run-fail-1 {a parameter file the model refuses stops the set} -body {
     inl_yield::measure tt 5 $run_samples [file join $cases inl_yield_model_rejects.params] \
         $bench [file join $scratch work_rejected] 3
-} -returnCodes error -match glob -result {model runs failed:*unit_high_3*}
+} -returnCodes error -match glob -result {model runs failed:*fs_high*}
 
 test run-fail-2 {a bench that is not there fails} -body {
     inl_yield::run_draws [file join $scratch no_bench.vvp] [list [file join $scratch work draws_tt draw_0000]] 27
