@@ -5,9 +5,8 @@
 #
 # Run by signoff as a command bench from the project's root, with SIGNOFF_HEADER,
 # SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_TEMP set. The decks bench/model_static.sp (code
-# sweeps and output points of the static core), bench/model_step_low.sp and
-# bench/model_step_high.sp (whole-circuit steps into the bench LED) run side by side,
-# each in a folder of its own.
+# sweeps and output points of the static core) and bench/model_step.sp (whole-circuit
+# step and range change into the bench LED) run side by side, each in a folder of its own.
 
 source [file join [file dirname [file normalize [info script]]] linearity.tcl]
 
@@ -147,7 +146,7 @@ proc modelbench::main {} {
 
     # TRANSISTORS
     set runs {}
-    foreach deck {model_static model_step_low model_step_high} {
+    foreach deck {model_static model_step} {
         set folder [file join $dir $deck]
         write_deck [file join bench $deck.sp] $folder
         lappend runs $folder [start $folder]
@@ -170,7 +169,7 @@ proc modelbench::main {} {
     set parameters [parameters $low $high \
         [linearity::read_value [file join $static gout_low.txt]] \
         [linearity::read_value [file join $static gout_high.txt]] \
-        [linearity::read_value [file join $dir model_step_low tau.txt]]]
+        [linearity::read_value [file join $dir model_step tau.txt]]]
     set path [file join $dir model.params]
     write_parameters $path $parameters
 
@@ -185,7 +184,7 @@ proc modelbench::main {} {
     set lines {}
     set values {}
     foreach name {low high} {
-        set transistor [expr {1e3 * [linearity::read_value [file join $dir model_step_$name fs_${name}_led.txt]]}]
+        set transistor [expr {1e3 * [linearity::read_value [file join $dir model_step fs_${name}_led.txt]]}]
         set percent [agreement [dict get $printed fs_${name}_led_ma] $transistor]
         lappend values $percent
         lappend lines [format "fs_%s_led_ma = %.6g" $name [dict get $printed fs_${name}_led_ma]]

@@ -129,7 +129,7 @@ The project needs the `signoff` command installed on the machine. It is the proj
 
 The other tools are used where the machine image has them: ngspice 45, xschem, Magic, Icarus Verilog, Yosys (with read_slang) and the IHP SG13G2 PDK under `$PDK_ROOT`. Debian's tcl, tcllib and gnuplot are installed by `scripts/packages.sh`, which both `make dac` and `.ci/run` call.
 
-Five records are made outside CI: `make corners` runs the shortest bench of each block at the five CI corners and at the seven crossings CI leaves out, into `doc/corners.md`; `make profile` runs 200 fixed-seed mismatch samples at tt and ff_cold for the INL profile of `doc/unit_sizing.md`, and `make profile-order` sweeps the tt samples again in a permuted switching order; `make avss-return` records full scale and range ratio with a resistance in the array's AVSS return; and `make range-tail` prints the reference and bias levels after the range change that opens the high-range down segment of the whole-circuit sweep at tt, into `doc/range_tail_tt.txt`. `make corners` and `make range-tail` write their records also where a row is missed; the record gives the figure and the target's log in build/ names the miss.
+Seven records are made outside CI: `make corners` runs the shortest bench of each block at the five CI corners and at the seven crossings CI leaves out, into `doc/corners.md`; `make profile` runs 200 fixed-seed mismatch samples at tt and ff_cold for the INL profile of `doc/unit_sizing.md`, and `make profile-order` sweeps the tt samples again in a permuted switching order; `make avss-return` records full scale and range ratio with a resistance in the array's AVSS return; `make range-tail` prints the reference and bias levels after the range change that opens the high-range down segment of the whole-circuit sweep at tt, into `doc/range_tail_tt.txt`; `make range-recovery` records a range change at full scale, code 63 low to code 63 high, at the five CI corners, into `doc/range_recovery.txt`; and `make inl-yield` draws 1000 parts of the real-number model at tt and ff_cold from the unit sigma of CI's 40 transistor samples, into `doc/inl_yield.md` and its plot. `make corners` and `make range-tail` write their records also where a row is missed; the record gives the figure and the target's log in build/ names the miss.
 
 ## Layout of the repository
 

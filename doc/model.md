@@ -105,13 +105,12 @@ The two agree to the nine places printed. With ngspice's default tolerances and 
 
 ## Model bench
 
-The model bench (`model` in signoff/kohl_sink.toml, scripts/model_bench.tcl) makes a parameter file at each CI corner from three ngspice runs of the transistors and then runs the model with it. The runs go side by side, each in a folder of its own under the bench's run folder.
+The model bench (`model` in signoff/kohl_sink.toml, scripts/model_bench.tcl) makes a parameter file at each CI corner from two ngspice runs of the transistors and then runs the model with it. The runs go side by side, each in a folder of its own under the bench's run folder.
 
 | deck | circuit | gives |
 |---|---|---|
 | bench/model_static.sp | static core with the extracted unit array, IOUT forced | a DC sweep from code 63 to 0 at 2.0 V in each range: fs and the 63 unit currents (the steps between codes); and IOUT at 2.5 V and 2.0 V at code 63: gout as the slope between them |
-| bench/model_step_low.sp | whole circuit (drivers, range latch, extracted array) into the bench LED | from reset, code 63 low clocked in: tau and the low range's full scale at the LED |
-| bench/model_step_high.sp | the same | from the operating point at code 0 high, set by initial conditions, code 63 clocked in: the high range's full scale at the LED |
+| bench/model_step.sp | whole circuit (drivers, range latch, extracted array) into the bench LED | from reset, code 63 low clocked in: tau and the low range's full scale at the LED; then the range changed to high at code 63 and read 3.5 us later: the high range's full scale at the LED |
 
 The two IOUT levels bound the LED's cathode voltage at full scale, 2.09 to 2.39 V from 85 C to -20 C by the bench LED table above, so the slope holds where the model uses it. tau is the charge the LED misses after the applying clock edge, over the settled current, so the model's first-order step delivers the same charge as the transistors. It is taken in the low range, whose LED edge is the slower.
 
@@ -120,7 +119,7 @@ The script writes the parameters into model.params in the run folder, runs the m
 | figure | meaning |
 |---|---|
 | fs_low_led_ma, fs_high_led_ma | the model's full scale at the bench LED |
-| fs_low_led_transistor_ma, fs_high_led_transistor_ma | the whole circuit's, from the step runs |
+| fs_low_led_transistor_ma, fs_high_led_transistor_ma | the whole circuit's, from the step run |
 | fs_low_agreement_pct, fs_high_agreement_pct | model against transistors, in % of the transistors' figure |
 | fs_agreement_pct | the larger magnitude of the two, judged by the row model_fs (1 %) |
 | tau_ns | the time constant given to the model |
@@ -129,7 +128,7 @@ The script writes the parameters into model.params in the run folder, runs the m
 
 The planted fault tests/faults/tail_on_neighbour.patch wires the array's tail 40 onto tail 39 in the netlist of dac_analog; the model then reads a DNL of -1 LSB at code 41, which the row model_dnl_low must catch at every corner.
 
-A range change does not stand in for the high range's own run. After code 63 low to code 63 high the full scale comes back over microseconds (`make range-recovery`, doc/notes/bias-vcas-range-recovery.md), so a reading within a microsecond of the change is low by about 1.5 %.
+The high range is read 3.5 us after the range change, because after a change at full scale the current comes back over microseconds (`make range-recovery`, doc/notes/bias-vcas-range-recovery.md): read within a microsecond it is low by up to 0.4 LSB.
 
 ## Tests
 

@@ -6,7 +6,12 @@ The first model bench read the high range's full scale from a single whole-circu
 
 - Cause: after a range change at full scale the high range's current comes back over microseconds, not within the 0.12 us that the range_settle row (code 63 low to code 16 high) shows. `make range-recovery` records it at the five CI corners (doc/notes/bias-vcas-range-recovery.md): 1 us after the change the LED is still 0.12 to 0.39 LSB under its level 4.6 us later. The reading was taken on that tail.
 - A run that started at code 63 high from initial conditions on every register did not finish its first 0.25 us in ten minutes at tt and was stopped. It was not looked into further.
-- Fix: the high range has a run of its own, bench/model_step_high.sp, from the operating point at code 0 high with the registers set by initial conditions as in the step testbench, and a step to code 63. The low range's run starts in reset instead, which needs no initial conditions; its operating point took 25 s at tt against 52 s for one with the registers' initial conditions (both ngspice's own `rusage` over a 25 ns run).
+- A second version gave the high range a run of its own, from the operating point at code 0 high with the registers set by initial conditions as in the step testbench. It agreed, but its operating point took 52 s at tt against 25 s for one that starts in reset with no initial conditions (ngspice's own `rusage` over a 25 ns run), and with the fault's reruns the bench cost about 21 CPU minutes of CI.
+- Fix: one run, bench/model_step.sp, from reset. It reads the low range 0.25 to 0.35 us after the step and the high range 3.5 us after the range change, by when the tail is below 0.07 LSB at every CI corner (it is so 2 us after the change). The step control on the LED current holds the step where the current moves, so the limit is 20 ns. At tt the bench takes about 1 CPU minute a corner against about 2.
+
+## Code step
+
+Stepping the code from 0 to 63 at one instant, which spares the start-up testbench the ramp's 63 threshold crossings, made this run crawl at tt (it was stopped after more than ten minutes), and the step and pulse testbenches stopped with the step control's seventh power out of range. These decks keep the 0.1 ns code ramp of the step testbench.
 
 ## Dead unit under the planted fault
 

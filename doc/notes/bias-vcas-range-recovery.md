@@ -14,4 +14,4 @@ A range change from code 63 low to code 63 high dips the LED and then brings it 
 
 The LSB is the high range's, 101.6 uA. At tt the level 4.6 us after the change, 6.3688 mA, is the static core's code 63 high at the LED (6.3689 mA from the model bench's sweep), so the tail has run out by then.
 
-Every corner settles within the 1 us of the range_settle row, so no circuit change was made. A bench that reads a high-range level soon after a range change reads it low, which is why the model bench runs the high range from its own operating point (doc/notes/bench-model-parameters.md).
+Every corner settles within the 1 us of the range_settle row, so no circuit change was made. A bench that reads a high-range level soon after a range change reads it low, which is why the model bench reads the high range 3.5 us after its range change (doc/notes/bench-model-parameters.md).
