@@ -35,24 +35,43 @@ bsink iref 0 i = '10u * v(refon) * min(max(v(iref) / 0.2, 0), 1)'
 rshunt iref 0 100meg
 
 * SEQUENCE
+* Each thermometer line of the fixture compares the code with a threshold of its own. A code
+* ramp crosses them one at a time, and ngspice resolved every crossing with steps of a
+* picosecond or less, about 370 time points a load. The code therefore steps from 0 to 63
+* at one instant, 9.95 ns before the clock edge.
 vreset reset 0 pwl(0 1 {release} 1 {release + 0.1n} 0)
-vcode code 0 pwl(0 0 {load - 10n} 0 {load - 9.9n} 63)
+vloading loading 0 pwl(0 0 {load - 10n} 0 {load - 9.9n} 1)
+bcode code 0 v = '63 * (v(loading) > 0.5 ? 1 : 0)'
 vrange range 0 pwl(0 0 {load - 10n} 0 {load - 9.9n} 1)
 vclock clock 0 pwl(0 0 {load} 0 {load + 0.1n} 1 {load + 25n} 1 {load + 25.1n} 0)
 
 xdut code range clock reset iout iref avdd dvdd gate gate driven_core
 
+* STEP CONTROL
+* The power-up runs stopped with "timestep too small" when the step could grow past about
+* 20 ns while the supplies or the reference ramp and as the LED turns on after them
+* (doc/notes/bench-led-junction.md), but the wait before the output is read needs no such
+* step. This capacitor carries a sine of 167 ns period from 0 to 6 us and from 10 us to
+* 20 us, and 0 elsewhere. Its truncation error holds the step to 14 to 25 ns in those
+* windows, and the power-up runs' 500 ns limit applies outside them. Each window starts
+* and ends on a zero of the sine, and the source draws nothing from the circuit. The
+* reference run keeps control at 0.
+bstep stepctl 0 v = 'control * (time < first_end || time > second_from && time < quiet_from ? sin(2 * pi * time / period) : 0)'
+cstep stepctl 0 1p
+.param control=0 first_end=6u second_from=10u quiet_from=20u period={1u / 6}
+
 * RUNS
-* The step is held to 10 ns in the reference run, as in the step bench, and to 20 ns in
-* the power-up runs. With 50 ns the power-up runs stopped with "timestep too small"
-* during the supply ramps at four of the five corners, and the reference run at ff_cold
-* just after the code load.
+* The step is held to 10 ns in the reference run, as in the step bench. With a plain
+* limit of 50 ns the power-up runs stopped with "timestep too small" during the supply
+* ramps at four of the five corners, and the reference run at ff_cold just after the code
+* load.
 .control
 * alterparam takes one parameter a line.
 tran 5n 6u 0 10n
 meas tran settled find i(v.xled.vdiode) at=6u
 set settled = "$&settled"
 
+alterparam control=1
 alterparam avdd_from=0
 alterparam dvdd_from=0
 alterparam ref_from=0
@@ -61,7 +80,7 @@ alterparam ramp=5u
 alterparam release=16u
 alterparam load=17u
 reset
-tran 10n 65u 0 20n
+tran 10n 65u 0 500n
 meas tran avdd_first find i(v.xled.vdiode) at=65u
 meas tran unpowered max i(v.xled.vdiode) from=5u to=10u
 set avdd_first = "$&avdd_first"
@@ -72,14 +91,14 @@ alterparam dvdd_on=1n
 alterparam release=6u
 alterparam load=7u
 reset
-tran 10n 65u 0 20n
+tran 10n 65u 0 500n
 meas tran dvdd_first find i(v.xled.vdiode) at=65u
 set dvdd_first = "$&dvdd_first"
 
 alterparam avdd_on=1n
 alterparam ref_on=10u
 reset
-tran 10n 65u 0 20n
+tran 10n 65u 0 500n
 meas tran late_reference find i(v.xled.vdiode) at=65u
 
 * Runs keep their figures in variables, because each run opens a plot of its own.
