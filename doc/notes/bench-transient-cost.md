@@ -62,14 +62,15 @@ deck before and the deck after side by side, one job each:
 
 | corner | -j 2 before | -j 2 after | CPU before | CPU after | CPU saved |
 |---|---|---|---|---|---|
-| tt | 493 s | 293 s | 523 s | 278 s | 47 % |
-| ss_hot | 485 s | 281 s | 466 s | 227 s | 51 % |
-| ss_cold | 490 s | 264 s | 514 s | 279 s | 46 % |
-| sf_cold | 488 s | 272 s | 500 s | 254 s | 49 % |
-| ff_cold | 523 s | 245 s | 582 s | 307 s | 47 % |
+| tt | 493 s | 259 s | 523 s | 278 s | 47 % |
+| ss_hot | 485 s | 246 s | 466 s | 227 s | 51 % |
+| ss_cold | 490 s | 283 s | 514 s | 279 s | 46 % |
+| sf_cold | 488 s | 284 s | 500 s | 254 s | 49 % |
+| ff_cold | 523 s | 249 s | 582 s | 307 s | 47 % |
 
-Other jobs shared the machine, more of them during the -j 2 run after the change than
-before it, so the CPU columns are the fairer comparison. Every figure of the bench is the
+The -j 2 times after the change are from a run of the deck of commit ed92c58. Other jobs
+shared the machine, and an earlier -j 2 run of the same deck differed by up to 14 % a
+corner, so the CPU columns are the fairer comparison. Every figure of the bench is the
 same to its printed digits at the five corners, with no "timestep too small" anywhere,
 except the LED current with DVDD at 0 (unpowered). That is read from 5 us to 10 us, which
 the step now crosses in longer steps, and it moved by at most 14 fA (1.28e-13 A to
