@@ -59,13 +59,15 @@ The unit array is drawn in Magic (`make layout`, from `layout/unit_array.tcl`) a
 
 ## Results
 
-Every bench runs the unit array from its extracted layout, with the fingers of each device merged, and the other blocks from their schematics with the estimated wire loads (the netlist column, "extracted array"). Only the unit array is drawn, so no figure is from a fully extracted DAC. The real-number model does not exist yet. Each figure names its run:
+Every bench runs the unit array from its extracted layout, with the fingers of each device merged, and the other blocks from their schematics with the estimated wire loads (the netlist column, "extracted array"). Only the unit array is drawn, so no figure is from a fully extracted DAC. The model's rows are the real-number model's, with the parameters that the model bench measured on these netlists at the same corner. Each figure names its run:
 
-- CI: the clean-clone `bash .ci/run` of commit 64ffb3f, held to two cores (`taskset -c 0,1`), with an empty HOME; it ended SIGNOFF OPEN for kohl_sink (every failure on the pending list) and SIGNOFF PASS for unit_array, exit 0, in 4,461 s.
+- CI: the clean-clone `bash .ci/run` of commit b5c073f, held to two cores (`taskset -c 0,1`), with an empty HOME; it ended SIGNOFF OPEN for kohl_sink (45 of 50 spec items, the five failures the logic's and the flow's rows on the pending list) and SIGNOFF PASS for unit_array, exit 0, in 4,309 s.
 - corners: `make corners` on the present design with the step deck's earlier 1 ns limit and no step control on the LED current, the same benches and netlists without mismatch at the five CI corners and at the seven crossings, in `doc/corners.md`.
 - profile: `make profile` on the present design, 200 mismatch samples at tt with CI's seeds and three other seed sets, and at ff_cold with CI's seeds, and `make profile-order`, the CI set swept in a permuted switching order (`doc/unit_sizing.md`).
 - avss-return: `make avss-return` on the present design at tt, with the same bench at the other CI corners (`doc/notes/bias-avss-return.md`).
 - unit_array run: `signoff run signoff/unit_array.toml`, part of CI, SIGNOFF PASS.
+- inl-yield: `make inl-yield`, 1000 draws of the model at tt and ff_cold from the unit sigma of CI's 40 transistor samples (`doc/inl_yield.md`).
+- range-recovery: `make range-recovery`, a range change at code 63 at the five CI corners (`doc/notes/bias-vcas-range-recovery.md`).
 
 Worst over the five CI corners unless a row says otherwise.
 
@@ -100,9 +102,16 @@ Worst over the five CI corners unless a row says otherwise.
 | function_steps | 0 codes | 0 | every corner | extracted array | CI | met |
 | range_change_peak (own row) | 1.7 mA | 1.678 mA (1.607 to 1.678 mA) | sf_cold | extracted array | CI | met |
 | range_settle (own row, to 0.5 LSB of code 16 high after code 63 low) | 1 us | 0.120 us (0.040 to 0.120 us) | ss_hot | extracted array | CI | met |
-| startup, led_unpowered, startup_reference | 0.5 LSB, 1 uA, +/-5 % | 3.4e-4 LSB, 1.8e-7 uA, -0.995 % | ss_hot, sf_cold, ss_hot | extracted array | CI | met |
+| startup, led_unpowered, startup_reference | 0.5 LSB, 1 uA, +/-5 % | 3.4e-4 LSB, 1.7e-7 uA, -0.995 % | ss_hot, sf_cold, ss_hot | extracted array | CI | met |
+| range change at code 63, to 0.5 LSB of the level 4.6 us later (record, against range_settle's limit) | 1 us | 0.845 us (0.452 to 0.845 us) | ss_hot | extracted array | range-recovery | met |
+| model_fs (model against the whole circuit, full scale at the bench LED, worse range) | 1 % | 0.061 % (0.037 to 0.061 %) | ff_cold | model; extracted array | CI | met |
+| model_inl_low, model_inl_high (own rows, the model's sweeps) | 0.5 LSB | 2.0e-5 LSB, 1.1e-5 LSB | ff_cold | model | CI | met |
+| model_dnl_low, model_dnl_high (own rows) | 0.3 LSB | 2.1e-6 LSB, 1.4e-6 LSB | ff_cold | model | CI | met |
+| model_timing (own row, the model's register timing in Icarus) | 0 | 0 | every corner | model | CI | met |
+| INL yield of 1000 model draws, low range | 99 % of parts within 0.5 LSB | 1000 of 1000 within 0.25 LSB at tt and at ff_cold (99 % interval 0.9947 to 1); worst 0.212 LSB | tt, ff_cold | model | inl-yield | recorded |
 | planted faults of the unit array: a tail via moved one pitch (LVS), ties only in the dummy ring (the rule script) | caught | caught, 2 of 2 | | | CI | met |
 | planted fault: a high-range leg that never switches in | caught by range_ratio | caught | | | CI | met |
+| planted fault: the array's tail 40 netlisted on tail 39 | caught by model_dnl_low | caught, 1 LSB at every corner | | model | CI | met |
 
 The glitch of a full-scale step, printed by the step bench (corners), is in `doc/corners.md`. A range change from code 63 low to code 16 high settles to 0.5 LSB of the new level in 0.040 to 0.120 us, and the LED dips to 0.70 to 0.94 mA on the way (dac_steps, CI). The whole-circuit decks run at a 10 ns step limit with the plain step control, which reported false LED peaks on pulses (`doc/notes/bench-pulse-led-peak.md`), so the range-change peak may read high.
 
@@ -110,13 +119,13 @@ A resistance in AVSS that the array's sources share with the master diode's sour
 
 The unit array itself (`signoff run signoff/unit_array.toml`, part of CI) ended SIGNOFF PASS, with DRC, LVS, extraction and its array bench (full scale within 0.1 % of 63 replica units at every corner), and the project's rule script finds LU.b at 12.8 um at worst against 20 um and no wide-metal spacing under its limit (`doc/unit_array_layout.md`).
 
-The CI run took 4,461 s on two cores. Per bench, from the file times of its run folders (two runs share the two cores at a time): linearity 200 runs of 0.14 minutes (median), start-up 5 of 8.9, step 5 of 3.6, pulse 5 of 3.4, dac_steps 5 of 3.1, dac_sweep one of 15.8 (four segments and the static core side by side), stability 5 of 0.8, supply 0.75, fullscale 5 of 0.11 and compliance 5 of 0.05 minutes (`doc/notes/ci-time.md`).
+The CI run took 4,309 s on two cores, the spec check 3,916 s and the planted faults 347 s. Per bench, from the file times of its run folders (two runs share the two cores at a time): linearity 200 runs of 0.14 minutes (median), start-up 5 of 4.35, step 5 of 3.41, pulse 5 of 3.56, dac_steps 5 of 3.12, model 5 of 1.08 (and 5 of 1.89 again under the planted fault), dac_sweep one of 15.4 (four segments and the static core side by side), stability 5 of 0.79, supply 0.84, fullscale 5 of 0.10 and compliance 5 of 0.06 minutes (`doc/notes/ci-time.md`).
 
 ![Transfer curves at tt](doc/transfer_tt.png)
 
 The transfer curves above are the whole circuit with its logic at tt, the unit array extracted and the other blocks from their schematics: every code up and down in both ranges, through the RANGE and CODE pins and the logic in d_cosim, from the `make dac` run of the present design (`signoff sim signoff/kohl_sink.toml dac_sweep --corner tt`: 0 code errors, worst code 0.21 LSB from the run's own full scale; the worst is code 0 after code 1, where the bench LED's junction goes on discharging its capacitor). `make dac` draws the same plot from a fresh run.
 
-The model, the logic bench and the flow have no bench yet and stand in `signoff/pending`, as do the other parts listed there.
+The logic's self-checking bench and reset test and the flow have no bench yet and stand in `signoff/pending`, as do the other parts listed there.
 
 ## Running it
 

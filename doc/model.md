@@ -128,6 +128,18 @@ The script writes the parameters into model.params in the run folder, runs the m
 
 The planted fault tests/faults/tail_on_neighbour.patch wires the array's tail 40 onto tail 39 in the netlist of dac_analog; the model then reads a DNL of -1 LSB at code 41, which the row model_dnl_low must catch at every corner.
 
+In the clean-clone CI of commit b5c073f the bench gave, from the model with the parameters of each corner against the whole circuit with the extracted array:
+
+| corner | model full scale at the LED, low / high | agreement, low / high | tau |
+|---|---|---|---|
+| tt | 1.5958 / 6.3689 mA | -0.052 / +0.003 % | 34.3 ns |
+| ss_hot | 1.5836 / 6.3372 mA | -0.053 / +0.008 % | 36.9 ns |
+| ss_cold | 1.5962 / 6.3561 mA | -0.037 / +0.004 % | 33.0 ns |
+| sf_cold | 1.6006 / 6.3712 mA | -0.055 / +0.003 % | 32.7 ns |
+| ff_cold | 1.6089 / 6.3976 mA | -0.061 / +0.003 % | 32.2 ns |
+
+The model's own INL and DNL stay below 2.1e-5 LSB at every corner, because the extracted array carries no gradient without mismatch, and the planted fault gave a DNL of 1 LSB at every corner, which the row caught.
+
 The high range is read 3.5 us after the range change, because after a change at full scale the current comes back over microseconds (`make range-recovery`, doc/notes/bias-vcas-range-recovery.md): read within a microsecond it is low by up to 0.4 LSB.
 
 ## Tests

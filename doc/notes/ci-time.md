@@ -141,3 +141,19 @@ where it was. The clean-clone CI of commit 64ffb3f took 4,461 s on two cores, wi
 medians of a run from the run folders' file times: start-up 8.9 minutes, step 3.6,
 pulse 3.4, dac_steps 3.1, dac_sweep 15.8 (once), stability 0.8, supply 0.75, linearity
 0.14 (200 runs), fullscale 0.11 and compliance 0.05.
+
+## Model bench and start-up
+
+The model bench adds a static sweep and one whole-circuit run at each corner, and its
+planted fault runs it at every corner again. Its first version took about 2 CPU minutes
+a corner, most of it in the operating point of a run that set the registers by initial
+conditions; one run from reset takes about 1 (doc/notes/bench-model-parameters.md). The
+start-up deck steps its code at one instant instead of ramping it through the 63
+thresholds of the fixture, and holds its step only in the windows where the supplies ramp
+and the LED turns on, so it takes about half its earlier CPU time with the same figures
+(doc/notes/bench-transient-cost.md). The clean-clone CI of commit b5c073f took 4,309 s on
+two cores, the spec check 3,916 s and the faults 347 s, with these medians of a run from
+the run folders' file times: start-up 4.35 minutes, step 3.41, pulse 3.56, dac_steps
+3.12, model 1.08 (1.89 under the fault), dac_sweep 15.4 (once), stability 0.79, supply
+0.84, linearity 0.14 (200 runs), fullscale 0.10 and compliance 0.06.
+
