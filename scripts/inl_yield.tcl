@@ -201,7 +201,8 @@ proc inl_yield::quantile {values probability} {
 }
 
 # PARAMETER FILE
-# Returns the name-value pairs in file order, checked as the model checks them.
+# Returns the name-value pairs in file order. Every low-range unit must be above zero,
+# because the samples' unit steps are divided by them.
 proc inl_yield::read_params {path} {
     variable units
     if {![file readable $path]} {
