@@ -123,7 +123,7 @@ proc modelbench::start {folder} {
     return [open "|sh -c {cd '$folder' && exec ngspice -b run.sp > run.log 2>&1}" r]
 }
 
-# The errors that void a run, as signoff reads them in its own decks' logs.
+# Lines that void a run: an ngspice error, a stopped transient or a failed measure.
 proc modelbench::check_log {folder} {
     set stream [open [file join $folder run.log] r]
     set text [read $stream]
@@ -178,7 +178,6 @@ proc modelbench::main {} {
     file mkdir $model
     set text [exec vvp -n build/model/kohl_sink_model_tb.vvp +params=$path +out=$model +temp=$env(SIGNOFF_TEMP) 2>@1]
     set printed [figures $text {fs_low_led_ma fs_high_led_ma v_low_led v_high_led model_timing_errors}]
-    set linearity [exec tclsh scripts/linearity.tcl low=[file join $model sweep_low.txt] high=[file join $model sweep_high.txt]]
 
     # COMPARISON
     set lines {}
@@ -194,7 +193,11 @@ proc modelbench::main {} {
     lappend lines [format "fs_agreement_pct = %.4g" [worst_agreement $values]]
     lappend lines [format "tau_ns = %.4g" [expr {1e9 * [dict get $parameters tau]}]]
     lappend lines "timing_errors = [dict get $printed model_timing_errors]"
-    lappend lines $linearity
+    foreach name {low high} {
+        foreach {key value} [linearity::figures $name [file join $model sweep_$name.txt]] {
+            lappend lines [format "%s = %.6g" $key $value]
+        }
+    }
     puts [join $lines \n]
 }
 
