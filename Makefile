@@ -51,6 +51,12 @@ build/model/kohl_sink_model_tb.vvp: model/kohl_sink_model.sv model/kohl_sink_mod
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
+# LOGIC BENCH
+# The self-checking bench around the model and the reset test, as the logic bench runs them.
+.PHONY: logic
+logic:
+	bash scripts/logic_bench.sh build/logic
+
 # TESTS
 unit:
 	tclsh tests/all.tcl
