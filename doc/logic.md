@@ -17,8 +17,8 @@ The pins change 2 ns after each rising edge, as the host's own register would la
 |---|---|
 | every code up and down, low range then high range | 256 |
 | range changes at codes 48 to 63, and 63 low to 16 high and back | 54 |
-| reset with CLK parked high after a rising edge, and with CLK parked low, with and without clock edges during reset | 7 |
-| random codes and ranges from a seeded sequence (`+seed=N`, 1 in the bench), with CLK parked high or low for up to six half periods and resets with CLK parked either way | 2500 |
+| reset with CLK parked high after a rising edge, and with CLK parked low, with and without clock edges during reset | 6 |
+| random codes and ranges from a seeded sequence (`+seed=N`, 1 in the bench), with CLK parked high or low for up to six half periods and resets with CLK parked either way, then code 0 | 2501 |
 
 In the bench's run (`signoff sim ... logic --corner tt`, seed 1) the model took 2817 loads and passed all 7292 checks (figure logic.failures = 0, row logic_bench).
 
