@@ -7,12 +7,15 @@
 # SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_TEMP set. The decks bench/model_static.sp (code
 # sweeps and output points of the static core) and bench/model_step.sp (whole-circuit
 # step and range change into the bench LED) run side by side, each in a folder of its own.
+# With the argument "units" only the static deck runs, and the bench prints the model's
+# INL and DNL from the measured units and its timing check instead of full scale.
 
 source [file join [file dirname [file normalize [info script]]] linearity.tcl]
 
 namespace eval modelbench {
     variable v_ref 2.0        ;# V, IOUT level of the static sweeps
     variable units 63
+    variable tau_units 1e-9   ;# s, stands in for tau where the step deck does not run
 }
 
 # UNIT CURRENTS
@@ -135,18 +138,24 @@ proc modelbench::check_log {folder} {
     }
 }
 
-proc modelbench::main {} {
+proc modelbench::main {mode} {
     global env
+    variable tau_units
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
         if {![info exists env($name)]} {
             error "$name is not set"
         }
     }
+    switch -- $mode {
+        whole {set decks {model_static model_step}}
+        units {set decks {model_static}}
+        default {error "unknown mode $mode: whole or units"}
+    }
     set dir $env(SIGNOFF_DIR)
 
     # TRANSISTORS
     set runs {}
-    foreach deck {model_static model_step} {
+    foreach deck $decks {
         set folder [file join $dir $deck]
         write_deck [file join bench $deck.sp] $folder
         lappend runs $folder [start $folder]
@@ -163,13 +172,18 @@ proc modelbench::main {} {
         error [join $failed \n]
     }
 
+    # The model's sweep waits 40 tau at each code, so its currents do not depend on tau.
+    if {$mode eq "whole"} {
+        set tau [linearity::read_value [file join $dir model_step tau.txt]]
+    } else {
+        set tau $tau_units
+    }
     set static [file join $dir model_static]
     set low [linearity::read_sweep [file join $static sweep_low.txt]]
     set high [linearity::read_sweep [file join $static sweep_high.txt]]
     set parameters [parameters $low $high \
         [linearity::read_value [file join $static gout_low.txt]] \
-        [linearity::read_value [file join $static gout_high.txt]] \
-        [linearity::read_value [file join $dir model_step tau.txt]]]
+        [linearity::read_value [file join $static gout_high.txt]] $tau]
     set path [file join $dir model.params]
     write_parameters $path $parameters
 
@@ -179,8 +193,19 @@ proc modelbench::main {} {
     set text [exec vvp -n build/model/kohl_sink_model_tb.vvp +params=$path +out=$model +temp=$env(SIGNOFF_TEMP) 2>@1]
     set printed [figures $text {fs_low_led_ma fs_high_led_ma v_low_led v_high_led model_timing_errors}]
 
-    # COMPARISON
     set lines {}
+    if {$mode eq "units"} {
+        lappend lines "timing_errors = [dict get $printed model_timing_errors]"
+        foreach name {low high} {
+            foreach {key value} [linearity::figures $name [file join $model sweep_$name.txt]] {
+                lappend lines [format "%s = %.6g" $key $value]
+            }
+        }
+        puts [join $lines \n]
+        return
+    }
+
+    # COMPARISON
     set values {}
     foreach name {low high} {
         set transistor [expr {1e3 * [linearity::read_value [file join $dir model_step fs_${name}_led.txt]]}]
@@ -191,18 +216,16 @@ proc modelbench::main {} {
         lappend lines [format "fs_%s_agreement_pct = %.4g" $name $percent]
     }
     lappend lines [format "fs_agreement_pct = %.4g" [worst_agreement $values]]
-    lappend lines [format "tau_ns = %.4g" [expr {1e9 * [dict get $parameters tau]}]]
-    lappend lines "timing_errors = [dict get $printed model_timing_errors]"
-    foreach name {low high} {
-        foreach {key value} [linearity::figures $name [file join $model sweep_$name.txt]] {
-            lappend lines [format "%s = %.6g" $key $value]
-        }
-    }
+    lappend lines [format "tau_ns = %.4g" [expr {1e9 * $tau}]]
     puts [join $lines \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {modelbench::main} message]} {
+    if {[llength $argv] > 1} {
+        puts stderr "model_bench: usage: model_bench.tcl ?whole|units?"
+        exit 1
+    }
+    if {[catch {modelbench::main [expr {[llength $argv] ? [lindex $argv 0] : "whole"}]} message]} {
         puts stderr "model_bench: $message"
         exit 1
     }

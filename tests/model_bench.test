@@ -124,4 +124,13 @@ test log-2 {a missing log fails} -body {
     modelbench::check_log [file join $scratch nothing]
 } -returnCodes error -match glob -result {couldn't open*}
 
+# MODES
+test mode-1 {a mode other than whole or units is refused before any run} -setup {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
+        set ::env($name) [file join $scratch nothing]
+    }
+} -body {
+    modelbench::main sweep
+} -returnCodes error -result {unknown mode sweep: whole or units}
+
 cleanupTests

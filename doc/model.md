@@ -123,10 +123,15 @@ The script writes the parameters into model.params in the run folder, runs the m
 | fs_low_agreement_pct, fs_high_agreement_pct | model against transistors, in % of the transistors' figure |
 | fs_agreement_pct | the larger magnitude of the two, judged by the row model_fs (1 %) |
 | tau_ns | the time constant given to the model |
+
+The model's own transfer curve needs only the static deck, so a second bench, `model_units` (`scripts/model_bench.tcl units`), runs that deck alone at each corner, gives the model a tau of 1 ns in its place (the sweep waits 40 tau at each code, so its currents do not depend on tau) and prints:
+
+| figure | meaning |
+|---|---|
 | timing_errors | the testbench's timing checks, row model_timing |
 | inl_low_lsb ... dnl_high_lsb | scripts/linearity.tcl on the model's sweeps, rows model_inl_low/high (0.5 LSB) and model_dnl_low/high (0.3 LSB) |
 
-The planted fault tests/faults/tail_on_neighbour.patch wires the array's tail 40 onto tail 39 in the netlist of dac_analog; the model then reads a DNL of -1 LSB at code 41, which the row model_dnl_low must catch at every corner.
+The planted fault tests/faults/tail_on_neighbour.patch wires the array's tail 40 onto tail 39 in the netlist of dac_analog; the model then reads a DNL of -1 LSB at code 41, which the row model_dnl_low must catch at every corner. The fault runs the short model_units bench, about 12 s a corner at tt against about a minute for the whole model bench.
 
 In the clean-clone CI of commit b5c073f the bench gave, from the model with the parameters of each corner against the whole circuit with the extracted array:
 
@@ -138,7 +143,7 @@ In the clean-clone CI of commit b5c073f the bench gave, from the model with the 
 | sf_cold | 1.6006 / 6.3712 mA | -0.055 / +0.003 % | 32.7 ns |
 | ff_cold | 1.6089 / 6.3976 mA | -0.061 / +0.003 % | 32.2 ns |
 
-The model's own INL and DNL stay below 2.1e-5 LSB at every corner, because the extracted array carries no gradient without mismatch, and the planted fault gave a DNL of 1 LSB at every corner, which the row caught.
+The model's own INL and DNL, which the model bench printed in that run from the same static deck that model_units now runs alone, stay below 2.1e-5 LSB at every corner, because the extracted array carries no gradient without mismatch, and the planted fault gave a DNL of 1 LSB at every corner, which the row caught.
 
 The high range is read 3.5 us after the range change, because after a change at full scale the current comes back over microseconds (`make range-recovery`, doc/notes/bias-vcas-range-recovery.md): read within a microsecond it is low by up to 0.4 LSB.
 
