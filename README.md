@@ -51,6 +51,8 @@ The DC and small-signal testbenches (linearity, fullscale, compliance, stability
 
 `model/kohl_sink_model.sv` is a real-number SystemVerilog model of the whole DAC for system simulation (`doc/model.md`). It contains the product's code_logic, applies code and range on CLK falling as the driver registers do, and sums the 63 unit currents of the selected range, scaled to full scale, with the output conductance at the IOUT voltage and a first-order step of time constant tau. It leaves out glitches, the range-change dip, power-up and supply dependence. Its parameters come from the model bench at each CI corner: the unit currents and full scale from a code sweep of the static core with the extracted array, the output conductance from two IOUT levels, and tau from a whole-circuit step into the bench LED. The bench compares the model's full scale at the bench LED with the whole circuit's in each range (row model_fs, 1 %), and the model's own INL and DNL have rows of their own.
 
+The logic bench (`logic`, `make logic`, `doc/logic.md`) checks code_logic in Icarus. A self-checking testbench drives the pins of the model at 20 MHz through every code up and down in both ranges, range changes at high codes, resets with CLK parked high and low, and 2500 seeded random loads, and holds the model's current to code x LSB of the selected range, with the code taken on CLK rising and applied on CLK falling. A reset test deposits every power-up state of the register, X and Z included, and counts outputs left unknown after reset.
+
 ## Layout
 
 The unit array is drawn in Magic (`make layout`, from `layout/unit_array.tcl`) and signed off by its own configuration, `signoff/unit_array.toml`: the kit's DRC deck, LVS against `spice/unit_array.spice`, extraction of its wiring capacitance, and an array bench that holds its full scale to 63 replica units. `make layout-rules` also measures two of the kit's rules with the project's own script (`scripts/layout_rules.tcl`), LU.b (N+ outside a well within 20 um of a substrate tie) and the spacing beside wide metal, and `make test` runs it. The DAC's benches simulate the extracted array with the fingers of each device merged (`make layout-merged`, `scripts/merge_fingers.tcl`), which signoff checks against the schematic. The other blocks are not drawn yet and run from their schematics.
@@ -148,7 +150,7 @@ Seven records are made outside CI: `make corners` runs the shortest bench of eac
 | spice/ | hand-written and typed-out SPICE above the leaves (unit_array, driver_bank, dac_core, kohl_sink) |
 | rtl/ | code_logic in SystemVerilog |
 | model/ | the real-number model of the DAC and its Icarus testbench |
-| bench/ | ngspice testbenches, one deck a bench |
+| bench/ | ngspice testbenches, one deck a bench; bench/logic/ the logic's Icarus testbenches |
 | layout/ | Magic scripts that draw the unit array and write its CIF, and the layout plot |
 | scripts/ | measurements (INL and DNL, code errors, layout rules), the finger merge, tables and plots, in Tcl |
 | tests/ | tcltest tests of the measurements, their inputs in tests/cases/, planted faults in tests/faults/ |
