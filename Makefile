@@ -190,3 +190,16 @@ range-recovery: all
 	signoff sim bench/range_recovery/range_recovery.toml range_recovery --corner tt,ss_hot,ss_cold,sf_cold,ff_cold -j $(JOBS) --out build/range_recovery > build/range_recovery.log 2>&1 || { tail build/range_recovery.log; exit 1; }
 	grep '^range_recovery ' build/range_recovery.log > doc/range_recovery.txt
 	@cat doc/range_recovery.txt
+
+# OPENROAD FLOW OF THE LOGIC
+# The stock flow on code_logic into build/flow, its printed figures into
+# build/flow/figures.txt, and the routed block's picture from the final GDS.
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/code_logic/base
+
+.PHONY: flow
+flow:
+	@mkdir -p build/flow
+	bash flow/run.sh build/flow > build/flow/figures.new || { rm -f build/flow/figures.new; exit 1; }
+	@mv build/flow/figures.new build/flow/figures.txt
+	@cat build/flow/figures.txt
+	$(PYTHON_EXE) flow/plot.py $(FLOW_RESULTS)/6_final.gds doc/logic_flow.png
