@@ -53,6 +53,8 @@ The DC and small-signal testbenches (linearity, fullscale, compliance, stability
 
 The logic bench (`logic`, `make logic`, `doc/logic.md`) checks code_logic in Icarus. A self-checking testbench drives the pins of the model at 20 MHz through every code up and down in both ranges, range changes at high codes, resets with CLK parked high and low, and 2500 seeded random loads, and holds the model's current to code x LSB of the selected range, with the code taken on CLK rising and applied on CLK falling. A reset test deposits every power-up state of the register, X and Z included, and counts outputs left unknown after reset.
 
+The stock OpenROAD flow of the machine image (`$FLOW_HOME`, platform ihp-sg13g2) takes code_logic from its RTL to a routed block in about a minute (`flow/run.sh` with `flow/config.mk` and `flow/code_logic.sdc`, the `flow` bench, `doc/logic_flow.md`). The constraints give the decoded code half a period at 20 MHz to reach the driver registers before CLK falls. The flow repairs timing at the kit's slow and fast Liberty corners, and the bench takes the worst setup and hold slack of the routed block one corner at a time with a 5 % derate, and counts the router's DRC and antenna violations. `make flow` runs the same script into build/flow and draws `doc/logic_flow.png`.
+
 ## Layout
 
 The unit array is drawn in Magic (`make layout`, from `layout/unit_array.tcl`) and signed off by its own configuration, `signoff/unit_array.toml`: the kit's DRC deck, LVS against `spice/unit_array.spice`, extraction of its wiring capacitance, and an array bench that holds its full scale to 63 replica units. `make layout-rules` also measures two of the kit's rules with the project's own script (`scripts/layout_rules.tcl`), LU.b (N+ outside a well within 20 um of a substrate tie) and the spacing beside wide metal, and `make test` runs it. The DAC's benches simulate the extracted array with the fingers of each device merged (`make layout-merged`, `scripts/merge_fingers.tcl`), which signoff checks against the schematic. The other blocks are not drawn yet and run from their schematics.
@@ -127,7 +129,6 @@ The CI run took 4,309 s on two cores, the spec check 3,916 s and the planted fau
 
 The transfer curves above are the whole circuit with its logic at tt, the unit array extracted and the other blocks from their schematics: every code up and down in both ranges, through the RANGE and CODE pins and the logic in d_cosim, from the `make dac` run of the present design (`signoff sim signoff/kohl_sink.toml dac_sweep --corner tt`: 0 code errors, worst code 0.21 LSB from the run's own full scale; the worst is code 0 after code 1, where the bench LED's junction goes on discharging its capacitor). `make dac` draws the same plot from a fresh run.
 
-The logic's self-checking bench and reset test and the flow have no bench yet and stand in `signoff/pending`, as do the other parts listed there.
 
 ## Running it
 
@@ -138,7 +139,7 @@ Two commands on a fresh machine, from the repository root:
 
 The project needs the `signoff` command installed on the machine. It is the project's sign-off, and only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the pending list, `signoff/pending`, which CI prints.
 
-The other tools are used where the machine image has them: ngspice 45, xschem, Magic, Icarus Verilog, Yosys (with read_slang) and the IHP SG13G2 PDK under `$PDK_ROOT`. Debian's tcl, tcllib and gnuplot are installed by `scripts/packages.sh`, which both `make dac` and `.ci/run` call.
+The other tools are used where the machine image has them: ngspice 45, xschem, Magic, Icarus Verilog, Yosys (with read_slang), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Debian's tcl, tcllib and gnuplot are installed by `scripts/packages.sh`, which both `make dac` and `.ci/run` call.
 
 Seven records are made outside CI: `make corners` runs the shortest bench of each block at the five CI corners and at the seven crossings CI leaves out, into `doc/corners.md`; `make profile` runs 200 fixed-seed mismatch samples at tt and ff_cold for the INL profile of `doc/unit_sizing.md`, and `make profile-order` sweeps the tt samples again in a permuted switching order; `make avss-return` records full scale and range ratio with a resistance in the array's AVSS return; `make range-tail` prints the reference and bias levels after the range change that opens the high-range down segment of the whole-circuit sweep at tt, into `doc/range_tail_tt.txt`; `make range-recovery` records a range change at full scale, code 63 low to code 63 high, at the five CI corners, into `doc/range_recovery.txt`; and `make inl-yield` draws 1000 parts of the real-number model at tt and ff_cold from the unit sigma of CI's 40 transistor samples, into `doc/inl_yield.md` and its plot. `make corners` and `make range-tail` write their records also where a row is missed; the record gives the figure and the target's log in build/ names the miss.
 
@@ -149,6 +150,7 @@ Seven records are made outside CI: `make corners` runs the shortest bench of eac
 | xschem/ | leaf cells as xschem schematics with symbols |
 | spice/ | hand-written and typed-out SPICE above the leaves (unit_array, driver_bank, dac_core, kohl_sink) |
 | rtl/ | code_logic in SystemVerilog |
+| flow/ | OpenROAD flow configuration, constraints and run script of code_logic |
 | model/ | the real-number model of the DAC and its Icarus testbench |
 | bench/ | ngspice testbenches, one deck a bench; bench/logic/ the logic's Icarus testbenches |
 | layout/ | Magic scripts that draw the unit array and write its CIF, and the layout plot |
