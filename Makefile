@@ -109,8 +109,10 @@ layout-merged: layout
 	signoff extract -D merged= signoff/unit_array.toml unit_array
 	tclsh scripts/merge_fingers.tcl build/extracted/unit_array.spice build/extracted/unit_array_merged.spice
 
+# Metal5 and TopMetal1 straps hide the units, so only the layers up to Metal3 are drawn.
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/unit_array.gds doc/unit_array_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/unit_array.gds doc/unit_array_layout.png 900 960 \
+		Activ GatPoly Cont Metal1 Via1 Metal2 Via2 Metal3
 
 # RECORDS OUTSIDE CI
 # The mismatch profile: 200 fixed-seed samples of the linearity bench at tt and ff_cold,
@@ -208,4 +210,4 @@ flow:
 	bash flow/run.sh build/flow > build/flow/figures.new || { rm -f build/flow/figures.new; exit 1; }
 	@mv build/flow/figures.new build/flow/figures.txt
 	@cat build/flow/figures.txt
-	$(PYTHON_EXE) flow/plot.py $(FLOW_RESULTS)/6_final.gds doc/logic_flow.png
+	$(PYTHON_EXE) layout/plot.py $(FLOW_RESULTS)/6_final.gds doc/logic_flow.png 700 700

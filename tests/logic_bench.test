@@ -3,7 +3,6 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-set cases [file join $here cases]
 set scratch [makeDirectory logic_scratch]
 cd $root
 
@@ -31,7 +30,7 @@ test script-1 {the product passes both tests with the whole sequence} -body {
 } -result {0 0 0 1 1 16384}
 
 test script-2 {a missing RTL file stops the script} -body {
-    lassign [run_script missing [file join $cases logic_nothing_here.sv]] status output
+    lassign [run_script missing [file join $scratch logic_nothing_here.sv]] status output
     set status
 } -result 1
 
@@ -45,11 +44,37 @@ test script-3 {RTL that does not compile stops the script} -body {
 } -result 1
 
 # BROKEN LOGIC
-# Each case is code_logic with one slip; its bench is compiled and run on its own.
+# Each case is a copy of code_logic with one slip typed into it; its bench is compiled
+# and run on its own.
+set slips {
+    decoder_off_by_one    {{(code_q > bit_index)} {(code_q >= bit_index)}}
+    capture_on_falling    {{posedge clk} {negedge clk}}
+    range_not_reset       {{range_q <= 1'b0;} {range_q <= range_q;}}
+    therm_floats_in_reset {{therm[bit_index] = (code_q > bit_index);}
+                           {therm[bit_index] = rst_n ? (code_q > bit_index) : 1'bz;}}
+}
+
+proc broken_copy {case} {
+    global root scratch slips
+    set stream [open [file join $root rtl code_logic.sv] r]
+    set text [read $stream]
+    close $stream
+    lassign [dict get $slips $case] from to
+    set first [string first $from $text]
+    if {$first < 0 || $first != [string last $from $text]} {
+        error "the slip $case does not match exactly one place in code_logic"
+    }
+    set path [file join $scratch logic_$case.sv]
+    set stream [open $path w]
+    puts -nonewline $stream [string map [list $from $to] $text]
+    close $stream
+    return $path
+}
+
 proc run_case {bench case args} {
-    global root scratch cases
+    global scratch
     set vvp [file join $scratch $bench-$case.vvp]
-    set rtl [file join $cases logic_$case.sv]
+    set rtl [broken_copy $case]
     if {$bench eq "logic_tb"} {
         set params [file join $scratch product logic.params]
         exec iverilog -g2012 -o $vvp model/kohl_sink_model.sv $rtl bench/logic/logic_tb.sv 2>@1
@@ -74,7 +99,7 @@ test broken-3 {a range bit left out of reset is unknown in every case} -body {
     list [printed $output cases] [printed $output unknown_outputs]
 } -result {16384 16384}
 
-test broken-4 {a floating thermometer bit in reset counts as unknown} -body {
+test broken-4 {a thermometer that floats in reset counts as unknown} -body {
     set output [run_case reset_tb therm_floats_in_reset]
     list [printed $output cases] [printed $output unknown_outputs]
 } -result {16384 16384}

@@ -30,4 +30,4 @@ The reset reaches the register on the edge of RST_N, as every asynchronous reset
 
 ## Tests
 
-`tests/logic_bench.test` (run by `make unit`) runs the script on the product with a 16384-case subset of the reset test, and on broken copies of code_logic in `tests/cases/logic_*.sv`: a decoder one unit early and a register on CLK falling each fail the self-checking bench, and a range bit left out of reset and a thermometer bit that floats in reset each give an unknown output in every case. A missing or uncompilable RTL file stops the script. The planted fault `tests/faults/decoder_one_code_early.patch` puts the decoder one unit early in the product, and the logic_bench row catches it.
+`tests/logic_bench.test` (run by `make unit`) runs the script on the product with a 16384-case subset of the reset test, and on copies of code_logic into which the test types one slip each: a decoder one unit early and a register on CLK falling each fail the self-checking bench, and a range bit left out of reset and a thermometer bit that floats in reset each give an unknown output in every case. A missing or uncompilable RTL file stops the script. The planted fault `tests/faults/decoder_one_code_early.patch` puts the decoder one unit early in the product, and the logic_bench row catches it.
