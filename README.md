@@ -65,7 +65,7 @@ The unit array is drawn in Magic (`make layout`, from `layout/unit_array.tcl`) a
 
 Every bench runs the unit array from its extracted layout, with the fingers of each device merged, and the other blocks from their schematics with the estimated wire loads (the netlist column, "extracted array"). Only the unit array is drawn, so no figure is from a fully extracted DAC. The model's rows are the real-number model's, with the parameters that the model bench measured on these netlists at the same corner. Each figure names its run:
 
-- CI: the clean-clone `bash .ci/run` of commit b5c073f, held to two cores (`taskset -c 0,1`), with an empty HOME; it ended SIGNOFF OPEN for kohl_sink (45 of 50 spec items, the five failures the logic's and the flow's rows on the pending list) and SIGNOFF PASS for unit_array, exit 0, in 4,309 s.
+- CI: the clean-clone `bash .ci/run` of commit b5704f9, held to two cores (`taskset -c 0,1`), with an empty HOME; it ended SIGNOFF PASS for kohl_sink (50 of 50 spec items, 3 of 3 planted faults caught) and for unit_array, exit 0, in 3,758 s. The design's netlists are those of commit b5c073f, whose CI gave the same figures.
 - corners: `make corners` on the present design with the step deck's earlier 1 ns limit and no step control on the LED current, the same benches and netlists without mismatch at the five CI corners and at the seven crossings, in `doc/corners.md`.
 - profile: `make profile` on the present design, 200 mismatch samples at tt with CI's seeds and three other seed sets, and at ff_cold with CI's seeds, and `make profile-order`, the CI set swept in a permuted switching order (`doc/unit_sizing.md`).
 - avss-return: `make avss-return` on the present design at tt, with the same bench at the other CI corners (`doc/notes/bias-avss-return.md`).
@@ -116,6 +116,11 @@ Worst over the five CI corners unless a row says otherwise.
 | planted faults of the unit array: a tail via moved one pitch (LVS), ties only in the dummy ring (the rule script) | caught | caught, 2 of 2 | | | CI | met |
 | planted fault: a high-range leg that never switches in | caught by range_ratio | caught | | | CI | met |
 | planted fault: the array's tail 40 netlisted on tail 39 | caught by model_dnl_low | caught, 1 LSB at every corner | | model | CI | met |
+| logic_bench (self-checking bench around the model, 2817 loads, seed 1) | 0 failures | 0 of 7292 checks | | model with code_logic RTL | CI | met |
+| logic_reset (every power-up state of the register, X and Z included) | 0 unknown outputs | 0 of 196,608 cases | | code_logic RTL | CI | met |
+| flow_violations (router DRC and antenna nets after routing) | 0 | 0 | | routed code_logic | CI | met |
+| flow_setup_slack, flow_hold_slack (slow and fast Liberty corners, 5 % derate) | 0 ns | 20.870 ns, 0.330 ns | slow | routed code_logic, the flow's extraction | CI | met |
+| planted fault: the decoder one unit early | caught by logic_bench | caught, 6835 failed checks | | model with code_logic RTL | CI | met |
 
 The glitch of a full-scale step, printed by the step bench (corners), is in `doc/corners.md`. A range change from code 63 low to code 16 high settles to 0.5 LSB of the new level in 0.040 to 0.120 us, and the LED dips to 0.70 to 0.94 mA on the way (dac_steps, CI). The whole-circuit decks run at a 10 ns step limit with the plain step control, which reported false LED peaks on pulses (`doc/notes/bench-pulse-led-peak.md`), so the range-change peak may read high.
 
@@ -123,7 +128,7 @@ A resistance in AVSS that the array's sources share with the master diode's sour
 
 The unit array itself (`signoff run signoff/unit_array.toml`, part of CI) ended SIGNOFF PASS, with DRC, LVS, extraction and its array bench (full scale within 0.1 % of 63 replica units at every corner), and the project's rule script finds LU.b at 12.8 um at worst against 20 um and no wide-metal spacing under its limit (`doc/unit_array_layout.md`).
 
-The CI run took 4,309 s on two cores, the spec check 3,916 s and the planted faults 347 s. Per bench, from the file times of its run folders (two runs share the two cores at a time): linearity 200 runs of 0.14 minutes (median), start-up 5 of 4.35, step 5 of 3.41, pulse 5 of 3.56, dac_steps 5 of 3.12, model 5 of 1.08 (and 5 of 1.89 again under the planted fault), dac_sweep one of 15.4 (four segments and the static core side by side), stability 5 of 0.79, supply 0.84, fullscale 5 of 0.10 and compliance 5 of 0.06 minutes (`doc/notes/ci-time.md`).
+The CI run took 3,758 s on two cores, the spec check 3,624 s and the planted faults 64 s. Per bench, from the file times of its run folders (two runs share the two cores at a time): linearity 200 runs of 0.12 minutes (median), start-up 5 of 3.85, step 5 of 3.55, pulse 5 of 3.35, dac_steps 5 of 2.82, model 5 of 0.96, model_units 5 of 0.11, dac_sweep one of 14.4 (four segments and the static core side by side), flow one of 1.02, logic one of 0.63, stability 5 of 0.76, supply 0.66, fullscale 5 of 0.11 and compliance 5 of 0.04 minutes (`doc/notes/ci-time.md`).
 
 ![Transfer curves at tt](doc/transfer_tt.png)
 

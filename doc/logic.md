@@ -20,14 +20,14 @@ The pins change 2 ns after each rising edge, as the host's own register would la
 | reset with CLK parked high after a rising edge, and with CLK parked low, with and without clock edges during reset | 6 |
 | random codes and ranges from a seeded sequence (`+seed=N`, 1 in the bench), with CLK parked high or low for up to six half periods and resets with CLK parked either way, then code 0 | 2501 |
 
-In the bench's run (`signoff sim ... logic --corner tt`, seed 1) the model took 2817 loads and passed all 7292 checks (figure logic.failures = 0, row logic_bench).
+In the clean-clone CI of commit b5704f9 (seed 1) the model took 2817 loads and passed all 7292 checks (figure logic.failures = 0, row logic_bench).
 
 ## Reset test
 
-`bench/logic/reset_tb.sv` runs code_logic alone. For every state of its 7-bit register with each bit 0, 1, X or Z (16384 states), it deposits the state with force and release, leaves CODE and RANGE unknown, parks CLK at 0, 1, X or Z, and asserts RST_N by an edge from X, Z or 1. It counts every case with an X or Z on any output in reset, after RST_N is released with CLK still parked, and after the first clock with known inputs. In the bench's run all 196,608 cases gave known outputs (figure logic.unknown_outputs = 0, row logic_reset).
+`bench/logic/reset_tb.sv` runs code_logic alone. For every state of its 7-bit register with each bit 0, 1, X or Z (16384 states), it deposits the state with force and release, leaves CODE and RANGE unknown, parks CLK at 0, 1, X or Z, and asserts RST_N by an edge from X, Z or 1. It counts every case with an X or Z on any output in reset, after RST_N is released with CLK still parked, and after the first clock with known inputs. In the same CI run all 196,608 cases gave known outputs (figure logic.unknown_outputs = 0, row logic_reset).
 
 The reset reaches the register on the edge of RST_N, as every asynchronous reset written in RTL does. A register that powers up in simulation under an RST_N already low from time zero stays unknown until CLK rises (`doc/notes/logic-reset-edge.md`). In silicon the reset acts on the level.
 
 ## Tests
 
-`tests/logic_bench.test` (run by `make unit`) runs the script on the product with a 16384-case subset of the reset test, and on copies of code_logic into which the test types one slip each: a decoder one unit early and a register on CLK falling each fail the self-checking bench, and a range bit left out of reset and a thermometer bit that floats in reset each give an unknown output in every case. A missing or uncompilable RTL file stops the script. The planted fault `tests/faults/decoder_one_code_early.patch` puts the decoder one unit early in the product, and the logic_bench row catches it.
+`tests/logic_bench.test` (run by `make unit`) runs the script on the product with a 16384-case subset of the reset test, and on copies of code_logic into which the test types one slip each: a decoder one unit early and a register on CLK falling each fail the self-checking bench, and a range bit left out of reset and a thermometer bit that floats in reset each give an unknown output in every case. A missing or uncompilable RTL file stops the script. The planted fault `tests/faults/decoder_one_code_early.patch` puts the decoder one unit early in the product, and the logic_bench row caught it in that CI run with 6835 failed checks.

@@ -21,7 +21,7 @@ The die is 141.12 um square, with a core of 100.8 um by 98.28 um so that the pla
 
 ## Results
 
-The figures come from `make flow` at commit d0ee07d: the routed block of the flow's final stage, with the parasitics of the flow's own extraction of the final stage (OpenRCX with the platform's `rcx_patterns.rules`, one nominal RC set) and the 5 % derate. Each corner's slack is taken by `flow/corner_slack.tcl` on the final database with that corner's Liberty alone. The same figures come out of the `flow` bench (`signoff sim signoff/kohl_sink.toml flow --corner tt`), whose three rows were met.
+The figures come from `make flow` at commit d0ee07d: the routed block of the flow's final stage, with the parasitics of the flow's own extraction of the final stage (OpenRCX with the platform's `rcx_patterns.rules`, one nominal RC set) and the 5 % derate. Each corner's slack is taken by `flow/corner_slack.tcl` on the final database with that corner's Liberty alone. The `flow` bench gave the same figures in the clean-clone CI of commit b5704f9, where its three rows were met.
 
 | figure | value |
 |---|---|

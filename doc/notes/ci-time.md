@@ -157,3 +157,16 @@ the run folders' file times: start-up 4.35 minutes, step 3.41, pulse 3.56, dac_s
 3.12, model 1.08 (1.89 under the fault), dac_sweep 15.4 (once), stability 0.79, supply
 0.84, linearity 0.14 (200 runs), fullscale 0.10 and compliance 0.06.
 
+
+## Logic, flow and the model's short bench
+
+The logic bench (0.6 minutes, once) and the OpenROAD flow of code_logic (1.0 minute, once)
+were expected to push CI past 75 minutes, because the planted tail fault also reran the
+whole model bench at every corner, 1.89 minutes a run. The model's INL, DNL and timing
+rows need only its static deck, so they moved to a second bench, model_units, which runs
+that deck alone in 0.11 minutes a corner, and the fault now runs that bench. The faults
+took 64 s instead of 347 s. The clean-clone CI of commit b5704f9 took 3,758 s on two
+cores, the spec check 3,624 s, with these medians of a run from the run folders' file
+times: start-up 3.85 minutes, step 3.55, pulse 3.35, dac_steps 2.82, model 0.96,
+model_units 0.11, dac_sweep 14.4 (once), flow 1.02 (once), logic 0.63 (once), stability
+0.76, supply 0.66, linearity 0.12 (200 runs), fullscale 0.11 and compliance 0.04.
