@@ -7,19 +7,11 @@
 # SLOW_LOG and FAST_LOG are the output of flow/corner_slack.tcl at each corner.
 
 package require json
+source [file join [file dirname [file normalize [info script]]] linearity.tcl]
 
 namespace eval flowfigures {
     variable corners {slow fast}
     variable infinite 1e29    ;# ns, OpenSTA's slack of a path it did not time
-}
-
-# NUMBER CHECK
-# Plain decimal numbers only: Tcl's own test also takes nan, inf and hex.
-proc flowfigures::is_number {text} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
-        return 0
-    }
-    return [expr {abs(double($text)) <= 1.7976931348623157e308}]
 }
 
 proc flowfigures::read_text {path} {
@@ -48,7 +40,7 @@ proc flowfigures::metric {metrics key} {
         error "$path has no metric $key"
     }
     set value [dict get $values $key]
-    if {![is_number $value]} {
+    if {![linearity::is_number $value]} {
         error "$path gives $key as $value, not a number"
     }
     return $value
@@ -77,7 +69,7 @@ proc flowfigures::read_slack {path} {
             error "$path has more than one ${check}_slack_ns line"
         }
         set value [string trim [lindex $lines 1]]
-        if {![is_number $value]} {
+        if {![linearity::is_number $value]} {
             error "$path gives ${check}_slack_ns as $value, not a number"
         }
         if {abs($value) >= $infinite} {
