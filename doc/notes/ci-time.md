@@ -170,3 +170,12 @@ cores, the spec check 3,624 s, with these medians of a run from the run folders'
 times: start-up 3.85 minutes, step 3.55, pulse 3.35, dac_steps 2.82, model 0.96,
 model_units 0.11, dac_sweep 14.4 (once), flow 1.02 (once), logic 0.63 (once), stability
 0.76, supply 0.66, linearity 0.12 (200 runs), fullscale 0.11 and compliance 0.04.
+
+The clean-clone CI of commit af81e42, which changes only the number check of the flow's
+figure script, started an hour later on the same machine and took 5,450 s, the spec check
+5,257 s and the faults 114 s, with the same figures in every row. Every bench ran 1.3 to
+1.6 times slower than in the run of b5704f9, the single-threaded Icarus logic bench too
+(0.88 against 0.63 minutes) and linearity 0.18 against 0.12 minutes a run, so the machine
+itself was slower, not the order of the runs: start-up 6.24 minutes, step 4.73, pulse 4.38,
+dac_steps 4.62, model 1.53, model_units 0.18, dac_sweep 18.6, flow 1.51, logic 0.88,
+stability 1.28, supply 1.03, fullscale 0.13 and compliance 0.08.
