@@ -34,9 +34,18 @@ proc control_pins {} {
 # off (the late-reference power-up), the cathode's level hung on picoamperes of diode and
 # drain leakage and the start-up runs stopped with "timestep too small" at the cold
 # corners (doc/notes/bench-led-junction.md). It carries 2 nA at 2 V, outside vdiode.
+#
+# Step control: the truncation-error check sees the LED only through the charge on its
+# 30 pF, weighed against the 2.3 V across it, so at the LED's turn-on the integration runs
+# past the knee and reports a peak that is not there (doc/notes/bench-pulse-led-peak.md).
+# A 1 uF capacitor driven with the seventh power of the LED current in mA holds that
+# current to a seventh of the usual error where it changes fast, and draws nothing from
+# the circuit. The current is clamped to 0 to 20 mA before the power, because the
+# operating point's gmin stepping passes wild iterates through the source and an
+# unbounded power overflowed there. control=0 turns it off.
 line "* BENCH LED"
 line ".model bench_led d(is=1.68e-17 n=2)"
-line ".subckt led_load cathode"
+line ".subckt led_load cathode control=1"
 line "vled anode 0 4.0"
 line "rled anode junction 10"
 line "cled junction cathode 30p"
@@ -44,6 +53,9 @@ line "rleak junction cathode 1g"
 line "* The LED current is read through vdiode, apart from the capacitor's charging current."
 line "vdiode junction diode 0"
 line "dled diode cathode bench_led"
+line "* Step control, clamped so that no iterate can overflow it"
+line "bstep stepctl 0 v = 'control * pwr(min(max(1k * i(vdiode), 0), 20), 7)'"
+line "cstep stepctl 0 1u"
 line ".ends led_load"
 line ""
 

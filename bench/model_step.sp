@@ -10,12 +10,6 @@ vdvdd dvdd 0 {vddl}
 xled iout led_load
 xref iref ref_sink
 
-* STEP CONTROL
-* As in the step testbench: the capacitor's truncation error holds the step where the
-* LED current changes fast, and its source draws nothing from the circuit.
-bstep stepctl 0 v = pwr(1k * i(v.xled.vdiode), 7)
-cstep stepctl 0 1u
-
 * SEQUENCE
 * The run starts in reset, which sets every register without an initial condition and
 * gives an operating point in half the time that one with the registers' initial

@@ -10,16 +10,6 @@ vdvdd dvdd 0 {vddl}
 xled iout led_load
 xref iref ref_sink
 
-* STEP CONTROL
-* The truncation-error check sees the bench LED only through the charge on its 30 pF,
-* which it weighs against the 2.3 V across it, so at the LED's turn-on the integration
-* runs past the knee and reports a peak that is not there: 4 % with a 1 ns step limit
-* and up to 19 % with 10 ns. This capacitor carries the seventh power of the LED
-* current, which holds that current to a seventh of the usual error where it changes
-* fast. Its source draws nothing from the circuit.
-bstep stepctl 0 v = pwr(1k * i(v.xled.vdiode), 7)
-cstep stepctl 0 1u
-
 * SEQUENCE
 * Each range starts from the operating point at code 0 with every register set as in
 * the step testbench. The first code is clocked in at 30 ns (drivers switch on the
@@ -100,7 +90,7 @@ vclock clock 0 pwl(0 0 30n 0 30.1n 1 55n 1 55.1n 0
 
 xdut code range clock reset iout iref avdd dvdd gate gate driven_core
 
-* With the step control above, a 20 ns limit reads the high-range peak within a tenth of
+* With the bench LED's step control, a 20 ns limit reads the high-range peak within a tenth of
 * its value at 1 ns. The low-range peak reads several times its value at 1 ns (0.44 %
 * against 0.06 % at tt); that over-estimate is kept, because 1 ns doubles the run
 * (doc/notes/bench-pulse-led-peak.md).

@@ -10,12 +10,6 @@ vdvdd dvdd 0 {vddl}
 xled iout led_load
 xref iref ref_sink
 
-* STEP CONTROL
-* As in the step testbench: the capacitor's truncation error holds the step where the
-* LED current changes fast, and its source draws nothing from the circuit.
-bstep stepctl 0 v = pwr(1k * i(v.xled.vdiode), 7)
-cstep stepctl 0 1u
-
 * SEQUENCE
 * From reset, code 63 low is clocked in at 30 ns (falling edge 55 ns) and the range
 * changes to high at code 63 on the clock at 405 ns (falling edge 430 ns). The level at

@@ -61,7 +61,7 @@ proc deck {path title period steps {change_step {}} {root ..}} {
         "* SUPPLIES AND LOAD" \
         "vavdd avdd 0 {vdd}" \
         "vdvdd dvdd 0 {vddl}" \
-        "xled iout led_load" \
+        "xled iout led_load control=0" \
         "xref iref ref_sink" \
         "" \
         "* SEQUENCE" \

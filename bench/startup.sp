@@ -55,10 +55,10 @@ xdut code range clock reset iout iref avdd dvdd gate gate driven_core
 * 20 us, and 0 elsewhere. Its truncation error holds the step to 14 to 25 ns in those
 * windows, and the power-up runs' 500 ns limit applies outside them. Each window starts
 * and ends on a zero of the sine, and the source draws nothing from the circuit. The
-* reference run keeps control at 0.
-bstep stepctl 0 v = 'control * (time < first_end || time > second_from && time < quiet_from ? sin(2 * pi * time / period) : 0)'
+* reference run keeps the window at 0.
+bstep stepctl 0 v = 'window * (time < first_end || time > second_from && time < quiet_from ? sin(2 * pi * time / period) : 0)'
 cstep stepctl 0 1p
-.param control=0 first_end=6u second_from=10u quiet_from=20u period={1u / 6}
+.param window=0 first_end=6u second_from=10u quiet_from=20u period={1u / 6}
 
 * RUNS
 * The step is held to 10 ns in the reference run, as in the step bench. With a plain
@@ -71,7 +71,7 @@ tran 5n 6u 0 10n
 meas tran settled find i(v.xled.vdiode) at=6u
 set settled = "$&settled"
 
-alterparam control=1
+alterparam window=1
 alterparam avdd_from=0
 alterparam dvdd_from=0
 alterparam ref_from=0

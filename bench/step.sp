@@ -92,18 +92,10 @@ vclock clock 0 pwl(0 0 30n 0 30.1n 1 55n 1 55.1n 0
 
 xdut code range clock reset iout iref avdd dvdd gate gate driven_core
 
-* STEP CONTROL
-* The truncation-error check sees the bench LED only through the charge on its 30 pF, so
-* at the LED's turn-on the integration ran past the knee: with a 10 ns limit it reported
-* a 19 % low-range peak that a 0.5 ns step does not show. This capacitor carries the
-* seventh power of the LED current in mA and draws nothing from the circuit; its
-* truncation error holds the step where that current changes fast, as in the pulse
-* testbench (doc/notes/bench-pulse-led-peak.md). At tt every figure of this deck with
-* it and a 5 ns limit lies within 3 % of the figure with a 1 ns limit and no control,
-* in less than half the time; with 50 ns the run stopped with "timestep too small" after
-* the step down.
-bstep stepctl 0 v = pwr(1k * i(v.xled.vdiode), 7)
-cstep stepctl 0 1u
+* The bench LED's step control holds the LED current where it changes fast. At tt every
+* figure of this deck with it and a 5 ns limit lies within 3 % of the figure with a 1 ns
+* limit and no control, in less than half the time; with 50 ns the run stopped with
+* "timestep too small" after the step down.
 .tran 0.5n 2.5u 0 5n
 .control
 run
