@@ -141,17 +141,16 @@ profile-order: all
 	signoff sim bench/permuted/permuted.toml linearity_permuted --corner tt --samples 200 $(if $(PROFILE_SEED),--seed $(PROFILE_SEED)) -j $(JOBS) --out build/profile_order/$(call PROFILE_NAME,tt) > build/profile_order_$(call PROFILE_NAME,tt).log 2>&1 || { tail build/profile_order_$(call PROFILE_NAME,tt).log; exit 1; }
 	tclsh scripts/profile.tcl --order build/profile/$(call PROFILE_NAME,tt)/spec/linearity build/profile_order/$(call PROFILE_NAME,tt)/spec/linearity_permuted bench/fixture.spice doc/profile_order_$(call PROFILE_NAME,tt).txt doc/profile_order_$(call PROFILE_NAME,tt).png
 
-# The shortest bench of each block at the five CI corners and at the seven crossings
-# that CI leaves out, without mismatch, into doc/corners.md.
-CORNER_BENCHES := fullscale linearity compliance stability supply step
+# The short bench of each block and every whole-circuit transient bench at the five CI
+# corners and at the seven crossings that CI leaves out, without mismatch, into
+# doc/corners.md, which also lists any run that ngspice stopped.
+CORNER_BENCHES := fullscale linearity compliance stability supply step pulse startup range_change dac_steps
 # signoff sim exits 1 where a row is missed at a crossing; the table is made all the
 # same and shows the figure, once the benches have given their rows.
 corners: all
 	-signoff sim bench/crossings/crossings.toml $(CORNER_BENCHES) --corner $(shell tclsh scripts/corners_table.tcl --corners) --samples 0 -j $(JOBS) --out build/corners > build/corners.log 2>&1
 	@grep -q '^row ' build/corners.log || { tail build/corners.log; exit 1; }
-	-signoff sim bench/crossings/crossings.toml startup --corner ss_cold_high --samples 0 -j 1 --out build/corners_startup > build/corners_startup.log 2>&1
-	@grep -q '^startup ss_cold_high: ' build/corners_startup.log || { tail build/corners_startup.log; exit 1; }
-	tclsh scripts/corners_table.tcl build/corners build/corners_startup > doc/corners.md
+	tclsh scripts/corners_table.tcl build/corners > doc/corners.md
 
 # The reference and bias levels after the range change that opens the high-range down
 # segment of the whole-circuit sweep at tt, into doc/range_tail_tt.txt.

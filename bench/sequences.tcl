@@ -56,7 +56,10 @@ proc deck {path title period steps {change_step {}} {root ..}} {
         ".include $root/spice/kohl_sink.spice" \
         ".include [expr {$root eq ".." ? "" : "$root/bench/"}]fixture.spice" \
         ".param vddl=1.2" \
-        ".option method=gear reltol=1e-3 klu" \
+        "* The first unit's switching stopped runs at two crossings with \"timestep too small\"," \
+        "* the bench LED named while it carried femtoamperes; a relative pivot threshold of 0.1" \
+        "* and an abstol of 0.1 pA let them through (doc/notes/bias-stack-node-ties.md)." \
+        ".option method=gear reltol=1e-3 klu pivrel=0.1 abstol=1e-13" \
         "" \
         "* SUPPLIES AND LOAD" \
         "vavdd avdd 0 {vdd}" \

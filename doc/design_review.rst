@@ -65,8 +65,9 @@ First round
      - serious
      - RANGE passes a driver register on the same falling edge; RST_N clears
        every driver register to dump.
-     - dac_steps: parked-clock reset sample, row range_change_peak
-     - open, kohl_sink:spec:range_change_peak
+     - dac_steps: parked-clock reset sample; range_change: row
+       range_change_peak
+     - met
    * - 6
      - With AVDD and IREF up and DVDD at 0, the level shifters start at random
        and up to 6.4 mA reaches the LED.

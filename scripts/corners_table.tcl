@@ -38,13 +38,19 @@ proc corners::is_number {text} {
         && ![string match -nocase *nan* $text] && ![string match -nocase *inf* $text]}]
 }
 
-proc corners::read_figures {path bench corner figures_var} {
-    upvar $figures_var figures
+# A run that ngspice stopped is kept as a stop, with the time it reached.
+proc corners::read_figures {path bench corner figures_var stops_var} {
+    upvar $figures_var figures $stops_var stops
     set stream [open $path]
     set number 0
     set values {}
     while {[gets $stream line] >= 0} {
         incr number
+        if {[regexp {Timestep too small; time = (\S+),} $line -> time]} {
+            dict set stops $bench $corner "timestep too small at $time s"
+        } elseif {[regexp {simulation\(s\) aborted|Simulation interrupted} $line]} {
+            dict set stops $bench $corner [string trim $line]
+        }
         if {[regexp {^(\w+)\s+=\s+(\S+)\s*$} $line -> name value]} {
             if {![is_number $value]} {
                 close $stream
@@ -55,6 +61,9 @@ proc corners::read_figures {path bench corner figures_var} {
     }
     close $stream
     if {[dict size $values] == 0} {
+        if {[dict exists $stops $bench $corner]} {
+            return
+        }
         error "$path: no figures"
     }
     dict for {name list} $values {
@@ -64,8 +73,8 @@ proc corners::read_figures {path bench corner figures_var} {
     }
 }
 
-proc corners::read_run {folder figures_var rows_var netlists_var} {
-    upvar $figures_var figures $rows_var rows $netlists_var netlists
+proc corners::read_run {folder figures_var rows_var netlists_var stops_var} {
+    upvar $figures_var figures $rows_var rows $netlists_var netlists $stops_var stops
     set log $folder.log
     if {![file readable $log]} {
         error "$log: no such log"
@@ -77,7 +86,10 @@ proc corners::read_run {folder figures_var rows_var netlists_var} {
     foreach path [lsort $logs] {
         set corner [file tail [file dirname $path]]
         set bench [file tail [file dirname [file dirname $path]]]
-        read_figures $path $bench $corner figures
+        if {[dict exists $stops $bench $corner]} {
+            dict unset stops $bench $corner
+        }
+        read_figures $path $bench $corner figures stops
     }
     set stream [open $log]
     set number 0
@@ -104,7 +116,7 @@ proc corners::read_run {folder figures_var rows_var netlists_var} {
 }
 
 # DOCUMENT
-proc corners::table {figures rows netlists logs} {
+proc corners::table {figures rows netlists stops logs} {
     set names [names]
     set out {}
     lappend out "# Corners" ""
@@ -152,6 +164,18 @@ proc corners::table {figures rows netlists logs} {
             lappend misses "- $row, $status: $detail"
         }
     }
+    lappend out "## Stops" ""
+    set lines {}
+    dict for {bench entries} $stops {
+        dict for {corner text} $entries {
+            lappend lines "- $bench at $corner: $text"
+        }
+    }
+    if {[llength $lines] == 0} {
+        lappend out "Every run above finished." ""
+    } else {
+        lappend out "Runs that ngspice stopped:" "" {*}[lsort $lines] ""
+    }
     lappend out "## Rows" ""
     if {[llength $misses] == 0} {
         lappend out "Every row that these benches judge was met at every corner above ([dict size $rows] rows)."
@@ -172,10 +196,11 @@ proc corners::main {arguments} {
     set figures {}
     set rows {}
     set netlists {}
+    set stops {}
     foreach path $arguments {
-        read_run $path figures rows netlists
+        read_run $path figures rows netlists stops
     }
-    puts [table $figures $rows $netlists $arguments]
+    puts [table $figures $rows $netlists $stops $arguments]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

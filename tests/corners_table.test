@@ -28,10 +28,11 @@ proc document {args} {
     set figures {}
     set rows {}
     set netlists {}
+    set stops {}
     foreach folder $args {
-        corners::read_run $folder figures rows netlists
+        corners::read_run $folder figures rows netlists stops
     }
-    return [corners::table $figures $rows $netlists $args]
+    return [corners::table $figures $rows $netlists $stops $args]
 }
 
 set tail "Not a sign-off. Schematic of range_bias; runs in x"
@@ -78,6 +79,27 @@ test later-run {a later run's row and figures replace an earlier one's} -body {
         [string match "*not measured*" [document $first $second]] \
         [string match "*not measured*" [document $second $first]]
 } -result {1 0 1}
+
+test stop {a run that ngspice stopped is listed with its bench, corner and time} -body {
+    set folder [write_run stopped [list \
+        step tt {up_peak_low_pct = 0.7} \
+        startup ss_cold_high "led_unpowered_ua = 1e-7\ndoAnalyses: TRAN:  Timestep too small; time = 1.9e-06, timestep = 1.25e-20: trouble with node \"x\"" \
+        dac_steps ff_hot_low "doAnalyses: TRAN:  Timestep too small; time = 7.6e-07, timestep = 1e-20: trouble"] \
+        "row led_unpowered, met on the schematic: 1e-7 uA at ss_cold_high\n$tail"]
+    set text [document $folder]
+    list [string match "*- dac_steps at ff_hot_low: timestep too small at 7.6e-07 s\n- startup at ss_cold_high: timestep too small at 1.9e-06 s*" $text] \
+        [string match "*step at tt*" $text] [string match "*Every run above finished*" $text]
+} -result {1 0 0}
+
+test no-stop {runs that finished say so} -body {
+    string match "*## Stops\n\nEvery run above finished.*" [document $known]
+} -result 1
+
+test later-stop {a later run that finished clears an earlier run's stop} -body {
+    set first [write_run stop_first {step tt "up_peak_low_pct = 0.7\nTimestep too small; time = 1e-07, x"} "row up_peak_low, met on the schematic: 0.7 % at tt\n$tail"]
+    set second [write_run stop_second {step tt {up_peak_low_pct = 0.7}} "row up_peak_low, met on the schematic: 0.7 % at tt\n$tail"]
+    list [string match "*step at tt*" [document $first $second]] [string match "*step at tt*" [document $second $first]]
+} -result {0 1}
 
 # BAD INPUT
 test missing-log {a folder without its log fails} -body {

@@ -111,6 +111,7 @@ proc place::register {q_comment s_comment} {
     mos Mm2p $lvp mo rst_n dvdd dvdd 0.3 0.13 1 {reset forces mo high, the dump value}
     mos Mm1n $lvn mo m nm dvss 0.3 0.13 1 {NAND pull-down}
     mos Mm2n $lvn nm rst_n dvss dvss 0.3 0.13 1 {cut by reset}
+    mos Mtnm $lvp nm rst_n mo dvdd 0.15 0.13 1 {ties nm to mo in reset, when both NAND pull-downs may be off; never on with Mm2n}
     mos Mkmp $lvp m mo dvdd dvdd 0.15 1 1 {keeper, 1 um long, so that every write beats it}
     mos Mkmn $lvn m mo dvss dvss 0.15 1 1 {keeper, 1 um long}
     section {SLAVE, TRANSPARENT WHILE CLK LOW}

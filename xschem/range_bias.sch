@@ -894,3 +894,43 @@ spiceprefix=X
 C {lab_pin.sym} 1080 4310 0 1 {name=l269 lab=vcas}
 C {lab_pin.sym} 1080 4370 0 1 {name=l270 lab=kick}
 T {2.85 pF: the same for VCAS, 0.19 V on 47 pF, which its 7.5 uA of leg current would take 1 us to slew} 1040 4390 0 0 0.17 0.17 {}
+T {STACK NODE TIES} 0 4590 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 4680 0 0 {name=Mtla
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 4650 0 1 {name=l271 lab=lo_a}
+C {lab_pin.sym} -20 4680 0 0 {name=l272 lab=rng_b}
+C {lab_pin.sym} 20 4710 0 1 {name=l273 lab=lo_b}
+C {lab_pin.sym} 20 4680 0 1 {name=l274 lab=avss}
+T {ties lo_a to lo_b in the low range, when Mlo4 and Mlo5 are off; the path to AVSS still passes Mlo6} -20 4725 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 4680 0 0 {name=Mtlb
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 340 4650 0 1 {name=l275 lab=lo}
+C {lab_pin.sym} 300 4680 0 0 {name=l276 lab=valid}
+C {lab_pin.sym} 340 4710 0 1 {name=l277 lab=lo_b}
+C {lab_pin.sym} 340 4680 0 1 {name=l278 lab=avdd}
+T {ties lo_b to lo while DVDD is not valid, when Mlo5 and Mlo6 may both be off; never on with Mlo6} 300 4725 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 4680 0 0 {name=Mtgh1
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 660 4650 0 1 {name=l279 lab=gh1}
+C {lab_pin.sym} 620 4680 0 0 {name=l280 lab=valid}
+C {lab_pin.sym} 660 4710 0 1 {name=l281 lab=avss}
+C {lab_pin.sym} 660 4680 0 1 {name=l282 lab=avss}
+T {ties gh1 low once DVDD is valid, when Mgh1 and Mgh2 are off; never on with them} 620 4725 0 0 0 0.2 0.2 {}

@@ -23,6 +23,7 @@ place::mos Mhp $hvp rh hold avdd avdd 1 0.45 1 {hold cuts the pull-up of rng}
 place::mos Mrp $hvp rng a rh avdd 1 0.45 1 {rng high (6.4 mA range) once a falls}
 place::mos Mrn $hvn rng a avss avss 0.5 0.45 1 {rng pull-down}
 place::mos Mhn $hvn rng hold avss avss 0.5 0.45 1 {hold forces the low range with DVDD at 0}
+place::mos Mtrh $hvn rh hold avss avss 0.3 0.45 1 {ties rh low under hold, when Mhp and Mrp may both be off; never on with Mhp}
 place::mos Mop $hvp rng_b rng avdd avdd 1 0.45 1 {rng_b from rng, so both follow hold}
 place::mos Mon $hvn rng_b rng avss avss 0.5 0.45 1 {rng_b pull-down}
 

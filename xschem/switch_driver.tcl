@@ -26,12 +26,14 @@ place::mos Mhp $hvp gh hold avdd avdd 1 0.45 1 {hold cuts the pull-up, so hold n
 place::mos Msp $hvp gon a gh avdd 1 0.45 1 {fast rise: a falls first when the unit is steered to SUM}
 place::mos Msn $hvn gon a avss avss 0.3 0.45 1 {weak pull-down, the SUM gate lets go after the dump gate is up}
 place::mos Mhn $hvn gon hold avss avss 0.3 0.45 1 {hold pulls the SUM gate low with DVDD at 0}
+place::mos Mtgh $hvn gh hold avss avss 0.3 0.45 1 {ties gh low under hold, when Mhp and Msp may both be off; never on with Mhp}
 
 place::section {DUMP GATE FROM VGOFF}
 place::mos Mdp1 $hvp goff b vgoff vgoff 1 0.45 1 {fast rise from vgoff: b falls first when the unit is dumped; own n-well at vgoff}
 place::mos Mdp2 $hvp goff gon vgoff vgoff 0.3 0.45 1 {a low SUM gate raises the dump gate, which carries hold through}
 place::mos Mdn1 $hvn goff b nd avss 0.3 0.45 1 {weak pull-down}
 place::mos Mdn2 $hvn nd gon avss avss 0.3 0.45 1 {the dump gate falls only once the SUM gate is high}
+place::mos Mtnd $hvp nd gon goff vgoff 0.3 0.45 1 {ties nd to the dump gate while the unit dumps, when both pull-downs are off; never on with Mdn2}
 
 place::section {SUM DUMMY}
 place::mos Mx $hvn sum a sum avss 2 1.0 1 {the SUM switch's channel area and SUM-side overlap; a rises as gon falls, so it takes back the charge the switch lets go}
