@@ -2,6 +2,7 @@ kohl-sink step: zero to full scale and back into the bench LED, both ranges
 .include ../spice/dac_core.spice
 .include fixture.spice
 .param vddl=1.2 rangebit=0
+.include seed.spice
 .option method=gear reltol=1e-3 klu
 
 * SUPPLIES AND LOAD
@@ -140,6 +141,68 @@ print down_peak_low_pct
 print up_glitch_low_lsbus
 print down_glitch_low_lsbus
 
+* Seed the high range's operating point from this one
+alterparam seed_hold = $&v(xdut.xcore.hold)[0]
+alterparam seed_off0 = $&v(xdut.xcore.off0)[0]
+alterparam seed_on0 = $&v(xdut.xcore.on0)[0]
+alterparam seed_rng = $&v(xdut.xcore.rng)[0]
+alterparam seed_rng_b = $&v(xdut.xcore.rng_b)[0]
+alterparam seed_sum = $&v(xdut.xcore.sum)[0]
+alterparam seed_vgoff = $&v(xdut.xcore.vgoff)[0]
+alterparam seed_ibo = $&v(xdut.xcore.xanalog.ibo)[0]
+alterparam seed_vbn = $&v(xdut.xcore.xanalog.vbn)[0]
+alterparam seed_vcas = $&v(xdut.xcore.xanalog.vcas)[0]
+alterparam seed_vsum = $&v(xdut.xcore.xanalog.vsum)[0]
+alterparam seed_xbias_ca0 = $&v(xdut.xcore.xanalog.xbias.ca0)[0]
+alterparam seed_xbias_ca1 = $&v(xdut.xcore.xanalog.xbias.ca1)[0]
+alterparam seed_xbias_ca2 = $&v(xdut.xcore.xanalog.xbias.ca2)[0]
+alterparam seed_xbias_ca3 = $&v(xdut.xcore.xanalog.xbias.ca3)[0]
+alterparam seed_xbias_cas_low = $&v(xdut.xcore.xanalog.xbias.cas_low)[0]
+alterparam seed_xbias_casw = $&v(xdut.xcore.xanalog.xbias.casw)[0]
+alterparam seed_xbias_fix = $&v(xdut.xcore.xanalog.xbias.fix)[0]
+alterparam seed_xbias_gh1 = $&v(xdut.xcore.xanalog.xbias.gh1)[0]
+alterparam seed_xbias_gu1 = $&v(xdut.xcore.xanalog.xbias.gu1)[0]
+alterparam seed_xbias_gu2 = $&v(xdut.xcore.xanalog.xbias.gu2)[0]
+alterparam seed_xbias_gu3 = $&v(xdut.xcore.xanalog.xbias.gu3)[0]
+alterparam seed_xbias_hi = $&v(xdut.xcore.xanalog.xbias.hi)[0]
+alterparam seed_xbias_ibosrc = $&v(xdut.xcore.xanalog.xbias.ibosrc)[0]
+alterparam seed_xbias_insrc = $&v(xdut.xcore.xanalog.xbias.insrc)[0]
+alterparam seed_xbias_kick = $&v(xdut.xcore.xanalog.xbias.kick)[0]
+alterparam seed_xbias_leg1 = $&v(xdut.xcore.xanalog.xbias.leg1)[0]
+alterparam seed_xbias_leg2 = $&v(xdut.xcore.xanalog.xbias.leg2)[0]
+alterparam seed_xbias_leg3 = $&v(xdut.xcore.xanalog.xbias.leg3)[0]
+alterparam seed_xbias_leg4 = $&v(xdut.xcore.xanalog.xbias.leg4)[0]
+alterparam seed_xbias_lo = $&v(xdut.xcore.xanalog.xbias.lo)[0]
+alterparam seed_xbias_lo_a = $&v(xdut.xcore.xanalog.xbias.lo_a)[0]
+alterparam seed_xbias_lo_b = $&v(xdut.xcore.xanalog.xbias.lo_b)[0]
+alterparam seed_xbias_mst0 = $&v(xdut.xcore.xanalog.xbias.mst0)[0]
+alterparam seed_xbias_mst1 = $&v(xdut.xcore.xanalog.xbias.mst1)[0]
+alterparam seed_xbias_mst2 = $&v(xdut.xcore.xanalog.xbias.mst2)[0]
+alterparam seed_xbias_mst3 = $&v(xdut.xcore.xanalog.xbias.mst3)[0]
+alterparam seed_xbias_nb = $&v(xdut.xcore.xanalog.xbias.nb)[0]
+alterparam seed_xbias_rsum = $&v(xdut.xcore.xanalog.xbias.rsum)[0]
+alterparam seed_xbias_sense = $&v(xdut.xcore.xanalog.xbias.sense)[0]
+alterparam seed_xbias_sum0 = $&v(xdut.xcore.xanalog.xbias.sum0)[0]
+alterparam seed_xbias_sum1 = $&v(xdut.xcore.xanalog.xbias.sum1)[0]
+alterparam seed_xbias_sum2 = $&v(xdut.xcore.xanalog.xbias.sum2)[0]
+alterparam seed_xbias_sum3 = $&v(xdut.xcore.xanalog.xbias.sum3)[0]
+alterparam seed_xbias_valid = $&v(xdut.xcore.xanalog.xbias.valid)[0]
+alterparam seed_xbias_vbp = $&v(xdut.xcore.xanalog.xbias.vbp)[0]
+alterparam seed_xout_f1 = $&v(xdut.xcore.xanalog.xout.f1)[0]
+alterparam seed_xout_f2 = $&v(xdut.xcore.xanalog.xout.f2)[0]
+alterparam seed_xout_nc = $&v(xdut.xcore.xanalog.xout.nc)[0]
+alterparam seed_xout_pb = $&v(xdut.xcore.xanalog.xout.pb)[0]
+alterparam seed_xout_pc = $&v(xdut.xcore.xanalog.xout.pc)[0]
+alterparam seed_xout_rd = $&v(xdut.xcore.xanalog.xout.rd)[0]
+alterparam seed_xout_rep = $&v(xdut.xcore.xanalog.xout.rep)[0]
+alterparam seed_xout_rmid = $&v(xdut.xcore.xanalog.xout.rmid)[0]
+alterparam seed_xout_rtail = $&v(xdut.xcore.xanalog.xout.rtail)[0]
+alterparam seed_xout_sense = $&v(xdut.xcore.xanalog.xout.sense)[0]
+alterparam seed_xout_tail = $&v(xdut.xcore.xanalog.xout.tail)[0]
+alterparam seed_xout_x = $&v(xdut.xcore.xanalog.xout.x)[0]
+alterparam seed_xout_y1 = $&v(xdut.xcore.xanalog.xout.y1)[0]
+alterparam seed_xout_y2 = $&v(xdut.xcore.xanalog.xout.y2)[0]
+alterparam seed_tail = $&v(xdut.xcore.tail0)[0]
 alterparam rangebit=1
 reset
 run
