@@ -91,7 +91,7 @@ vclock clock 0 pwl(0 0 30n 0 30.1n 1 55n 1 55.1n 0
 
 xdut code range clock reset iout iref avdd dvdd gate gate driven_core
 
-* With the bench LED's step control, a 20 ns limit reads the high-range peak within a tenth of
+* With the bench LED's step control, a 20 ns limit reads the high-range peak 7 to 11 % over
 * its value at 1 ns. The low-range peak reads several times its value at 1 ns (0.44 %
 * against 0.06 % at tt); that over-estimate is kept, because 1 ns doubles the run
 * (doc/notes/bench-pulse-led-peak.md).

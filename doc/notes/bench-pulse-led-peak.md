@@ -59,7 +59,7 @@ The testbench keeps the seventh-power control and a 20 ns limit. Its own sequenc
 | ff_cold, 20 ns (the testbench) | 0.519 % | 0.350 % | 0.748 % | 0.0029 % | 0.245 us | 0.027 us |
 | ff_cold, 1 ns | 0.066 % | 0.037 % | 0.700 % | 0.0028 % | 0.245 us | 0.027 us |
 
-The high-range peak (pulse_peak_high) stays within a tenth of itself against 1 ns, at tt and at ff_cold. The low-range peak (pulse_peak_low) does not: it reads 0.44 % and 0.52 % where 1 ns gives 0.06 % and 0.07 %. At code 8 of the low range (0.2 mA) the LED's own time constant is about 8 ns, and with longer steps the integration neither smooths a 0.2 % bump of the current into the LED to 0.06 % nor stays below it. The testbench keeps that over-estimate, because the 1 ns copy took about twice as long (7.1 against 3.4 minutes at tt, the two running side by side). The charge and width of the low range carry the same error (0.0011 against 0.0002 LSB x us and 23 against 35 ns at tt). The settling figures agree to within 1 ns.
+The high-range peak (pulse_peak_high) stays within a tenth of itself against 1 ns, at tt and at ff_cold. Since the high range starts from an operating point seeded by the low range's (`doc/notes/bench-step-pulse-cost.md`), it reads 0.372 % at tt and 0.760 % at ff_cold, 11 % and 9 % over 1 ns. The low-range peak (pulse_peak_low) does not: it reads 0.44 % and 0.52 % where 1 ns gives 0.06 % and 0.07 %. At code 8 of the low range (0.2 mA) the LED's own time constant is about 8 ns, and with longer steps the integration neither smooths a 0.2 % bump of the current into the LED to 0.06 % nor stays below it. The testbench keeps that over-estimate, because the 1 ns copy took about twice as long (7.1 against 3.4 minutes at tt, the two running side by side). The charge and width of the low range carry the same error (0.0011 against 0.0002 LSB x us and 23 against 35 ns at tt). The settling figures agree to within 1 ns.
 
 ## Results
 
