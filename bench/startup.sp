@@ -20,15 +20,21 @@ kohl-sink start-up: code 63 high range after each power-up order
 * at 1), reset released at 0.5 us and code 63 high range clocked in at 1 us. The other
 * runs start each supply or the reference from 0: AVDD first, DVDD first and a late
 * reference, with 5 us ramps, the late one starting at 10 us, so the last is up at 15 us
-* and the output is read 50 us later. Reset is released and the code clocked in once
-* DVDD is valid.
+* and the output is read 50 us later. DVDD counts as valid once it has reached its level:
+* reset is released 1 us after that and the code clocked in 1 us later. The LED current
+* before DVDD is valid (unpowered) is read from the start of each power-up run to its
+* reset release. The reading starts at 10 ns, with every supply still under 10 mV,
+* because the first time step after the operating point puts up to 55 nA through vdiode
+* for some picoseconds (the 10 fF shunt on the LED's inner node taking up the operating
+* point's residual).
 .param avdd_from=1 dvdd_from=1 ref_from=1
 .param avdd_on=1n dvdd_on=1n ref_on=1n ramp=1u release=0.5u load=1u
 
 * SUPPLIES AND LOAD
 vavdd avdd 0 pwl(0 {vdd * avdd_from} {avdd_on} {vdd * avdd_from} {avdd_on + ramp} {vdd})
 vdvdd dvdd 0 pwl(0 {vddl * dvdd_from} {dvdd_on} {vddl * dvdd_from} {dvdd_on + ramp} {vddl})
-xled iout led_load
+* The LED's own step control is off, because every row reads a settled level or a dark LED.
+xled iout led_load control=0
 vrefon refon 0 pwl(0 {ref_from} {ref_on} {ref_from} {ref_on + ramp} 1)
 * The sink tapers off below 0.2 V, as a transistor sink does.
 bsink iref 0 i = '10u * v(refon) * min(max(v(iref) / 0.2, 0), 1)'
@@ -82,9 +88,9 @@ alterparam load=17u
 reset
 tran 10n 65u 0 500n
 meas tran avdd_first find i(v.xled.vdiode) at=65u
-meas tran unpowered max i(v.xled.vdiode) from=5u to=10u
+meas tran unpowered max i(v.xled.vdiode) from=10n to=16u
 set avdd_first = "$&avdd_first"
-set unpowered = "$&unpowered"
+set unpowered_avdd_first = "$&unpowered"
 
 alterparam avdd_on=10u
 alterparam dvdd_on=1n
@@ -93,19 +99,22 @@ alterparam load=7u
 reset
 tran 10n 65u 0 500n
 meas tran dvdd_first find i(v.xled.vdiode) at=65u
+meas tran unpowered max i(v.xled.vdiode) from=10n to=6u
 set dvdd_first = "$&dvdd_first"
+set unpowered_dvdd_first = "$&unpowered"
 
 alterparam avdd_on=1n
 alterparam ref_on=10u
 reset
 tran 10n 65u 0 500n
 meas tran late_reference find i(v.xled.vdiode) at=65u
+meas tran unpowered max i(v.xled.vdiode) from=10n to=6u
 
 * Runs keep their figures in variables, because each run opens a plot of its own.
 let lsb = 6.4008e-3 / 63
 let error_lsb = max(abs(($avdd_first) - ($settled)), max(abs(($dvdd_first) - ($settled)), abs(late_reference - ($settled)))) / lsb
 let reference_error_pct = 100 * ($settled / 6.4008e-3 - 1)
-let led_unpowered_ua = 1e6 * ($unpowered)
+let led_unpowered_ua = 1e6 * max(($unpowered_avdd_first), max(($unpowered_dvdd_first), unpowered))
 print error_lsb
 print reference_error_pct
 print led_unpowered_ua

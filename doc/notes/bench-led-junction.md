@@ -84,3 +84,5 @@ The deck now has `pivrel=0.1 abstol=1e-13`, and the bench finishes at all five C
 The 20 ns step limit of the power-up runs is still needed. With the same options, a 50 ns limit stopped at ss_cold (1.95 us into the AVDD-first run, and 16.8 us into a later run) and a 100 ns limit at all five corners, each naming the LED diode.
 
 The power-up runs now hold a step of 14 to 25 ns only in two windows, around the ramps and the LED turning on, and take up to 500 ns in the wait (doc/notes/bench-transient-cost.md). With fine steps only while a supply or the reference ramps and a 100 ns limit elsewhere, the DVDD-first run at tt stopped 15.33 us in, as the LED turns on after the AVDD ramp. Steps of up to 35 ns inside the windows stopped the late-reference run at tt (16.29 us) and at ss_cold (2.145 us). Each stop named the LED diode.
+
+The bench at the seven crossings as well as the five CI corners, with the bench LED's step control off and led_unpowered read over every power-up run, is in doc/notes/bench-startup-crossings.md.

@@ -1,0 +1,65 @@
+# Start-up bench at the crossings
+
+The start-up bench (`bench/startup.sp`) runs a reference run and three power-up runs (AVDD first, DVDD first, late reference) and reads three rows: the output 50 us after the last supply or the reference comes up against the reference run's settled value (startup), the LED current before DVDD is valid (led_unpowered) and the reference run against 6.4008 mA (startup_reference). This note records the bench at the five CI corners and the seven crossings of `bench/crossings/crossings.toml`, after the bench LED gained its step control on the seventh power of its current.
+
+## Changes
+
+- The bench LED's step control is off (`xled iout led_load control=0`). Every row reads a settled level or a dark LED, and no row reads a peak, so the control only bought fine steps. With it on, the reference run took 1,160 time points against about 500, and the whole bench had used 1,177 s of CPU at tt and at ss_cold without getting through the AVDD-first run (table below).
+- led_unpowered reads every power-up run, not 5 to 10 us of the AVDD-first run. We take DVDD as valid once it has reached its level, as the bench does: reset is released 1 us after that and the code clocked in 1 us later, so each run is read from its start to its reset release, and the row takes the worst of the three.
+- The reading starts at 10 ns, when every supply is still below 10 mV. At the first time step after the operating point, vdiode carries up to 55 nA for some picoseconds (tt, 0.25 ns record below). We read this as the 10 fF shunt (`cshunt`) on the LED's inner node taking up the operating point's residual, since the diode itself carries 2.7 fA there.
+- The output is still read at 65 us, 50 us after the last supply or the reference comes up.
+
+| run | AVDD ramp | DVDD ramp | reference ramp | reset release | led_unpowered reads |
+|---|---|---|---|---|---|
+| AVDD first | 0 to 5 us | 10 to 15 us | 0 to 5 us | 16 us | 10 ns to 16 us |
+| DVDD first | 10 to 15 us | 0 to 5 us | 0 to 5 us | 6 us | 10 ns to 6 us |
+| late reference | 0 to 5 us | 0 to 5 us | 10 to 15 us | 6 us | 10 ns to 6 us |
+
+## Figures
+
+Each corner is one run of `signoff sim signoff/kohl_sink.toml startup --corner CORNER -j 1` (CI corners) or `signoff sim bench/crossings/crossings.toml startup --corner CORNER --samples 0 -j 1` (crossings), with the deck of this note. CPU is user plus system time of that command.
+
+FIGURES_TABLE
+
+## CPU time
+
+| deck | tt | ss_cold |
+|---|---|---|
+| as committed before this note, LED control on | over 1,177 s; the reference run took about 7 minutes and the AVDD-first run had not ended when the run was stopped at 19.8 minutes | over 1,179 s; the same |
+| this note's deck | 303 s | 317 s |
+
+Both were `signoff sim signoff/kohl_sink.toml startup --corner CORNER -j 1` under `/usr/bin/time`, two runs side by side on a machine that other jobs kept busy.
+
+The deck before the LED gained its control (commit ed92c58) took 278 s at tt and 279 s at ss_cold on a quieter machine (doc/notes/bench-transient-cost.md), so the present deck costs what that one did, and the saving is against the committed deck with the control on.
+
+## Stops and 0.25 ns records
+
+Each record is a copy of one power-up run alone, the whole deck's netlist and options, with a pulse source whose corners every 0.25 ns hold the step to 0.25 ns or less over the window (largest step 0.13 ns). The LED current is i(vdiode), and the shifter nodes are those of drivers 0, 31 and 62 and of the range latch, which agreed to within a few percent.
+
+| case | corner | stop | window | reached | LED in window | hold | a, b, xa, xb of driver 0 | nd | moving fastest |
+|---|---|---|---|---|---|---|---|---|---|
+| DVDD first, whole bench, reference-run trial below | ff_cold | 11.403 us, AVDD 1.01 V, DVDD 1.32 V, code 63 loaded | 11.35 to 11.45 us | 11.5 us | -2.8 to 11.9 pA | 0.6 mV | 1.6 uV, 1.008 V, 0.49 uV, 0.798 V | 45 uV | gb 2.3 V/us, VBN 0.95 V/us, gon and b 0.72 V/us |
+| DVDD first alone, same deck | ff_cold | 10.659 us, AVDD 0.47 V | 10.60 to 10.70 us | 10.8 us | -0.9 to 2.1 pA | 0.19 V | 10 uV, -5.1 mV, 2.9 uV, -5.1 mV | 0.19 mV | valid 0.88 V/us, b and xb from -6 mV to +80 mV |
+| AVDD first alone, at the instant of the earlier stop (no stop here) | ss_cold_high | none | 1.85 to 1.95 us | 2.0 us | -0.03 to 0.03 pA | 0.37 mV | 1.367 V, 17 mV, 0.14 uV, 7 nV | 0.18 mV | sense 2.7 V/us, VBN 1.5 V/us |
+| AVDD first alone, same instant | ff_hot_low | none | 1.85 to 1.95 us | 2.0 us | 2.31 to 2.37 pA | 0.56 mV | 1.139 V, 27 mV, 0.80 mV, 0.30 mV | 0.98 mV | sense 1.1 V/us, VBN 1.0 V/us |
+| AVDD first alone, the first 50 ns | tt | none | 0 to 50 ns | 100 ns | 55 nA at 2.5 ps, under 3 fA after 0.5 ns | 2 to 26 mV | supplies under 66 mV | | AVDD |
+
+At the instant of the earlier stop (1.90 us into the AVDD-first run, AVDD 1.37 V at ss_cold_high and 1.14 V at ff_hot_low) the guard's lo_a and lo_b sat at 3.6 uV and 3.2 uV (ss_cold_high) and 1.6 mV and 4.8 uV (ff_hot_low), and every shifter was in its reset state. None of the twelve runs of this note's deck stopped there.
+
+## Causes
+
+- Both stops name the bench LED, and neither survives a 0.25 ns limit over its window. The LED is dark at both (12 pA at most), so neither hides a flash.
+- The two stops fall on different events. In the whole bench, at 11.403 us, AVDD passes 1.0 V with code 63 loaded: every gon follows AVDD (all switches steer to SUM), and the output cascode's gate (gb) and VBN rise fastest. In the lone run, at 10.659 us with AVDD at 0.47 V, the level shifters' b and xb of all 63 drivers and the range latch move together from -6 mV through 0 to +80 mV. The stop therefore also depends on the solver state that the earlier runs leave, as the KLU pivot order did at ff_cold before (doc/notes/bench-led-junction.md).
+- At the lone run's stop, xb lies between the cascode (on, its gate at DVDD) and the pull-down (off, its gate at s, near 0), and b between the PMOS of the cross-coupled pair (off at AVDD 0.47 V) and the hold transistor (hold at 0.19 V). Only the 40 fF capacitor, the 10 fF shunt and what the PSP models give hold them. PSP 103 puts only 1e-15 S across a channel (`GMIN` in PSP103_macrodefs.include of the kit), under ngspice's pivot tolerance of 1e-13. The guard's lo_a and lo_b and each driver's nd (tens of microvolts to a millivolt in every record) sit between off devices in the same way. We did not trace the singular row itself, because `set ngdebug` wrote 300 MB in the first minute of a window run.
+- In the first 2 us of the AVDD-first run the power guard does not hold. Its sense node, pulled up by four 10 um long PMOS, lags AVDD (0.29 V at AVDD 1.37 V, ss_cold_high), so valid follows AVDD and hold stays under 1 mV with DVDD at 0. The switches stay dumped because every level shifter powers up in its reset state (a at AVDD, b at 17 to 28 mV). The note on the level shifter's power-up (doc/notes/driver-level-shifter-power-up.md) has the guard holding throughout the AVDD-first run.
+- The LED current that vdiode reads includes the 10 fF shunt on the LED's inner node. Besides the first time step, it shows 20 nA for about a nanosecond at the clock edge that loads code 63 in the DVDD-first run at ff_cold (7.026 us, AVDD at 0), where IOUT moves by 0.1 mV. That falls after the reset release and outside led_unpowered.
+
+## Attempts
+
+The bench's solver options (`cshunt=10f`, `pivrel=0.1`, `abstol=1e-13`, gear, KLU) and the windows of the power-up runs are unchanged. One change to the reference run was tried and dropped:
+
+| change | finished | stopped | CPU |
+|---|---|---|---|
+| reference run with the windowed sine at twelve cycles a microsecond up to 2.5 us and a 500 ns limit after it, in place of its 10 ns limit (LED control off) | tt, ss_cold, sf_cold | ff_cold: DVDD-first run 11.403 us in, the bench LED named; the same run alone stopped 10.659 us in | 287 s (tt), 303 s (ss_cold), 304 s (sf_cold) |
+
+It saved 16 s at tt and 14 s at ss_cold (5 %), and the DVDD-first run that stopped behind it finishes behind the reference run with its 10 ns limit, so the stop came with the solver state that the reference run leaves. The figures are from `signoff sim signoff/kohl_sink.toml startup --corner CORNER -j 1` on a copy of the project with that deck.
