@@ -4,7 +4,7 @@ The start-up bench (`bench/startup.sp`) runs a reference run and three power-up 
 
 ## Changes
 
-- The bench LED's step control is off (`xled iout led_load control=0`). Every row reads a settled level or a dark LED, and no row reads a peak, so the control only bought fine steps. With it on, the reference run took 1,160 time points against about 500, and the whole bench had used 1,177 s of CPU at tt and at ss_cold without getting through the AVDD-first run (table below).
+- The bench LED's step control is off (`xled iout led_load control=0`). Every row reads a settled level or a dark LED, and no row reads a peak, so the control only bought fine steps. With it on, the reference run took 1,160 time points against 782 at tt and gave the same settled level to its printed digits (6.368802 mA at tt, 6.355955 mA at ss_cold), and the whole bench had used 1,177 s of CPU at tt and at ss_cold without getting through the AVDD-first run (table below).
 - led_unpowered reads every power-up run, not 5 to 10 us of the AVDD-first run. We take DVDD as valid once it has reached its level, as the bench does: reset is released 1 us after that and the code clocked in 1 us later, so each run is read from its start to its reset release, and the row takes the worst of the three.
 - The reading starts at 10 ns, when every supply is still below 10 mV. At the first time step after the operating point, vdiode carries up to 55 nA for some picoseconds (tt, 0.25 ns record below). We read this as the 10 fF shunt (`cshunt`) on the LED's inner node taking up the operating point's residual, since the diode itself carries 2.7 fA there.
 - The output is still read at 65 us, 50 us after the last supply or the reference comes up.
@@ -19,7 +19,22 @@ The start-up bench (`bench/startup.sp`) runs a reference run and three power-up 
 
 Each corner is one run of `signoff sim signoff/kohl_sink.toml startup --corner CORNER -j 1` (CI corners) or `signoff sim bench/crossings/crossings.toml startup --corner CORNER --samples 0 -j 1` (crossings), with the deck of this note. CPU is user plus system time of that command.
 
-FIGURES_TABLE
+| corner | startup (LSB) | led_unpowered (uA) | startup_reference (%) | unpowered: AVDD first, DVDD first, late reference (pA) | stops | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 4.9e-05 | 7.6e-06 | -0.500 | 7.56, 0.00738, 2.32 | none | 303 |
+| ss_hot | 0.00034 | 2.4e-06 | -0.995 | 2.37, 0.0423, 1.74 | none | 269 |
+| ss_cold | 0.00011 | 3e-06 | -0.701 | 3.03, 0.00372, 2.39 | none | 317 |
+| sf_cold | 2e-05 | 1e-05 | -0.465 | 10.4, 0.00405, 6.25 | none | 305 |
+| ff_cold | 3.9e-05 | 6.9e-06 | -0.053 | 6.86, 0.00677, 3.35 | none | 304 |
+| ff_hot_low | 3.9e-05 | 4.9e-06 | -0.508 | 4.86, 2.37, 3.45 | none | 287 |
+| ss_cold_high | 2e-05 | 3.9e-06 | -0.615 | 3.92, 0.00372, 3.28 | none | 306 |
+| fs_hot_low | 9.8e-05 | 1.6e-06 | -0.609 | 1.63, 0.302, 1.43 | none | 296 |
+| fs_cold_high | 3.9e-05 | 1.1e-05 | -0.179 | 11.1, 0.00538, 3.94 | none | 317 |
+| sf_hot_low | 0.00013 | 1.3e-06 | -0.870 | 1.26, 0.076, 1.04 | none | 277 |
+| tt_wcs | 9.8e-05 | 4.9e-06 | -0.528 | 4.9, 0.00649, 2.35 | none | 281 |
+| tt_bcs | 3e-05 | 5.9e-06 | -0.473 | 5.91, 0.00833, 2.88 | none | 277 |
+
+Every run finished, with no "timestep too small", and every figure is within its row (0.5 LSB, 1 uA, +/-5 %). The worst are 3.4e-4 LSB (ss_hot), 1.1e-5 uA (fs_cold_high) and -0.995 % (ss_hot). The LED is darkest in the DVDD-first run, whose interval has AVDD at 0 throughout.
 
 ## CPU time
 
