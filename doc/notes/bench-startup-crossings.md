@@ -49,13 +49,13 @@ The deck before the LED gained its control (commit ed92c58) took 278 s at tt and
 
 ## Stops and 0.25 ns records
 
-Each record is a copy of one power-up run alone, the whole deck's netlist and options, with a pulse source whose corners every 0.25 ns hold the step to 0.25 ns or less over the window (largest step 0.13 ns). The LED current is i(vdiode), and the shifter nodes are those of drivers 0, 31 and 62 and of the range latch, which agreed to within a few percent.
+Each record is the signoff run deck of its corner, cut after the run in question or holding that run alone, with a pulse source whose corners every 0.25 ns hold the step to 0.25 ns or less over the window (largest step 0.13 ns), run with `ngspice -b`. The LED current is i(vdiode). The shifter nodes of drivers 0, 31 and 62 and of the range latch agreed closely, except nd. The copies holding one run alone kept the reference run's step-control parameters of the trial below (a window from 0 to 2.5 us and none from 10 to 20 us), so their AVDD and DVDD ramps from 10 us ran under the 500 ns limit.
 
 | case | corner | stop | window | reached | LED in window | hold | a, b, xa, xb of driver 0 | nd | moving fastest |
 |---|---|---|---|---|---|---|---|---|---|
 | DVDD first, whole bench, reference-run trial below | ff_cold | 11.403 us, AVDD 1.01 V, DVDD 1.32 V, code 63 loaded | 11.35 to 11.45 us | 11.5 us | -2.8 to 11.9 pA | 0.6 mV | 1.6 uV, 1.008 V, 0.49 uV, 0.798 V | 45 uV | gb 2.3 V/us, VBN 0.95 V/us, gon and b 0.72 V/us |
-| DVDD first alone, same deck | ff_cold | 10.659 us, AVDD 0.47 V | 10.60 to 10.70 us | 10.8 us | -0.9 to 2.1 pA | 0.19 V | 10 uV, -5.1 mV, 2.9 uV, -5.1 mV | 0.19 mV | valid 0.88 V/us, b and xb from -6 mV to +80 mV |
-| AVDD first alone, at the instant of the earlier stop (no stop here) | ss_cold_high | none | 1.85 to 1.95 us | 2.0 us | -0.03 to 0.03 pA | 0.37 mV | 1.367 V, 17 mV, 0.14 uV, 7 nV | 0.18 mV | sense 2.7 V/us, VBN 1.5 V/us |
+| DVDD first alone, no window over the AVDD ramp | ff_cold | 10.659 us, AVDD 0.47 V | 10.60 to 10.70 us | 10.8 us | -0.9 to 2.1 pA | 0.19 V | 10 uV, -5.1 mV, 2.9 uV, -5.1 mV | 0.19 mV | valid 0.88 V/us, b and xb from -6 mV to +80 mV |
+| AVDD first alone, at the instant of the earlier stop | ss_cold_high | none | 1.85 to 1.95 us | 2.0 us | -0.03 to 0.03 pA | 0.37 mV | 1.367 V, 17 mV, 0.14 uV, 7 nV | 0.18 mV | sense 2.7 V/us, VBN 1.5 V/us |
 | AVDD first alone, same instant | ff_hot_low | none | 1.85 to 1.95 us | 2.0 us | 2.31 to 2.37 pA | 0.56 mV | 1.139 V, 27 mV, 0.80 mV, 0.30 mV | 0.98 mV | sense 1.1 V/us, VBN 1.0 V/us |
 | AVDD first alone, the first 50 ns | tt | none | 0 to 50 ns | 100 ns | 55 nA at 2.5 ps, under 3 fA after 0.5 ns | 2 to 26 mV | supplies under 66 mV | | AVDD |
 
@@ -64,7 +64,8 @@ At the instant of the earlier stop (1.90 us into the AVDD-first run, AVDD 1.37 V
 ## Causes
 
 - Both stops name the bench LED, and neither survives a 0.25 ns limit over its window. The LED is dark at both (12 pA at most), so neither hides a flash.
-- The two stops fall on different events. In the whole bench, at 11.403 us, AVDD passes 1.0 V with code 63 loaded: every gon follows AVDD (all switches steer to SUM), and the output cascode's gate (gb) and VBN rise fastest. In the lone run, at 10.659 us with AVDD at 0.47 V, the level shifters' b and xb of all 63 drivers and the range latch move together from -6 mV through 0 to +80 mV. The stop therefore also depends on the solver state that the earlier runs leave, as the KLU pivot order did at ff_cold before (doc/notes/bench-led-junction.md).
+- In the whole bench, at 11.403 us, AVDD passes 1.0 V with code 63 loaded: every gon follows AVDD (all switches steer to SUM), and the output cascode's gate (gb) and VBN rise fastest. The DVDD-first run there is the same as in this note's deck, which finishes at ff_cold, and only the reference run before it differs, so the stop comes with the solver state that the earlier runs leave, as the KLU pivot order did at ff_cold before (doc/notes/bench-led-junction.md).
+- The lone run stopped earlier, at 10.659 us with AVDD at 0.47 V, because its AVDD ramp ran under the 500 ns limit, as the power-up ramps did before the windows (doc/notes/bench-led-junction.md). There the level shifters' b and xb of all 63 drivers and the range latch move together from -6 mV through 0 to +80 mV.
 - At the lone run's stop, xb lies between the cascode (on, its gate at DVDD) and the pull-down (off, its gate at s, near 0), and b between the PMOS of the cross-coupled pair (off at AVDD 0.47 V) and the hold transistor (hold at 0.19 V). Only the 40 fF capacitor, the 10 fF shunt and what the PSP models give hold them. PSP 103 puts only 1e-15 S across a channel (`GMIN` in PSP103_macrodefs.include of the kit), under ngspice's pivot tolerance of 1e-13. The guard's lo_a and lo_b and each driver's nd (tens of microvolts to a millivolt in every record) sit between off devices in the same way. We did not trace the singular row itself, because `set ngdebug` wrote 300 MB in the first minute of a window run.
 - In the first 2 us of the AVDD-first run the power guard does not hold. Its sense node, pulled up by four 10 um long PMOS, lags AVDD (0.29 V at AVDD 1.37 V, ss_cold_high), so valid follows AVDD and hold stays under 1 mV with DVDD at 0. The switches stay dumped because every level shifter powers up in its reset state (a at AVDD, b at 17 to 28 mV). The note on the level shifter's power-up (doc/notes/driver-level-shifter-power-up.md) has the guard holding throughout the AVDD-first run.
 - The LED current that vdiode reads includes the 10 fF shunt on the LED's inner node. Besides the first time step, it shows 20 nA for about a nanosecond at the clock edge that loads code 63 in the DVDD-first run at ff_cold (7.026 us, AVDD at 0), where IOUT moves by 0.1 mV. That falls after the reset release and outside led_unpowered.
