@@ -76,6 +76,6 @@ The bench's solver options (`cshunt=10f`, `pivrel=0.1`, `abstol=1e-13`, gear, KL
 
 | change | finished | stopped | CPU |
 |---|---|---|---|
-| reference run with the windowed sine at twelve cycles a microsecond up to 2.5 us and a 500 ns limit after it, in place of its 10 ns limit (LED control off) | tt, ss_cold, sf_cold | ff_cold: DVDD-first run 11.403 us in, the bench LED named; the same run alone stopped 10.659 us in | 287 s (tt), 303 s (ss_cold), 304 s (sf_cold) |
+| reference run with the windowed sine at twelve cycles a microsecond up to 2.5 us and a 500 ns limit after it, in place of its 10 ns limit (LED control off) | tt, ss_cold, sf_cold | ff_cold: DVDD-first run 11.403 us in, the bench LED named | 287 s (tt), 303 s (ss_cold), 304 s (sf_cold) |
 
 It saved 16 s at tt and 14 s at ss_cold (5 %), and the DVDD-first run that stopped behind it finishes behind the reference run with its 10 ns limit, so the stop came with the solver state that the reference run leaves. The figures are from `signoff sim signoff/kohl_sink.toml startup --corner CORNER -j 1` on a copy of the project with that deck.
