@@ -7,11 +7,9 @@ set here [file dirname [file normalize [info script]]]
 # One code a period: pins change at the start, CLK rises 10 ns later and falls 25 ns
 # after that, and the output is sampled 5 ns before the next change. A step out of code 0
 # is held for 2 us, because at code 0 the booster rests at its low rail and slews the
-# cascode gate back up at about 3 V/us. The range change is held for 2 us as well, so
-# that its settling to 0.5 LSB can be timed against the 1 us row.
-proc deck {path title period steps {change_step {}} {root ..}} {
+# cascode gate back up at about 3 V/us.
+proc deck {path title period steps {parked_reset 0} {root ..}} {
     set recovery 2e-6
-    set change_hold 2e-6
     set start 200e-9
     set code_points [list 0 0]
     set range_points [list 0 0]
@@ -19,17 +17,10 @@ proc deck {path title period steps {change_step {}} {root ..}} {
     set samples {}
     set time $start
     set previous 0
-    set index 0
-    set window {}
     foreach step $steps {
         lassign $step range code
         set hold [expr {$previous == 0 && $code != 0 ? $recovery : $period}]
         set previous $code
-        if {$change_step ne "" && $index == $change_step} {
-            set hold [expr {max($hold, $change_hold)}]
-            set window [list $time [expr {$time + $hold}] [expr {$range eq "high" ? 50.8e-6 : 12.7e-6}]]
-        }
-        incr index
         set level [expr {$range eq "high" ? 1 : 0}]
         lappend code_points [format %.9g [expr {$time - 0.1e-9}]] [lindex $code_points end] [format %.9g $time] $code
         lappend range_points [format %.9g [expr {$time - 0.1e-9}]] [lindex $range_points end] [format %.9g $time] $level
@@ -42,7 +33,7 @@ proc deck {path title period steps {change_step {}} {root ..}} {
 
     # Reset with the clock parked high: CLK rises and stays, RST_N falls 100 ns later.
     set reset_points [list 0 1 100e-9 1 100.1e-9 0]
-    if {$change_step ne ""} {
+    if {$parked_reset} {
         set rise [expr {$time + 10e-9}]
         lappend clock_points [format %.9g $rise] 0 [format %.9g [expr {$rise + 0.1e-9}]] 1
         set fall [expr {$time + 100e-9}]
@@ -75,10 +66,9 @@ proc deck {path title period steps {change_step {}} {root ..}} {
         ".control" \
         "* ngspice lowers trtol to 1 where XSPICE devices are present; it is set to 50. Against" \
         "* the analog default of 7, at tt, every sample of the low-range up segment stayed" \
-        "* within 4e-4 LSB and every sample of dac_steps within 0.0011 LSB; the range" \
-        "* change's peak moved from 1.6168 to 1.6173 mA, its settling from 0.066 to 0.064 us" \
-        "* and its dip from 0.745 to 0.748 mA; the runs took 36 % and 33 % fewer Newton" \
-        "* iterations." \
+        "* within 4e-4 LSB and every sample of dac_steps within 0.0011 LSB, and the runs took" \
+        "* 36 % and 33 % fewer Newton iterations. The loose trtol cancels the bench LED's step" \
+        "* control, so these decks read settled levels only, with the control off." \
         "set xtrtol=50" \
         "* The step is held to 10 ns; with 50 ns the bench LED stopped a run with" \
         "* \"timestep too small\" after a step down." \
@@ -96,23 +86,6 @@ proc deck {path title period steps {change_step {}} {root ..}} {
             "echo \"$range $code \$&sample\" >> samples.txt" \
             "meas tran pin_sample find sink at=[format %.9g $at]" \
             "echo \"$range $code \$&pin_sample\" >> samples_pin.txt"
-    }
-    if {$change_step ne ""} {
-        lassign $window from to half_lsb
-        set edge [expr {$from + 35e-9}]
-        set end [expr {$to - 5e-9}]
-        lappend lines "meas tran range_change_peak max led from=[format %.9g $from] to=[format %.9g $to]" \
-            "let range_change_peak_ma = 1e3 * range_change_peak" \
-            "print range_change_peak_ma" \
-            "* Range change: settling to half an LSB of the new level, timed from the drivers' edge" \
-            "meas tran range_final find led at=[format %.9g $end]" \
-            "let range_band = abs(led - range_final) - $half_lsb" \
-            "meas tran range_last when range_band=0 cross=last from=[format %.9g $edge] to=[format %.9g $end]" \
-            "let range_settle_us = 1e6 * (range_last - [format %.9g $edge])" \
-            "meas tran range_dip min led from=[format %.9g $edge] to=[format %.9g $end]" \
-            "let range_dip_ma = 1e3 * range_dip" \
-            "print range_settle_us" \
-            "print range_dip_ma"
     }
     lappend lines ".endc" ".end"
 
@@ -133,14 +106,14 @@ foreach range {low high} {
         }
         deck [file join $here dac_sweep_${range}_$direction.sp] \
             "kohl-sink whole circuit: codes $first to $last in the $range range through the logic" \
-            300e-9 $steps {} {$ROOT}
+            300e-9 $steps 0 {$ROOT}
     }
 }
 
 # DAC STEPS
 # A short sequence: low range codes, code 63 low to code 16 high, high range codes, and
-# a reset at code 63 with the clock parked. Step 4 (the fifth) is the range change, whose
-# peak LED current is measured.
+# a reset at code 63 with the clock parked. The range change's peak and settling are
+# measured by bench/range_change.sp.
 set steps {{low 0} {low 1} {low 32} {low 63} {high 16} {high 63} {high 1} {high 40} {high 63}}
 deck [file join $here dac_steps.sp] \
-    "kohl-sink whole circuit: short code sequence, range change and parked-clock reset" 500e-9 $steps 4
+    "kohl-sink whole circuit: short code sequence, range change and parked-clock reset" 500e-9 $steps 1
