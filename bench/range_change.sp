@@ -1,7 +1,7 @@
 kohl-sink range change: code 63 low to code 16 high into the bench LED
 .include ../spice/dac_core.spice
 .include fixture.spice
-.param vddl=1.2 max_step=5n
+.param vddl=1.2 max_step=0.25n
 .option method=gear reltol=1e-3 klu
 
 * SUPPLIES AND LOAD
@@ -91,6 +91,9 @@ vclock clock 0 pwl(0 0 30n 0 30.1n 1 55n 1 55.1n 0)
 
 xdut code range clock reset iout iref avdd dvdd gate gate driven_core
 
+* The 0.25 ns limit is the reference step itself. Limits of 1 ns and 5 ns read the same
+* figures at tt but cost more time, because the drivers' registers and the LED's step
+* control then reject many steps (doc/notes/bench-range-change-deck.md).
 .tran 0.5n 2.02u 0 {max_step}
 .control
 run
