@@ -3,6 +3,10 @@ kohl-sink range change: code 63 low to code 16 high into the bench LED
 .include fixture.spice
 .param vddl=1.2 max_step=0.25n
 .option method=gear reltol=1e-3 klu
+* At code 63 every dump switch and every SUM dummy is off, and at the cold corners the
+* operating point then failed with every node nan. KLU keeps the pivot order of its last
+* full factorisation, and pivrel=0.1 lets it pivot afresh (doc/notes/bench-range-change-deck.md).
+.option pivrel=0.1
 
 * SUPPLIES AND LOAD
 vavdd avdd 0 {vdd}
@@ -91,9 +95,9 @@ vclock clock 0 pwl(0 0 30n 0 30.1n 1 55n 1 55.1n 0)
 
 xdut code range clock reset iout iref avdd dvdd gate gate driven_core
 
-* The 0.25 ns limit is the reference step itself. Limits of 1 ns and 5 ns read the same
-* figures at tt but cost more time, because the drivers' registers and the LED's step
-* control then reject many steps (doc/notes/bench-range-change-deck.md).
+* The limit is the 0.25 ns reference step itself. At tt a 5 ns limit read the same figures
+* in 2.4 times the CPU time, and 1 ns and 2 ns ran longer than the whole 0.25 ns run
+* before they were stopped (doc/notes/bench-range-change-deck.md).
 .tran 0.5n 2.02u 0 {max_step}
 .control
 run
