@@ -96,8 +96,8 @@ vclock clock 0 pwl(0 0 30n 0 30.1n 1 55n 1 55.1n 0)
 xdut code range clock reset iout iref avdd dvdd gate gate driven_core
 
 * The limit is the 0.25 ns reference step itself. At tt a 5 ns limit read the same figures
-* in 2.4 times the CPU time, and 1 ns and 2 ns ran longer than the whole 0.25 ns run
-* before they were stopped (doc/notes/bench-range-change-deck.md).
+* in 2.4 times the CPU time, and runs at 1 ns and 2 ns had used about as much as the whole
+* 0.25 ns run when they were stopped (doc/notes/bench-range-change-deck.md).
 .tran 0.5n 2.02u 0 {max_step}
 .control
 run

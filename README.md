@@ -47,7 +47,7 @@ Sixty-three equal sg13_hv cascoded unit sinks are steered by NMOS differential p
 
 `dac_analog`, `dac_core` and `kohl_sink` in `spice/` join the blocks; `spice/top.tcl` types them out, with estimated wire loads (kit `cparasitic`) on SUM, VBN, VCAS, VGOFF, IOUT, IREF (10 pF for the reference sink and its route) and each tail (30 fF from the array to the driver bank); `spice/driver_bank.spice` adds them on the two clock phases. `switch_driver` and `range_latch` are typed out from device tables by `xschem/switch_driver.tcl` and `xschem/range_latch.tcl` (with `xschem/place.tcl`), and `make generated` checks that the committed schematics match them. The other leaf schematics were first placed from device tables by short scripts that are not kept; those schematics are the sources.
 
-The DC and small-signal testbenches (linearity, fullscale, compliance, stability) use a static core (`static_core` in `bench/fixture.spice`): the drivers and the range latch are replaced by sources at the levels they give in steady state, because their registers hold state that a DC or AC analysis cannot set (`doc/notes/bench-dc-loading.md`). The whole-circuit sweep (dac_sweep) also sweeps the static core at tt, every code in both ranges, and the row static_core_difference holds the largest per-code difference between the two to 0.05 LSB. The drivers and the logic act in the transient testbenches (supply, step, startup) and in the whole-circuit runs (dac_sweep, dac_steps), where code_logic runs in Icarus through ngspice's d_cosim.
+The DC and small-signal testbenches (linearity, fullscale, compliance, stability) use a static core (`static_core` in `bench/fixture.spice`): the drivers and the range latch are replaced by sources at the levels they give in steady state, because their registers hold state that a DC or AC analysis cannot set (`doc/notes/bench-dc-loading.md`). The whole-circuit sweep (dac_sweep) also sweeps the static core at tt, every code in both ranges, and the row static_core_difference holds the largest per-code difference between the two to 0.05 LSB. The drivers and the logic act in the transient testbenches (supply, step, pulse, range_change, startup) and in the whole-circuit runs (dac_sweep, dac_steps), where code_logic runs in Icarus through ngspice's d_cosim.
 
 `model/kohl_sink_model.sv` is a real-number SystemVerilog model of the whole DAC for system simulation (`doc/model.md`). It contains the product's code_logic, applies code and range on CLK falling as the driver registers do, and sums the 63 unit currents of the selected range, scaled to full scale, with the output conductance at the IOUT voltage and a first-order step of time constant tau. It leaves out glitches, the range-change dip, power-up and supply dependence. Its parameters come from the model bench at each CI corner: the unit currents and full scale from a code sweep of the static core with the extracted array, the output conductance from two IOUT levels, and tau from a whole-circuit step into the bench LED. The bench compares the model's full scale at the bench LED with the whole circuit's in each range (row model_fs, 1 %), and the model's own INL and DNL have rows of their own.
 
@@ -72,6 +72,7 @@ Every bench runs the unit array from its extracted layout, with the fingers of e
 - unit_array run: `signoff run signoff/unit_array.toml`, part of CI, SIGNOFF PASS.
 - inl-yield: `make inl-yield`, 1000 draws of the model at tt and ff_cold from the unit sigma of CI's 40 transistor samples (`doc/inl_yield.md`).
 - range-recovery: `make range-recovery`, a range change at code 63 at the five CI corners (`doc/notes/bias-vcas-range-recovery.md`).
+- range-change: `signoff sim signoff/kohl_sink.toml range_change` at the five CI corners, the plain range-change deck on the driven core at a 0.25 ns step limit (`doc/notes/bench-range-change-deck.md`).
 
 Worst over the five CI corners unless a row says otherwise.
 
@@ -104,8 +105,8 @@ Worst over the five CI corners unless a row says otherwise.
 | function_sweep, tt | 0 codes | 0 (worst code 0.21 LSB) | tt | extracted array | CI | met |
 | static_core_difference, tt (own row) | 0.05 LSB | 0.025 LSB | tt | extracted array | CI | met |
 | function_steps | 0 codes | 0 | every corner | extracted array | CI | met |
-| range_change_peak (own row) | 1.7 mA | 1.678 mA (1.607 to 1.678 mA) | sf_cold | extracted array | CI | met |
-| range_settle (own row, to 0.5 LSB of code 16 high after code 63 low) | 1 us | 0.120 us (0.040 to 0.120 us) | ss_hot | extracted array | CI | met |
+| range_change_peak (own row, from the code-63 low operating point; tt, ss_hot and ff_cold run) | 1.7 mA | 1.656 mA (1.607 to 1.656 mA) | ff_cold | extracted array | range-change | met |
+| range_settle (own row, to 0.5 LSB of code 16 high after code 63 low; same runs) | 1 us | 0.129 us (0.040 to 0.129 us) | ss_hot | extracted array | range-change | met |
 | startup, led_unpowered, startup_reference | 0.5 LSB, 1 uA, +/-5 % | 3.4e-4 LSB, 1.7e-7 uA, -0.995 % | ss_hot, sf_cold, ss_hot | extracted array | CI | met |
 | range change at code 63, to 0.5 LSB of the level 4.6 us later (record, against range_settle's limit) | 1 us | 0.845 us (0.452 to 0.845 us) | ss_hot | extracted array | range-recovery | met |
 | model_fs (model against the whole circuit, full scale at the bench LED, worse range) | 1 % | 0.061 % (0.037 to 0.061 %) | ff_cold | model; extracted array | CI | met |
@@ -122,7 +123,7 @@ Worst over the five CI corners unless a row says otherwise.
 | flow_setup_slack, flow_hold_slack (slow and fast Liberty corners, 5 % derate) | 0 ns | 20.870 ns, 0.330 ns | slow | routed code_logic, the flow's extraction | CI | met |
 | planted fault: the decoder one unit early | caught by logic_bench | caught, 6835 failed checks | | model with code_logic RTL | CI | met |
 
-The glitch of a full-scale step, printed by the step bench (corners), is in `doc/corners.md`. A range change from code 63 low to code 16 high settles to 0.5 LSB of the new level in 0.040 to 0.120 us, and the LED dips to 0.70 to 0.94 mA on the way (dac_steps, CI). The whole-circuit decks run at a 10 ns step limit with the plain step control, which reported false LED peaks on pulses (`doc/notes/bench-pulse-led-peak.md`), so the range-change peak may read high.
+The glitch of a full-scale step, printed by the step bench (corners), is in `doc/corners.md`. A range change from code 63 low to code 16 high settles to 0.5 LSB of the new level in 0.040 to 0.129 us, and the LED dips to 0.74 to 0.85 mA on the way (range-change). The range_change deck runs the drivers without XSPICE at the default trtol, with the bench LED's step control and a 0.25 ns step limit. The rows were read from dac_steps before, whose loose trtol cancels that control (`doc/notes/bench-range-change-deck.md`).
 
 A resistance in AVSS that the array's sources share with the master diode's source moves full scale by -1.62 %/ohm (low range) and -3.63 %/ohm (high range) and the range ratio by -0.082/ohm at tt, while INL stays put (avss-return, `doc/avss_return_tt.txt`). The floor plan returns the master's source through a sense line to the array's AVSS grid and allows the integration 0.08 ohm there (`doc/unit_array_layout.md`).
 

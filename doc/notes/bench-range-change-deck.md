@@ -1,0 +1,93 @@
+# Range-change rows in a plain deck
+
+## The deck
+
+The rows range_change_peak, range_settle and range_dip are read from bench/range_change.sp, the `range_change` bench. It runs the driven core of the bench fixture (the drivers and the range latch as transistors, the logic replaced by behavioural thermometer lines), as the step and pulse testbenches do, with no XSPICE device, the default trtol and the bench LED's step control on.
+
+The run starts from the operating point at code 63 of the low range. Every master latch gets an initial condition on both of its nodes, so every driver steers and the range register holds the low range. Code 16 and the high range are applied at 20 ns, CLK rises at 30 ns, and the drivers switch on its falling edge at 55 ns. The deck reads:
+
+| figure | what it is |
+|---|---|
+| range_change_peak_ma | highest LED current from the pin change to 2.015 us |
+| range_settle_us | last exit from 0.5 LSB of the high range (50.8 uA) around the level at 2.015 us, from the falling edge |
+| range_dip_ma | lowest LED current after the falling edge |
+| range_error_1us_lsb | LED current 1 us after the edge against the level at 2.015 us, in high-range LSB (printed) |
+
+The final level is read 1.96 us after the edge, as dac_steps did. The slow part of the recovery is VCAS on its holding capacitor (doc/notes/bias-vcas-range-recovery.md). At code 16 it leaves -0.056 LSB 1 us after the edge at tt and -0.087 LSB at ss_hot, and it has fallen further by the read, so the settling time is measured against a settled level.
+
+The reverse change, code 16 high to code 63 low, is not in the deck. At the 0.25 ns limit the 2 us run already costs about 7.5 CPU minutes, and a second change with its own settling would add at least half of that.
+
+## Where the rows came from
+
+The rows were read from dac_steps, whose logic runs in Icarus through d_cosim. Where XSPICE devices are present ngspice lowers trtol, and the deck raises it again with `set xtrtol=50`, seven times the default of 7 that the LED's step control was tuned at. The control is off in that deck (`control=0`) and the step was held to 10 ns. At that setting the pulse testbench had read false LED peaks of up to 19 % (doc/notes/bench-pulse-led-peak.md), so the range-change peak was judged on an integration error of unknown size. dac_steps now reads only the code samples of function_steps.
+
+## Step limit
+
+The deck's `max_step` parameter sets the limit, so each copy is the same deck run with `--at max_step=...`. At tt:
+
+| limit | range_change_peak | range_settle | range_dip | CPU time |
+|---|---|---|---|---|
+| 0.25 ns | 1.616725 mA | 0.065627 us | 0.788660 mA | 454 s |
+| 1 ns | | | | stopped after 446 s |
+| 2 ns | | | | stopped after 415 s |
+| 5 ns | 1.616724 mA | 0.065252 us | 0.788814 mA | 1100 s |
+
+The 5 ns run agrees with the 0.25 ns run to 1 nA in the peak, 0.4 ns in the settling and 0.15 uA in the dip, but it took 2.4 times the CPU time. The 1 ns and 2 ns runs had used about as much CPU time as the whole 0.25 ns run when they were stopped, so larger limits do not make this deck faster. We did not find out which part of the circuit makes the longer steps fail. The deck therefore runs at the 0.25 ns reference limit itself. At ff_cold the 0.25 ns run read 1.656455 mA, 0.040055 us and 0.845706 mA in 1175 s. The larger limits were not run there, since they cost more at tt.
+
+At tt and ss_hot the LED approaches the new level from below, and the peak is the level at the end of the window (1.6167 mA at tt against the nominal 1.6256 mA). At ff_cold it overshoots the final 1.6245 mA by 32 uA, 78 ns after the edge. The old dac_steps figure at tt, 1.6191 mA, lay 2.4 uA above its final level, where this deck sees no overshoot.
+
+Commands (CPU time is user plus system from `/usr/bin/time -v`, two runs at a time on a shared machine):
+
+```
+signoff sim signoff/kohl_sink.toml range_change --corner tt --at max_step=0.25n
+signoff sim signoff/kohl_sink.toml range_change --corner tt --at max_step=5n
+signoff sim signoff/kohl_sink.toml range_change --corner ff_cold
+```
+
+The ff_cold run was made on a scratch configuration whose deck differed from bench/range_change.sp in comment lines only.
+
+## Operating point at the cold corners
+
+The first runs at ff_cold, ss_cold and sf_cold stopped before the transient began. Direct Newton at the operating point reported "singular matrix: check node iout" (ff_cold), dynamic and true gmin stepping and source stepping failed, and the transient operating point ended with "timestep too small" at the initial time point, every node nan and ngspice naming the bench LED (d.xled.dled). During gmin stepping the singular rows named the internal source node of the SUM dummy and of the dump switch of driver 1 (xdrv1.xmx, xdrv1.xpair.xmd), the gate node of the master latch's PMOS (xdrv1.xmm1p), a unit's mid node (xunit_r4c6_mid, sf_cold) and xbias.lo_b (ss_cold). The hot corners (tt, ss_hot) converged with one singular-matrix warning, on the dump switch of driver 25.
+
+At code 63 every dump switch and every SUM dummy is off, and at -20 C the device models give the internal nodes of those devices almost no conductance. The step and pulse testbenches start at code 0, where the same devices conduct. KLU keeps the pivot order of its last full factorisation and pivots afresh only on an exactly zero pivot, and pivrel=0.1 mended a stop of the start-up bench with every node nan the same way (doc/notes/bench-led-junction.md). The deck sets `.option pivrel=0.1`, and the operating point at ff_cold then converged by dynamic gmin stepping. This is a bench fault, so the circuit was not changed.
+
+The tt and ss_hot runs in the table below were made before the pivrel line was added. Their operating points converged without it.
+
+## Results
+
+`signoff sim signoff/kohl_sink.toml range_change --corner CORNER` and `signoff sim bench/crossings/crossings.toml range_change --corner CORNER --samples 0`, unit array extracted and the other blocks from their schematics, no mismatch:
+
+| corner | range_change_peak (max 1.7 mA) | range_settle (max 1 us) | range_dip | level before | error 1 us after | dac_steps before, peak / settle / dip |
+|---|---|---|---|---|---|---|
+| tt | 1.6167 mA | 0.066 us | 0.789 mA | 1.5957 mA | -0.056 LSB | 1.6191 mA / 0.063 us / 0.771 mA |
+| ss_hot | 1.6073 mA | 0.129 us | 0.738 mA | 1.5836 mA | -0.087 LSB | |
+| ff_cold | 1.6565 mA | 0.040 us | 0.846 mA | 1.6088 mA | -0.031 LSB | |
+RESULTS_MORE
+
+The dac_steps figures are from `signoff sim signoff/kohl_sink.toml dac_steps --corner tt` on the earlier sequence.
+
+## dac_steps
+
+dac_steps no longer holds code 16 high for 2 us, because nothing reads its settling there now. Every code, the range change and the parked-clock reset stay, and every code is held 0.5 us except the step out of code 0, which keeps its 2 us. The run is 6.7 us instead of 8.2 us.
+
+At tt the run took 110.6 s of CPU time against 112.9 s before (`/usr/bin/time -v signoff sim signoff/kohl_sink.toml dac_steps --corner tt`, each next to other runs), about 2 %. Most of the time goes to the code loads and the operating point, not to the quiet holds at the 10 ns limit.
+
+The shorter hold moves the high-range samples into the VCAS tail of the range change. Against the run's own full scale, code 16 high now reads -0.11 to -0.21 LSB over the twelve corners (-0.009 LSB at tt before), the two code-63 samples of the high range differ by 0.13 to 0.40 LSB, and code 40 reads up to +0.08 LSB. function_steps still counts 0 codes at every corner, with the worst code at 0.214 LSB against its 0.5 LSB limit.
+
+| corner | code errors | worst code | code 16 high | first code 63 high |
+|---|---|---|---|---|
+| tt | 0 | 0.157 LSB | -0.157 LSB | -0.122 LSB |
+| ss_hot | 0 | 0.199 LSB | -0.195 LSB | -0.199 LSB |
+| ss_cold | 0 | 0.214 LSB | -0.214 LSB | -0.175 LSB |
+| sf_cold | 0 | 0.152 LSB | -0.152 LSB | -0.105 LSB |
+| ff_cold | 0 | 0.131 LSB | -0.121 LSB | -0.067 LSB |
+| ff_hot_low | 0 | 0.188 LSB | -0.109 LSB | -0.081 LSB |
+| ss_cold_high | 0 | 0.187 LSB | -0.187 LSB | -0.154 LSB |
+| fs_hot_low | 0 | 0.188 LSB | -0.160 LSB | -0.140 LSB |
+| sf_hot_low | 0 | 0.189 LSB | -0.153 LSB | -0.138 LSB |
+| fs_cold_high | 0 | 0.161 LSB | -0.161 LSB | -0.110 LSB |
+| tt_bcs | 0 | 0.157 LSB | -0.134 LSB | -0.087 LSB |
+| tt_wcs | 0 | 0.180 LSB | -0.180 LSB | -0.160 LSB |
+
+Commands: `signoff sim signoff/kohl_sink.toml dac_steps --corner tt,ss_hot,ss_cold,sf_cold,ff_cold -j 1` (490 s of CPU time for the five) and `signoff sim bench/crossings/crossings.toml dac_steps --corner ff_hot_low,ss_cold_high,fs_hot_low,sf_hot_low,fs_cold_high,tt_bcs,tt_wcs --samples 0 -j 1` (679 s for the seven), about 98 s a corner. At the seven crossings the earlier sequence read worst codes of 0.132 to 0.189 LSB, and the new one reads 0.157 to 0.189 LSB.
