@@ -72,7 +72,7 @@ Every bench runs the unit array from its extracted layout, with the fingers of e
 - unit_array run: `signoff run signoff/unit_array.toml`, part of CI, SIGNOFF PASS.
 - inl-yield: `make inl-yield`, 1000 draws of the model at tt and ff_cold from the unit sigma of CI's 40 transistor samples (`doc/inl_yield.md`).
 - range-recovery: `make range-recovery`, a range change at code 63 at the five CI corners (`doc/notes/bias-vcas-range-recovery.md`).
-- range-change: `signoff sim signoff/kohl_sink.toml range_change` at the five CI corners, the plain range-change deck on the driven core at a 0.25 ns step limit (`doc/notes/bench-range-change-deck.md`).
+- range-change: `signoff sim signoff/kohl_sink.toml range_change` at tt, ss_hot, sf_cold and ff_cold, and `signoff sim bench/crossings/crossings.toml range_change --corner ss_cold_high --samples 0`, the plain range-change deck on the driven core at a 0.25 ns step limit (`doc/notes/bench-range-change-deck.md`).
 
 Worst over the five CI corners unless a row says otherwise.
 
@@ -105,7 +105,7 @@ Worst over the five CI corners unless a row says otherwise.
 | function_sweep, tt | 0 codes | 0 (worst code 0.21 LSB) | tt | extracted array | CI | met |
 | static_core_difference, tt (own row) | 0.05 LSB | 0.025 LSB | tt | extracted array | CI | met |
 | function_steps | 0 codes | 0 | every corner | extracted array | CI | met |
-| range_change_peak (own row, from the code-63 low operating point; tt, ss_hot and ff_cold run) | 1.7 mA | 1.656 mA (1.607 to 1.656 mA) | ff_cold | extracted array | range-change | met |
+| range_change_peak (own row, from the code-63 low operating point; tt, ss_hot, sf_cold and ff_cold run) | 1.7 mA | 1.675 mA (1.607 to 1.675 mA); 1.749 mA at the crossing ss, 3.6 V, -20 C | sf_cold | extracted array | range-change | met at the CI corners run, missed at that crossing |
 | range_settle (own row, to 0.5 LSB of code 16 high after code 63 low; same runs) | 1 us | 0.129 us (0.040 to 0.129 us) | ss_hot | extracted array | range-change | met |
 | startup, led_unpowered, startup_reference | 0.5 LSB, 1 uA, +/-5 % | 3.4e-4 LSB, 1.7e-7 uA, -0.995 % | ss_hot, sf_cold, ss_hot | extracted array | CI | met |
 | range change at code 63, to 0.5 LSB of the level 4.6 us later (record, against range_settle's limit) | 1 us | 0.845 us (0.452 to 0.845 us) | ss_hot | extracted array | range-recovery | met |
@@ -123,7 +123,7 @@ Worst over the five CI corners unless a row says otherwise.
 | flow_setup_slack, flow_hold_slack (slow and fast Liberty corners, 5 % derate) | 0 ns | 20.870 ns, 0.330 ns | slow | routed code_logic, the flow's extraction | CI | met |
 | planted fault: the decoder one unit early | caught by logic_bench | caught, 6835 failed checks | | model with code_logic RTL | CI | met |
 
-The glitch of a full-scale step, printed by the step bench (corners), is in `doc/corners.md`. A range change from code 63 low to code 16 high settles to 0.5 LSB of the new level in 0.040 to 0.129 us, and the LED dips to 0.74 to 0.85 mA on the way (range-change). The range_change deck runs the drivers without XSPICE at the default trtol, with the bench LED's step control and a 0.25 ns step limit. The rows were read from dac_steps before, whose loose trtol cancels that control (`doc/notes/bench-range-change-deck.md`).
+The glitch of a full-scale step, printed by the step bench (corners), is in `doc/corners.md`. A range change from code 63 low to code 16 high settles to 0.5 LSB of the new level in 0.040 to 0.129 us, and the LED dips to 0.74 to 0.93 mA on the way (range-change). At the crossing ss, 3.6 V, -20 C the LED peaks at 1.749 mA 3 ns after the drivers' edge, over the row's 1.7 mA, which is open. The range_change deck runs the drivers without XSPICE at the default trtol, with the bench LED's step control and a 0.25 ns step limit. The rows were read from dac_steps before, whose loose trtol cancels that control (`doc/notes/bench-range-change-deck.md`).
 
 A resistance in AVSS that the array's sources share with the master diode's source moves full scale by -1.62 %/ohm (low range) and -3.63 %/ohm (high range) and the range ratio by -0.082/ohm at tt, while INL stays put (avss-return, `doc/avss_return_tt.txt`). The floor plan returns the master's source through a sense line to the array's AVSS grid and allows the integration 0.08 ohm there (`doc/unit_array_layout.md`).
 
