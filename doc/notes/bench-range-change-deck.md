@@ -67,7 +67,7 @@ The tt and ss_hot runs in the table below were made before the pivrel line was a
 | ff_hot_low | 1.6168 mA | 0.119 us | 0.767 mA | 1.5928 mA | -0.039 LSB | 1.6169 mA / 0.113 us / 0.755 mA |
 | ss_cold_high | 1.7487 mA (missed) | 0.096 us | 0.864 mA | 1.5975 mA | -0.070 LSB | 1.6925 mA / 0.097 us / 0.848 mA |
 
-The dac_steps figures are from `signoff sim signoff/kohl_sink.toml dac_steps --corner tt` on the earlier sequence, and at the crossings from the same bench before the bench LED change. The runs at ss_cold, fs_hot_low, sf_hot_low, fs_cold_high, tt_bcs and tt_wcs were not finished. At the 0.25 ns limit a run takes 7.5 CPU minutes at tt and about 20 at the cold corners (1175 s at ff_cold, 1248 s at sf_cold, 1182 s at ss_cold_high, 877 s at ff_hot_low). At the five CI corners the bench adds about an hour of CPU time to CI, against the 10 minutes or so that the row cost inside dac_steps.
+The dac_steps figures are from `signoff sim signoff/kohl_sink.toml dac_steps --corner tt` on the earlier sequence, and at the crossings from the same bench before the bench LED change. The runs at ss_cold, fs_hot_low, sf_hot_low, fs_cold_high, tt_bcs and tt_wcs were not finished. At the 0.25 ns limit a run takes 7.5 CPU minutes at tt and about 20 at the cold corners (1175 s at ff_cold, 1248 s at sf_cold, 1182 s at ss_cold_high, 877 s at ff_hot_low). At the five CI corners the bench adds about an hour of CPU time to CI, against about 8 minutes for the whole of dac_steps there.
 
 ## Open: peak at ss_cold_high
 
