@@ -72,7 +72,7 @@ Every bench runs the unit array from its extracted layout, with the fingers of e
 - unit_array run: `signoff run signoff/unit_array.toml`, part of CI, SIGNOFF PASS.
 - inl-yield: `make inl-yield`, 1000 draws of the model at tt and ff_cold from the unit sigma of CI's 40 transistor samples (`doc/inl_yield.md`).
 - range-recovery: `make range-recovery`, a range change at code 63 at the five CI corners (`doc/notes/bias-vcas-range-recovery.md`).
-- range-change: `signoff sim signoff/kohl_sink.toml range_change` at tt, ss_hot, sf_cold and ff_cold, and `signoff sim bench/crossings/crossings.toml range_change --corner ss_cold_high --samples 0`, the plain range-change deck on the driven core at a 0.25 ns step limit (`doc/notes/bench-range-change-deck.md`).
+- range-change: `signoff sim signoff/kohl_sink.toml range_change` at the five CI corners, and `signoff sim bench/crossings/crossings.toml range_change --samples 0` at the crossings ff_hot_low and ss_cold_high, the plain range-change deck on the driven core at a 0.25 ns step limit (`doc/notes/bench-range-change-deck.md`).
 
 Worst over the five CI corners unless a row says otherwise.
 
@@ -105,8 +105,8 @@ Worst over the five CI corners unless a row says otherwise.
 | function_sweep, tt | 0 codes | 0 (worst code 0.21 LSB) | tt | extracted array | CI | met |
 | static_core_difference, tt (own row) | 0.05 LSB | 0.025 LSB | tt | extracted array | CI | met |
 | function_steps | 0 codes | 0 | every corner | extracted array | CI | met |
-| range_change_peak (own row, from the code-63 low operating point; tt, ss_hot, sf_cold and ff_cold run) | 1.7 mA | 1.675 mA (1.607 to 1.675 mA); 1.749 mA at the crossing ss, 3.6 V, -20 C | sf_cold | extracted array | range-change | met at the CI corners run, missed at that crossing |
-| range_settle (own row, to 0.5 LSB of code 16 high after code 63 low; same runs) | 1 us | 0.129 us (0.040 to 0.129 us) | ss_hot | extracted array | range-change | met |
+| range_change_peak (own row, from the code-63 low operating point) | 1.7 mA | 1.675 mA (1.607 to 1.675 mA); 1.749 mA at the crossing ss, 3.6 V, -20 C | sf_cold | extracted array | range-change | met at the CI corners, missed at that crossing |
+| range_settle (own row, to 0.5 LSB of code 16 high after code 63 low) | 1 us | 0.129 us (0.040 to 0.129 us) | ss_hot | extracted array | range-change | met |
 | startup, led_unpowered, startup_reference | 0.5 LSB, 1 uA, +/-5 % | 3.4e-4 LSB, 1.7e-7 uA, -0.995 % | ss_hot, sf_cold, ss_hot | extracted array | CI | met |
 | range change at code 63, to 0.5 LSB of the level 4.6 us later (record, against range_settle's limit) | 1 us | 0.845 us (0.452 to 0.845 us) | ss_hot | extracted array | range-recovery | met |
 | model_fs (model against the whole circuit, full scale at the bench LED, worse range) | 1 % | 0.061 % (0.037 to 0.061 %) | ff_cold | model; extracted array | CI | met |

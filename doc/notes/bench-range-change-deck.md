@@ -63,15 +63,16 @@ The tt and ss_hot runs in the table below were made before the pivrel line was a
 | tt | 1.6167 mA | 0.066 us | 0.789 mA | 1.5957 mA | -0.056 LSB | 1.6191 mA / 0.063 us / 0.771 mA |
 | ss_hot | 1.6073 mA | 0.129 us | 0.738 mA | 1.5836 mA | -0.087 LSB | |
 | ff_cold | 1.6565 mA | 0.040 us | 0.846 mA | 1.6088 mA | -0.031 LSB | |
+| ss_cold | 1.6195 mA | 0.076 us | 0.765 mA | 1.5962 mA | -0.078 LSB | |
 | sf_cold | 1.6754 mA | 0.084 us | 0.927 mA | 1.6006 mA | -0.049 LSB | |
 | ff_hot_low | 1.6168 mA | 0.119 us | 0.767 mA | 1.5928 mA | -0.039 LSB | 1.6169 mA / 0.113 us / 0.755 mA |
 | ss_cold_high | 1.7487 mA (missed) | 0.096 us | 0.864 mA | 1.5975 mA | -0.070 LSB | 1.6925 mA / 0.097 us / 0.848 mA |
 
-The dac_steps figures are from `signoff sim signoff/kohl_sink.toml dac_steps --corner tt` on the earlier sequence, and at the crossings from the same bench before the bench LED change. The runs at ss_cold, fs_hot_low, sf_hot_low, fs_cold_high, tt_bcs and tt_wcs were not finished. At the 0.25 ns limit a run takes 7.5 CPU minutes at tt and about 20 at the cold corners (1175 s at ff_cold, 1248 s at sf_cold, 1182 s at ss_cold_high, 877 s at ff_hot_low). At the five CI corners the bench adds about an hour of CPU time to CI, against about 8 minutes for the whole of dac_steps there.
+The dac_steps figures are from `signoff sim signoff/kohl_sink.toml dac_steps --corner tt` on the earlier sequence, and at the crossings from the same bench before the bench LED change. The runs at fs_hot_low, sf_hot_low, fs_cold_high, tt_bcs and tt_wcs were not finished. At the 0.25 ns limit a run takes 7.5 CPU minutes at tt and about 20 at the cold corners (1175 s at ff_cold, 1248 s at sf_cold, 1182 s at ss_cold_high, 1121 s at ss_cold, 877 s at ff_hot_low). At the five CI corners the bench adds about an hour of CPU time to CI, against about 8 minutes for the whole of dac_steps there.
 
 ## Open: peak at ss_cold_high
 
-range_change_peak misses its 1.7 mA at the crossing ss, 3.6 V, -20 C (DVDD 1.08 V) with 1.7487 mA. The peak comes 3.2 ns after the drivers' falling edge and 2.4 ns before the dip (0.864 mA, 5.6 ns after the edge), where at the other corners the peak is either the final level or an overshoot during the recovery about 70 ns after the edge (sf_cold 1.6754 mA, ff_cold 1.6565 mA). dac_steps, with 10 ns steps and the control off, read 1.6925 mA at ss_cold_high 70 ns after its edge and nothing in the first nanoseconds. We have not yet looked at which nodes carry this spike. The crossing is outside CI, and the CI corners run so far meet the row. The circuit was not changed.
+range_change_peak misses its 1.7 mA at the crossing ss, 3.6 V, -20 C (DVDD 1.08 V) with 1.7487 mA. The peak comes 3.2 ns after the drivers' falling edge and 2.4 ns before the dip (0.864 mA, 5.6 ns after the edge), where at the other corners the peak is either the final level or an overshoot during the recovery about 70 ns after the edge (sf_cold 1.6754 mA, ff_cold 1.6565 mA). dac_steps, with 10 ns steps and the control off, read 1.6925 mA at ss_cold_high 70 ns after its edge and nothing in the first nanoseconds. We have not yet looked at which nodes carry this spike. At ss_cold (3.0 V) the same early peak is there but small, 1.6195 mA 3.0 ns after the edge against a final 1.6131 mA. The crossing is outside CI, and the five CI corners meet the row. The circuit was not changed.
 
 ## dac_steps
 
