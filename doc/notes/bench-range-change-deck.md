@@ -72,7 +72,7 @@ The dac_steps figures are from `signoff sim signoff/kohl_sink.toml dac_steps --c
 
 ## Open: peak at ss_cold_high
 
-range_change_peak misses its 1.7 mA at the crossing ss, 3.6 V, -20 C (DVDD 1.08 V) with 1.7487 mA. The peak comes 3.2 ns after the drivers' falling edge and 2.4 ns before the dip (0.864 mA, 5.6 ns after the edge), where at the other corners the peak is either the final level or an overshoot during the recovery about 70 ns after the edge (sf_cold 1.6754 mA, ff_cold 1.6565 mA). dac_steps, with 10 ns steps and the control off, read 1.6925 mA at ss_cold_high 70 ns after its edge and nothing in the first nanoseconds. We have not yet looked at which nodes carry this spike. At ss_cold (3.0 V) the same early peak is there but small, 1.6195 mA 3.0 ns after the edge against a final 1.6131 mA. The crossing is outside CI, and the five CI corners meet the row. The circuit was not changed.
+range_change_peak misses its 1.7 mA at the crossing ss, 3.6 V, -20 C (DVDD 1.08 V) with 1.7487 mA. The peak comes 3.2 ns after the drivers' falling edge and 2.4 ns before the dip (0.864 mA, 5.6 ns after the edge), where at the other corners run the peak is the final level, an overshoot during the recovery about 70 ns after the edge (sf_cold 1.6754 mA, ff_cold 1.6565 mA), or at ss_cold (3.0 V) a much smaller early peak, 1.6195 mA 3.0 ns after the edge against a final 1.6131 mA. dac_steps, with 10 ns steps and the control off, read 1.6925 mA at ss_cold_high 70 ns after its edge and nothing in the first nanoseconds. We have not yet looked at which nodes carry this spike. The crossing is outside CI, and the five CI corners meet the row. The circuit was not changed.
 
 ## dac_steps
 
