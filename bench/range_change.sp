@@ -1,12 +1,14 @@
 kohl-sink range change: code 63 low to code 16 high into the bench LED
 .include ../spice/dac_core.spice
 .include fixture.spice
-.param vddl=1.2 max_step=0.25n
+.param vddl=1.2 max_step=10n
 .option method=gear reltol=1e-3 klu
 * At code 63 every dump switch and every SUM dummy is off, and at the cold corners the
 * operating point then failed with every node nan. KLU keeps the pivot order of its last
 * full factorisation, and pivrel=0.1 lets it pivot afresh (doc/notes/bench-range-change-deck.md).
-.option pivrel=0.1
+* The LED carries femtoamperes at code 63 low before the change reaches it; abstol is
+* 0.1 pA, as in the sequence decks.
+.option pivrel=0.1 abstol=1e-13
 
 * SUPPLIES AND LOAD
 vavdd avdd 0 {vdd}
@@ -95,9 +97,17 @@ vclock clock 0 pwl(0 0 30n 0 30.1n 1 55n 1 55.1n 0)
 
 xdut code range clock reset iout iref avdd dvdd gate gate driven_core
 
-* The limit is the 0.25 ns reference step itself. At tt a 5 ns limit read the same figures
-* in 2.4 times the CPU time, and runs at 1 ns and 2 ns had used about as much as the whole
-* 0.25 ns run when they were stopped (doc/notes/bench-range-change-deck.md).
+* STEP CONTROL
+* The peak, the dip and the settling fall within 200 ns of the edge and need the 0.25 ns
+* reference step; the wait for the new level does not. This capacitor carries a sine of
+* 2 ns period from 20 ns to 320 ns and 0 elsewhere, whose truncation error holds the step
+* to about a quarter of a nanosecond there, and the 10 ns limit applies outside. The
+* window starts and ends on zeros of the sine, and its source draws nothing from the
+* circuit. window=0 with max_step=0.25n is the reference (doc/notes/bench-range-change-deck.md).
+.param window=1 window_end=320n period=2n
+bwindow stepwin 0 v = 'window * (time > 20n && time < window_end ? sin(2 * pi * time / period) : 0)'
+cwindow stepwin 0 1p
+
 .tran 0.5n 2.02u 0 {max_step}
 .control
 run

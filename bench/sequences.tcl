@@ -7,9 +7,12 @@ set here [file dirname [file normalize [info script]]]
 # One code a period: pins change at the start, CLK rises 10 ns later and falls 25 ns
 # after that, and the output is sampled 5 ns before the next change. A step out of code 0
 # is held for 2 us, because at code 0 the booster rests at its low rail and slews the
-# cascode gate back up at about 3 V/us.
+# cascode gate back up at about 3 V/us. A change of range within a sequence is held for
+# 2 us too, because VCAS recovers on its holding capacitor over microseconds after it
+# (doc/notes/bias-vcas-range-recovery.md) and the codes are judged against settled levels.
 proc deck {path title period steps {parked_reset 0} {root ..}} {
     set recovery 2e-6
+    set change_hold 2e-6
     set start 200e-9
     set code_points [list 0 0]
     set range_points [list 0 0]
@@ -17,10 +20,15 @@ proc deck {path title period steps {parked_reset 0} {root ..}} {
     set samples {}
     set time $start
     set previous 0
+    set previous_range {}
     foreach step $steps {
         lassign $step range code
         set hold [expr {$previous == 0 && $code != 0 ? $recovery : $period}]
+        if {$previous_range ne "" && $range ne $previous_range} {
+            set hold [expr {max($hold, $change_hold)}]
+        }
         set previous $code
+        set previous_range $range
         set level [expr {$range eq "high" ? 1 : 0}]
         lappend code_points [format %.9g [expr {$time - 0.1e-9}]] [lindex $code_points end] [format %.9g $time] $code
         lappend range_points [format %.9g [expr {$time - 0.1e-9}]] [lindex $range_points end] [format %.9g $time] $level

@@ -373,3 +373,136 @@ AVSS return. Every binding row held wherever it ran.
        (doc/notes/bias-vcas-kick-crossing.md).
      - step at the crossings (make corners) and at every CI corner
      - met
+
+Fifth round
+-----------
+
+A read of the model, logic and flow landing: a clean-clone CI held to two
+cores, 40 mismatch samples at tt on seeds that CI does not use, the
+whole-circuit transient benches and the short benches at five corners inside
+the specification that the project had not run, the pulse bench without its
+step control at a 0.25 ns limit, and the pulse and range-change benches with
+an LED model written elsewhere. Its cases 7 to 11 came from a second read, of
+the proposed repairs and of the plan beyond the specification, worked by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 16 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - 1
+     - At a corner CI does not run, the start-up bench's AVDD-first run
+       stopped 1.90 us in with "timestep too small", the bench LED named, and
+       a deck holding that run alone stopped at the same instant.
+     - serious
+     - The start-up deck runs with the LED's step control off (every row
+       reads a settled level or a dark LED) and reads led_unpowered over
+       every power-up run. No run stopped at the twelve corners; the 1.90 us
+       instant, rerun at 0.25 ns at two crossings, has the LED dark and every
+       level shifter in its reset state (doc/notes/bench-startup-crossings.md).
+     - startup in make corners (doc/corners.md)
+     - met
+   * - 2
+     - At another corner the step and pulse benches were void: the step
+       control's seventh power of the LED current overflowed on a wild
+       iterate of the operating point's gmin stepping.
+     - serious (bench)
+     - The step control lives in the bench LED subcircuit, its current
+       clamped to 0 to 20 mA before the power, with a parameter that turns it
+       off; every deck uses that subcircuit.
+     - step and pulse in make corners
+     - met
+   * - 3
+     - At a corner CI does not run, dac_steps stopped 0.764 us in after
+       "singular matrix" at the power guard's lo_b, a node between two off
+       devices.
+     - serious
+     - PSP 103 gives a channel only 1e-15 S, under ngspice's pivot
+       threshold. Every stack node that floats between two off devices gets
+       a tie transistor that conducts exactly when the stack is cut: the
+       power guard's lo_a, lo_b and gh1, each driver's nd and gh, the range
+       latch's rh and the registers' nm. A remaining stop at the first code
+       load was the KLU pivot order; the sequence decks set pivrel=0.1 and
+       abstol=1e-13 (doc/notes/bias-stack-node-ties.md).
+     - dac_steps in make corners
+     - met
+   * - 4
+     - At code 0 the output cascode's drain sits at the LED supply, above
+       AVDD, and no document says which devices see the whole rail or what
+       LED supply the output tolerates.
+     - serious (integration)
+     - A record of the output devices' voltages against the kit's hv MOS
+       limits, and the datasheet's absolute maximum ratings.
+     - not built yet
+     - open, output_limits
+   * - 5
+     - The whole-circuit decks ran at 10 ns with the plain step control, so
+       range_change_peak (1.678 of 1.7 mA) may have read high.
+     - minor
+     - The range-change rows moved to a plain deck (case 9).
+     - range_change
+     - met at the CI corners; missed at one crossing (case 9)
+   * - 6
+     - The review table called the first round's case 5 open on
+       range_change_peak, which was met.
+     - minor
+     - Every status read again.
+     - this table
+     - met
+   * - 7
+     - A record at code 0 and full scale alone misses the states of most
+       stress: with AVDD absent nothing holds the output cascode's gate, and
+       it can carry the whole LED supply.
+     - serious (integration)
+     - The record covers code 0, code 63, the transient after 63 to 0 and
+       AVDD at 0 with DVDD up and down, each figure against its named limit,
+       with the LED-supply limit of each state and a sequencing rule.
+     - not built yet
+     - open, output_limits
+   * - 8
+     - The start-up stop fell in a window that led_unpowered did not read, so
+       a bench option that carried the run past it could sign off a flash.
+     - serious
+     - led_unpowered reads every power-up run from 10 ns to its reset
+       release. The window of the stop was rerun at 0.25 ns before any
+       change: the LED stays within picoamperes. The same records show the
+       power guard's sense node lagging AVDD in the first 2 us of the
+       AVDD-first ramp, so the level shifters' reset-state power-up, not the
+       guard, keeps the switches dumped there.
+     - startup: led_unpowered at every corner
+     - met; the guard's lag is recorded in doc/notes/bench-startup-crossings.md
+   * - 9
+     - dac_steps ran the logic at xtrtol=50, which cancels the LED's step
+       control, so range_change_peak stood on an integration error of unknown
+       size.
+     - serious
+     - The range-change rows moved to bench/range_change.sp, a plain deck on
+       the driven core at the default trtol with the LED's step control, fine
+       steps near the change proven against a 0.25 ns copy at tt and ff_cold
+       (doc/notes/bench-range-change-deck.md). dac_steps keeps
+       function_steps.
+     - range_change at every CI corner and in make corners
+     - met at the CI corners; range_change_peak missed at ss, 3.6 V, -20 C
+       (open, range_change_peak_crossing)
+   * - 10
+     - A power-down that turns the bias and booster off loses the code-0
+       hold of the cascode gate, and a wake with a code loaded races.
+     - serious (planned mode)
+     - The plan's power-down asserts hold and releases the drivers only after
+       the replica hold has settled, with wake-up rows.
+     - not built; a mode beyond the specification
+     - planned
+   * - 11
+     - CI took 62.6 and 90.8 minutes on two cores against the 75-minute
+       bound, and the repairs add density to the transient benches.
+     - serious (budget)
+     - The step and pulse decks seed the high range's operating point from
+       the low range's; the range-change deck takes fine steps only near the
+       change. Each bench's CPU time is in doc/notes/ci-time.md.
+     - the clean-clone CI held to two cores
+     - see doc/notes/ci-time.md

@@ -23,7 +23,7 @@ The rows were read from dac_steps, whose logic runs in Icarus through d_cosim. W
 
 ## Step limit
 
-The deck's `max_step` parameter sets the limit, so each copy is the same deck run with `--at max_step=...`. At tt:
+The deck's `max_step` parameter sets the limit, so each copy is the same deck run with `--at max_step=...`. The first copies, at tt and before the deck set `pivrel=0.1` and `abstol=1e-13`, with one limit over the whole run:
 
 | limit | range_change_peak | range_settle | range_dip | CPU time |
 |---|---|---|---|---|
@@ -32,19 +32,23 @@ The deck's `max_step` parameter sets the limit, so each copy is the same deck ru
 | 2 ns | | | | stopped after 415 s |
 | 5 ns | 1.616724 mA | 0.065252 us | 0.788814 mA | 1100 s |
 
-The 5 ns run agrees with the 0.25 ns run to 1 nA in the peak, 0.4 ns in the settling and 0.15 uA in the dip, but it took 2.4 times the CPU time. The 1 ns and 2 ns runs had used about as much CPU time as the whole 0.25 ns run when they were stopped, so larger limits do not make this deck faster. We did not find out which part of the circuit makes the longer steps fail. The deck therefore runs at the 0.25 ns reference limit itself. At ff_cold the 0.25 ns run read 1.656455 mA, 0.040055 us and 0.845706 mA in 1175 s. The larger limits were not run there, since they cost more at tt.
+Longer limits made the deck slower, not faster. The peak, the dip and the settling all fall within 130 ns of the drivers' edge, so the deck now takes fine steps only there. A capacitor carries a sine of 2 ns period from 20 ns to 320 ns, whose truncation error holds the step to about a quarter of a nanosecond in that window, and a 10 ns limit applies outside it, as the start-up deck does for its ramps. Against the same deck with the window off and a 0.25 ns limit over the whole run, on the design with the stack-node ties:
 
-At tt and ss_hot the LED approaches the new level from below, and the peak is the level at the end of the window (1.6167 mA at tt against the nominal 1.6256 mA). At ff_cold it overshoots the final 1.6245 mA by 32 uA, 78 ns after the edge. The old dac_steps figure at tt, 1.6191 mA, lay 2.4 uA above its final level, where this deck sees no overshoot.
+| corner, run | range_change_peak | range_settle | range_dip | CPU time |
+|---|---|---|---|---|
+| tt, 0.25 ns throughout | 1.6167 mA | 0.066352 us | 0.78653 mA | 377 s |
+| tt, the window (the deck) | 1.6167 mA | 0.066356 us | 0.78725 mA | 212 s |
+| ff_cold, 0.25 ns throughout | 1.6553 mA | 0.04069 us | 0.84434 mA | 368 s |
+| ff_cold, the window (the deck) | 1.6553 mA | 0.0407 us | 0.84438 mA | 198 s |
 
-Commands (CPU time is user plus system from `/usr/bin/time -v`, two runs at a time on a shared machine):
+The peak agrees to its printed digits, the settling to 0.01 ns and the dip to 0.7 uA. Commands, five runs side by side on an 8-core machine, CPU time as user plus system from `/usr/bin/time`:
 
 ```
-signoff sim signoff/kohl_sink.toml range_change --corner tt --at max_step=0.25n
-signoff sim signoff/kohl_sink.toml range_change --corner tt --at max_step=5n
+signoff sim signoff/kohl_sink.toml range_change --corner tt
+signoff sim signoff/kohl_sink.toml range_change --corner tt --at max_step=0.25n --at window=0
 signoff sim signoff/kohl_sink.toml range_change --corner ff_cold
+signoff sim signoff/kohl_sink.toml range_change --corner ff_cold --at max_step=0.25n --at window=0
 ```
-
-The ff_cold run was made on a scratch configuration whose deck differed from bench/range_change.sp in comment lines only.
 
 ## Operating point at the cold corners
 
@@ -76,25 +80,4 @@ range_change_peak misses its 1.7 mA at the crossing ss, 3.6 V, -20 C (DVDD 1.08 
 
 ## dac_steps
 
-dac_steps no longer holds code 16 high for 2 us, because nothing reads its settling there now. Every code, the range change and the parked-clock reset stay, and every code is held 0.5 us except the step out of code 0, which keeps its 2 us. The run is 6.7 us instead of 8.2 us.
-
-At tt the run took 110.6 s of CPU time against 112.9 s before (`/usr/bin/time -v signoff sim signoff/kohl_sink.toml dac_steps --corner tt`, each next to other runs), about 2 %. Most of the time goes to the code loads and the operating point, not to the quiet holds at the 10 ns limit.
-
-The shorter hold moves the high-range samples into the VCAS tail of the range change. Against the run's own full scale, code 16 high now reads -0.11 to -0.21 LSB over the twelve corners (-0.009 LSB at tt before), the two code-63 samples of the high range differ by 0.13 to 0.40 LSB, and code 40 reads up to +0.08 LSB. function_steps still counts 0 codes at every corner, with the worst code at 0.214 LSB against its 0.5 LSB limit.
-
-| corner | code errors | worst code | code 16 high | first code 63 high |
-|---|---|---|---|---|
-| tt | 0 | 0.157 LSB | -0.157 LSB | -0.122 LSB |
-| ss_hot | 0 | 0.199 LSB | -0.195 LSB | -0.199 LSB |
-| ss_cold | 0 | 0.214 LSB | -0.214 LSB | -0.175 LSB |
-| sf_cold | 0 | 0.152 LSB | -0.152 LSB | -0.105 LSB |
-| ff_cold | 0 | 0.131 LSB | -0.121 LSB | -0.067 LSB |
-| ff_hot_low | 0 | 0.188 LSB | -0.109 LSB | -0.081 LSB |
-| ss_cold_high | 0 | 0.187 LSB | -0.187 LSB | -0.154 LSB |
-| fs_hot_low | 0 | 0.188 LSB | -0.160 LSB | -0.140 LSB |
-| sf_hot_low | 0 | 0.189 LSB | -0.153 LSB | -0.138 LSB |
-| fs_cold_high | 0 | 0.161 LSB | -0.161 LSB | -0.110 LSB |
-| tt_bcs | 0 | 0.157 LSB | -0.134 LSB | -0.087 LSB |
-| tt_wcs | 0 | 0.180 LSB | -0.180 LSB | -0.160 LSB |
-
-Commands: `signoff sim signoff/kohl_sink.toml dac_steps --corner tt,ss_hot,ss_cold,sf_cold,ff_cold -j 1` (490 s of CPU time for the five) and `signoff sim bench/crossings/crossings.toml dac_steps --corner ff_hot_low,ss_cold_high,fs_hot_low,sf_hot_low,fs_cold_high,tt_bcs,tt_wcs --samples 0 -j 1` (679 s for the seven), about 98 s a corner. At the seven crossings the earlier sequence read worst codes of 0.132 to 0.189 LSB, and the new one reads 0.157 to 0.189 LSB.
+dac_steps reads only the code samples of function_steps now. A shorter hold of code 16 high (0.5 us in place of 2 us, a 6.7 us run in place of 8.2 us) saved only 2 % of its CPU time at tt (110.6 s against 112.9 s, `/usr/bin/time -v signoff sim signoff/kohl_sink.toml dac_steps --corner tt`), because the code loads and the operating point take most of it. It put the high-range samples inside the VCAS tail of the range change, where code 16 high read -0.11 to -0.21 LSB against the run's own full scale at the twelve corners (-0.009 LSB at tt with the 2 us hold). The 2 us hold after the range change stays, so every code is judged against a settled level.
