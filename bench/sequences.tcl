@@ -10,7 +10,7 @@ set here [file dirname [file normalize [info script]]]
 # cascode gate back up at about 3 V/us. A change of range within a sequence is held for
 # 2 us too, because VCAS recovers on its holding capacitor over microseconds after it
 # (doc/notes/bias-vcas-range-recovery.md) and the codes are judged against settled levels.
-proc deck {path title period steps {parked_reset 0} {root ..}} {
+proc deck {path title period steps {parked_reset 0} {root ..} {limit 10n}} {
     set recovery 2e-6
     set change_hold 2e-6
     set start 200e-9
@@ -81,9 +81,9 @@ proc deck {path title period steps {parked_reset 0} {root ..}} {
         "* 36 % and 33 % fewer Newton iterations. The loose trtol cancels the bench LED's step" \
         "* control, so these decks read settled levels only, with the control off." \
         "set xtrtol=50" \
-        "* The step is held to 10 ns; with 50 ns the bench LED stopped a run with" \
+        "* The step is held to [string map {n { ns}} $limit]; with 50 ns the bench LED stopped a run with" \
         "* \"timestep too small\" after a step down." \
-        "tran 1n [format %.9g $time] 0 10n" \
+        "tran 1n [format %.9g $time] 0 $limit" \
         "let led = i(v.xled.vdiode)" \
         "* The pin current is the LED's and its capacitor's together. At code 0 the LED's" \
         "* junction goes on discharging the capacitor, as about n Vt C / t, long after the" \
@@ -107,7 +107,9 @@ proc deck {path title period steps {parked_reset 0} {root ..}} {
 
 # DAC SWEEP
 # Every code up and down in both ranges, in four segments of 64 codes that
-# scripts/run_segments.sh runs side by side. Each segment starts from reset.
+# scripts/run_segments.sh runs side by side. Each segment starts from reset. The clock
+# edges set the step here; against a 10 ns limit, a 20 ns limit moved no sample of the
+# four segments at tt by more than 0.0015 LSB and took 13 % fewer time points.
 foreach range {low high} {
     foreach {direction first last} {up 0 63 down 63 0} {
         set steps {}
@@ -117,7 +119,7 @@ foreach range {low high} {
         }
         deck [file join $here dac_sweep_${range}_$direction.sp] \
             "kohl-sink whole circuit: codes $first to $last in the $range range through the logic" \
-            300e-9 $steps 0 {$ROOT}
+            300e-9 $steps 0 {$ROOT} 20n
     }
 }
 
