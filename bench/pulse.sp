@@ -91,11 +91,14 @@ vclock clock 0 pwl(0 0 30n 0 30.1n 1 55n 1 55.1n 0
 
 xdut code range clock reset iout iref avdd dvdd gate gate driven_core
 
-* With the bench LED's step control, a 20 ns limit reads the high-range peak 7 to 11 % over
-* its value at 1 ns. The low-range peak reads several times its value at 1 ns (0.44 %
-* against 0.06 % at tt); that over-estimate is kept, because 1 ns doubles the run
-* (doc/notes/bench-pulse-led-peak.md).
-.tran 0.5n 4.455u 0 20n
+* With the bench LED's step control, a 20 ns limit read the high-range peak 7 to 11 % over
+* its value at 1 ns, and the low-range peak several times its value at 1 ns (0.44 %
+* against 0.06 % at tt); that over-estimate was kept, because 1 ns doubles the run
+* (doc/notes/bench-pulse-led-peak.md). With the stack-node ties the high-range run
+* stopped 40 ns after its first edge at 20 ns, the bench LED named, at the crossings
+* fs, 3.6 V, -20 C and tt, 3.6 V, 1.32 V; pivrel=0.1 and abstol=1e-13 did not mend it,
+* and a 10 ns limit did (doc/notes/bench-step-pulse-cost.md).
+.tran 0.5n 4.455u 0 10n
 .control
 run
 let lsb = 25.4e-6

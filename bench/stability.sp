@@ -4,8 +4,10 @@ kohl-sink booster stability: loop gain by Tian's method at codes 1, 8 and 63 in 
 * A 1 Tohm shunt on every node lets the operating point converge at code 0, where SUM
 * floats and the booster rails; it moves the output by less than 1e-7 LSB.
 * The Sparse solver, not KLU: with KLU the operating point at code 1 of the low range
-* failed at ff_cold (gmin and source stepping both), and Sparse finds it.
-.option rshunt=1e12 sparse
+* failed at ff_cold (gmin and source stepping both), and Sparse finds it. With the
+* stack-node ties in range_bias Sparse failed there too, and a relative pivot threshold
+* of 0.1 in place of 1e-3 finds it (doc/notes/bias-stack-node-ties.md).
+.option rshunt=1e12 sparse pivrel=0.1
 .param vddl=1.2 rangebit=0 codev=1 u=1
 
 * SUPPLIES AND LOAD

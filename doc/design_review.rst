@@ -402,11 +402,15 @@ the proposed repairs and of the plan beyond the specification, worked by hand.
      - serious
      - The start-up deck runs with the LED's step control off (every row
        reads a settled level or a dark LED) and reads led_unpowered over
-       every power-up run. No run stopped at the twelve corners; the 1.90 us
-       instant, rerun at 0.25 ns at two crossings, has the LED dark and every
-       level shifter in its reset state (doc/notes/bench-startup-crossings.md).
+       every power-up run. The 1.90 us instant, rerun at 0.25 ns at two
+       crossings, has the LED dark and every level shifter in its reset
+       state. With the stack-node ties of case 3 the AVDD-first run stopped
+       in that window at ss_cold and at fs, 3.6 V, -20 C; rerun at 0.25 ns,
+       the LED stays dark there, and the deck now halves the step-control
+       period of its first window (doc/notes/bench-startup-crossings.md).
      - startup in make corners (doc/corners.md)
-     - met
+     - met at every CI corner; the DVDD-first run stops at the crossing ss,
+       3.6 V, -20 C (open, startup_stop_crossing)
    * - 2
      - At another corner the step and pulse benches were void: the step
        control's seventh power of the LED current overflowed on a wild
@@ -414,7 +418,9 @@ the proposed repairs and of the plan beyond the specification, worked by hand.
      - serious (bench)
      - The step control lives in the bench LED subcircuit, its current
        clamped to 0 to 20 mA before the power, with a parameter that turns it
-       off; every deck uses that subcircuit.
+       off; every deck uses that subcircuit. With the stack-node ties the
+       pulse deck's high-range run stopped at two 3.6 V crossings at its
+       20 ns limit, and runs at 10 ns.
      - step and pulse in make corners
      - met
    * - 3

@@ -84,7 +84,7 @@ test stop {a run that ngspice stopped is listed with its bench, corner and time}
     set folder [write_run stopped [list \
         step tt {up_peak_low_pct = 0.7} \
         startup ss_cold_high "led_unpowered_ua = 1e-7\ndoAnalyses: TRAN:  Timestep too small; time = 1.9e-06, timestep = 1.25e-20: trouble with node \"x\"" \
-        dac_steps ff_hot_low "doAnalyses: TRAN:  Timestep too small; time = 7.6e-07, timestep = 1e-20: trouble"] \
+        dac_steps ff_hot_low "doAnalyses: TRAN:  Timestep too small; time = 7.6e-07, timestep = 1e-20: trouble\ntran simulation(s) aborted"] \
         "row led_unpowered, met on the schematic: 1e-7 uA at ss_cold_high\n$tail"]
     set text [document $folder]
     list [string match "*- dac_steps at ff_hot_low: timestep too small at 7.6e-07 s\n- startup at ss_cold_high: timestep too small at 1.9e-06 s*" $text] \

@@ -37,9 +37,9 @@ Sixty-three equal sg13_hv cascoded unit sinks are steered by NMOS differential p
 |---|---|---|
 | unit_cell | xschem | sg13_hv source 24 um / 1.2 um (28.8 um2) under a 40 um / 0.5 um cascode; sigma_u of 1.5 % at ff_cold by the statistical method in `doc/unit_sizing.md` |
 | unit_array | SPICE, typed out by `spice/unit_array.tcl`; drawn in Magic by `layout/unit_array.tcl` | 63 units on an 8 x 8 grid with a tied-off centre site and a ring of 36 dummies, in a point-symmetric switching order that cancels linear gradients; 140 um x 168 um (`doc/unit_array_layout.md`) |
-| range_bias | xschem | cascoded PMOS input diode at IREF with 11 kohm setting its cascode gate (a fast return of the IREF pin after a range change), four 10 uA legs switched at their cascode gates, a 205 um2 master stack at the unit's current density, VCAS, VSUM and VGOFF replicas that follow the range, 10 pF holding VGOFF when all units dump at once, 48 pF holding VCAS on a full-scale step (at the ff, 3.0 V, 85 C crossing too), a charge packet into VBN and VCAS on the range edge (0.35 pF and 2.85 pF from an inverter on the range bit), and the power guard |
+| range_bias | xschem | cascoded PMOS input diode at IREF with 11 kohm setting its cascode gate (a fast return of the IREF pin after a range change), four 10 uA legs switched at their cascode gates, a 205 um2 master stack at the unit's current density, VCAS, VSUM and VGOFF replicas that follow the range, 10 pF holding VGOFF when all units dump at once, 48 pF holding VCAS on a full-scale step (at the ff, 3.0 V, 85 C crossing too), a charge packet into VBN and VCAS on the range edge (0.35 pF and 2.85 pF from an inverter on the range bit), and the power guard, whose stack nodes carry tie transistors |
 | steer_pair | xschem | the two 4 um / 0.5 um sg13_hv steering switches, shared by switch_driver and the DC testbenches |
-| switch_driver | xschem, typed out by `xschem/switch_driver.tcl` | falling-edge static master-slave register in thin oxide (transmission gates, long-channel keepers, asynchronous clear to dump), level shifter to AVDD that powers up in its reset state (40 fF from b to AVSS, and a transistor that the power guard turns on), output stage that crosses the two gates high, and a dummy switch on SUM (2 um / 1.0 um, both ends on SUM) that takes back the SUM-side switch's channel charge; 34 transistors and a capacitor with its steering pair |
+| switch_driver | xschem, typed out by `xschem/switch_driver.tcl` | falling-edge static master-slave register in thin oxide (transmission gates, long-channel keepers, asynchronous clear to dump), level shifter to AVDD that powers up in its reset state (40 fF from b to AVSS, and a transistor that the power guard turns on), output stage that crosses the two gates high, a dummy switch on SUM (2 um / 1.0 um, both ends on SUM) that takes back the SUM-side switch's channel charge, and minimum tie transistors on the stack nodes that would float between two off devices (`doc/notes/bias-stack-node-ties.md`); 36 transistors and a capacitor with its steering pair |
 | range_latch | xschem, typed out by `xschem/range_latch.tcl` | the same register and level shifter for the range bit, forced to the low range by reset or the power guard |
 | driver_bank | SPICE | 63 switch_driver, the range_latch and the DVDD clock buffer that gives all 64 registers their two clock phases |
 | out_stage | xschem | 800 um / 0.45 um output cascode and its folded-cascode booster (PMOS input pair, 1 pF compensation), 37 uA from AVDD; at code 0 the booster senses a one-LSB replica of the cascode instead of SUM, so the gate stays at its full-scale level |
@@ -147,7 +147,7 @@ The project needs the `signoff` command installed on the machine. It is the proj
 
 The other tools are used where the machine image has them: ngspice 45, xschem, Magic, Icarus Verilog, Yosys (with read_slang), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Debian's tcl, tcllib and gnuplot are installed by `scripts/packages.sh`, which both `make dac` and `.ci/run` call.
 
-Seven records are made outside CI: `make corners` runs the shortest bench of each block at the five CI corners and at the seven crossings CI leaves out, into `doc/corners.md`; `make profile` runs 200 fixed-seed mismatch samples at tt and ff_cold for the INL profile of `doc/unit_sizing.md`, and `make profile-order` sweeps the tt samples again in a permuted switching order; `make avss-return` records full scale and range ratio with a resistance in the array's AVSS return; `make range-tail` prints the reference and bias levels after the range change that opens the high-range down segment of the whole-circuit sweep at tt, into `doc/range_tail_tt.txt`; `make range-recovery` records a range change at full scale, code 63 low to code 63 high, at the five CI corners, into `doc/range_recovery.txt`; and `make inl-yield` draws 1000 parts of the real-number model at tt and ff_cold from the unit sigma of CI's 40 transistor samples, into `doc/inl_yield.md` and its plot. `make corners` and `make range-tail` write their records also where a row is missed; the record gives the figure and the target's log in build/ names the miss.
+Seven records are made outside CI: `make corners` runs the short bench of each block and every whole-circuit transient bench (step, pulse, startup, range_change, dac_steps) at the five CI corners and at the seven crossings CI leaves out, into `doc/corners.md`, which lists any run that ngspice stopped; `make profile` runs 200 fixed-seed mismatch samples at tt and ff_cold for the INL profile of `doc/unit_sizing.md`, and `make profile-order` sweeps the tt samples again in a permuted switching order; `make avss-return` records full scale and range ratio with a resistance in the array's AVSS return; `make range-tail` prints the reference and bias levels after the range change that opens the high-range down segment of the whole-circuit sweep at tt, into `doc/range_tail_tt.txt`; `make range-recovery` records a range change at full scale, code 63 low to code 63 high, at the five CI corners, into `doc/range_recovery.txt`; and `make inl-yield` draws 1000 parts of the real-number model at tt and ff_cold from the unit sigma of CI's 40 transistor samples, into `doc/inl_yield.md` and its plot. `make corners` and `make range-tail` write their records also where a row is missed; the record gives the figure and the target's log in build/ names the miss.
 
 ## Layout of the repository
 

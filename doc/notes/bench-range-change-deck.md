@@ -60,23 +60,39 @@ The tt and ss_hot runs in the table below were made before the pivrel line was a
 
 ## Results
 
-`signoff sim signoff/kohl_sink.toml range_change --corner CORNER` and `signoff sim bench/crossings/crossings.toml range_change --corner CORNER --samples 0`, unit array extracted and the other blocks from their schematics, no mismatch:
+`make corners` on the design with the stack-node ties (the windowed deck, unit array extracted, the other blocks from their schematics, no mismatch; doc/corners.md):
 
-| corner | range_change_peak (max 1.7 mA) | range_settle (max 1 us) | range_dip | level before | error 1 us after | dac_steps before, peak / settle / dip |
+| corner | range_change_peak (max 1.7 mA) | range_settle (max 1 us) | range_dip | level before | new level | error 1 us after |
 |---|---|---|---|---|---|---|
-| tt | 1.6167 mA | 0.066 us | 0.789 mA | 1.5957 mA | -0.056 LSB | 1.6191 mA / 0.063 us / 0.771 mA |
-| ss_hot | 1.6073 mA | 0.129 us | 0.738 mA | 1.5836 mA | -0.087 LSB | |
-| ff_cold | 1.6565 mA | 0.040 us | 0.846 mA | 1.6088 mA | -0.031 LSB | |
-| ss_cold | 1.6195 mA | 0.076 us | 0.765 mA | 1.5962 mA | -0.078 LSB | |
-| sf_cold | 1.6754 mA | 0.084 us | 0.927 mA | 1.6006 mA | -0.049 LSB | |
-| ff_hot_low | 1.6168 mA | 0.119 us | 0.767 mA | 1.5928 mA | -0.039 LSB | 1.6169 mA / 0.113 us / 0.755 mA |
-| ss_cold_high | 1.7487 mA (missed) | 0.096 us | 0.864 mA | 1.5975 mA | -0.070 LSB | 1.6925 mA / 0.097 us / 0.848 mA |
+| tt | 1.617 mA | 0.066 us | 0.787 mA | 1.596 mA | 1.617 mA | -0.057 LSB |
+| ss_hot | 1.607 mA | 0.130 us | 0.736 mA | 1.584 mA | 1.607 mA | -0.088 LSB |
+| ss_cold | 1.613 mA | 0.076 us | 0.764 mA | 1.596 mA | 1.613 mA | -0.078 LSB |
+| sf_cold | 1.674 mA | 0.083 us | 0.923 mA | 1.601 mA | 1.618 mA | -0.050 LSB |
+| ff_cold | 1.655 mA | 0.041 us | 0.844 mA | 1.609 mA | 1.625 mA | -0.032 LSB |
+| ff_hot_low | 1.617 mA | 0.121 us | 0.767 mA | 1.593 mA | 1.617 mA | -0.040 LSB |
+| ss_cold_high | 1.754 mA (missed) | 0.096 us | 0.863 mA | 1.597 mA | 1.615 mA | -0.071 LSB |
+| fs_hot_low | 1.615 mA | 0.129 us | 0.729 mA | 1.591 mA | 1.615 mA | -0.064 LSB |
+| fs_cold_high | 1.668 mA | 0.036 us | 0.834 mA | 1.606 mA | 1.622 mA | -0.051 LSB |
+| sf_hot_low | 1.610 mA | 0.119 us | 0.776 mA | 1.586 mA | 1.610 mA | -0.064 LSB |
+| tt_wcs | 1.616 mA | 0.076 us | 0.768 mA | 1.595 mA | 1.616 mA | -0.072 LSB |
+| tt_bcs | 1.617 mA | 0.064 us | 0.812 mA | 1.596 mA | 1.617 mA | -0.042 LSB |
 
-The dac_steps figures are from `signoff sim signoff/kohl_sink.toml dac_steps --corner tt` on the earlier sequence, and at the crossings from the same bench before the bench LED change. The runs at fs_hot_low, sf_hot_low, fs_cold_high, tt_bcs and tt_wcs were not finished. At the 0.25 ns limit a run takes 7.5 CPU minutes at tt and about 20 at the cold corners (1175 s at ff_cold, 1248 s at sf_cold, 1182 s at ss_cold_high, 1121 s at ss_cold, 877 s at ff_hot_low). At the five CI corners the bench adds about an hour of CPU time to CI, against about 8 minutes for the whole of dac_steps there.
+At tt, ss_hot and the hot crossings the LED approaches the new level from below and the peak is the level at the end of the window. At sf_cold, ff_cold and fs_cold_high it overshoots during the recovery, about 70 ns after the edge. dac_steps, at 10 ns with the control off and the logic at xtrtol=50, had read 1.6191 mA at tt (2.4 uA over its final level, where this deck sees no overshoot) and 1.6925 mA at ss_cold_high.
 
 ## Open: peak at ss_cold_high
 
-range_change_peak misses its 1.7 mA at the crossing ss, 3.6 V, -20 C (DVDD 1.08 V) with 1.7487 mA. The peak comes 3.2 ns after the drivers' falling edge and 2.4 ns before the dip (0.864 mA, 5.6 ns after the edge), where at the other corners run the peak is the final level, an overshoot during the recovery about 70 ns after the edge (sf_cold 1.6754 mA, ff_cold 1.6565 mA), or at ss_cold (3.0 V) a much smaller early peak, 1.6195 mA 3.0 ns after the edge against a final 1.6131 mA. dac_steps, with 10 ns steps and the control off, read 1.6925 mA at ss_cold_high 70 ns after its edge and nothing in the first nanoseconds. We have not yet looked at which nodes carry this spike. The crossing is outside CI, and the five CI corners meet the row. The circuit was not changed.
+range_change_peak misses its 1.7 mA at the crossing ss, 3.6 V, -20 C (DVDD 1.08 V): 1.754 mA with the windowed deck, 1.749 mA with a 0.25 ns limit throughout on the design before the stack-node ties. The peak comes 3.2 ns after the drivers' falling edge and 2.4 ns before the dip. A copy of the windowed run to 200 ns with a 0.1 ns limit, printing the nodes around the change, shows its cause:
+
+| time after the edge | event |
+|---|---|
+| 1.1 to 1.9 ns | the range latch's level shifter flips and rng rises to AVDD |
+| 1.9 ns on | the range edge's kick node rises and lifts VBN and VCAS (33 mV and 32 mV by 3.2 ns) while all 63 units still steer |
+| 2.1 to 2.5 ns | the level shifters of the 47 drivers that dump flip, about 1 ns after the range latch's |
+| 2.7 to 3.4 ns | their SUM gates fall from 3.6 V; SUM dips from 0.468 V to 0.420 V |
+| 3.2 ns | the output cascode, its source pulled down, draws the LED to 1.759 mA for about 0.3 ns |
+| 5.5 ns | the dip, 0.868 mA, as the dumped units' current leaves SUM |
+
+At the other corners the early spike is small (ss_cold, at 3.0 V, 1.6195 mA against a final 1.6131 mA) or absent, and the peak is the final level or an overshoot about 70 ns after the edge. At 3.6 V the SUM gates swing the most and the range latch leads the drivers the most. dac_steps, with 10 ns steps and the control off, stepped over this spike. No design change has been tried yet; the row stands on the pending list for this crossing.
 
 ## dac_steps
 

@@ -79,3 +79,14 @@ The bench's solver options (`cshunt=10f`, `pivrel=0.1`, `abstol=1e-13`, gear, KL
 | reference run with the windowed sine at twelve cycles a microsecond up to 2.5 us and a 500 ns limit after it, in place of its 10 ns limit (LED control off) | tt, ss_cold, sf_cold | ff_cold: DVDD-first run 11.403 us in, the bench LED named | 287 s (tt), 303 s (ss_cold), 304 s (sf_cold) |
 
 It saved 16 s at tt and 14 s at ss_cold (5 %), and the DVDD-first run that stopped behind it finishes behind the reference run with its 10 ns limit, so the stop came with the solver state that the reference run leaves. The figures are from `signoff sim signoff/kohl_sink.toml startup --corner CORNER -j 1` on a copy of the project with that deck.
+
+## With the stack-node ties
+
+The tie transistors on the stack nodes (doc/notes/bias-stack-node-ties.md) changed the circuit under this deck. In `make corners` its AVDD-first run then stopped with "timestep too small" at ss_cold, 1.951 us in (AVDD 1.17 V), the bench LED named, and at fs, 3.6 V, -20 C, 1.653 us in, its junction named; the other ten corners finished. Copies of the signoff run deck holding that run alone, to 2.1 us at a 0.25 ns limit, ran through both instants (`ngspice -b`, 1.4 to 2.1 us):
+
+| corner | LED | hold | a, b of driver 0 | nd of driver 0 |
+|---|---|---|---|---|
+| ss_cold | -2.3 to 12.9 pA | 0.27 V at most | a at least 0.84 V, b at most 16 mV | 0.8 mV at most |
+| fs, 3.6 V, -20 C | -5.4 to 15.7 pA | rising to 1.51 V at 2.1 us | a at least 1.01 V, b at most 22 mV | 1.8 mV at most |
+
+The LED stays dark and every level shifter in its reset state, so the bench was mended. Copies of the same run to 3 us at the deck's settings stopped at the same instants with KLU and with the Sparse solver, and ran through with the step-control sine's period halved in the first window (steps of 7 to 12 ns), with the default abstol of 1 pA, and with 20 fF in place of 10 fF on every node. The default abstol had let the late-reference run stop at ss_cold before, and 20 fF the whole bench at sf_cold (doc/notes/bench-led-junction.md), so the deck halves the period of the first window, from 0 to 6 us, and keeps 167 ns in the second.

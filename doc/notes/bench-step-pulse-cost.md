@@ -130,3 +130,7 @@ We did not time the decks before the change at these corners. The step runs of t
 - Source stepping cannot replace gmin stepping while the driver nodes between off devices have no conductance: it stops singular at xdrv0.s and at the internal source node of xdrv0.xmdn2.
 - With the decks before the change the direct Newton attempt printed "singular matrix" before gmin stepping took over, at the crossings fs_hot_low (high range, xbias.mst2), sf_hot_low (low range, internal source node of xbias.xmlo2) and tt_wcs (low range, internal node of array device x205), from the crossing step command above (the tt_wcs run was stopped after its operating point). The operating points completed, and the seeded decks print no such warning.
 - Longer step limits were not tried, so the 5 ns and 20 ns limits and their comparisons with finer steps stand as recorded.
+
+## Pulse limit with the stack-node ties
+
+With the tie transistors on the stack nodes (doc/notes/bias-stack-node-ties.md), the pulse deck's high-range run stopped with "timestep too small" 40 ns after its first edge (94.9 ns and 96.5 ns), the bench LED named, at the crossings fs, 3.6 V, -20 C and tt, 3.6 V, 1.32 V (`make corners`). Copies of the fs, 3.6 V, -20 C run with `pivrel=0.1`, with `abstol=1e-13` and with both stopped at the same place; with a 10 ns limit it ran through (pulse_peak_high 0.411 %, 215 s of CPU time against about 200 s for the stopped run), and with 5 ns too. The deck now runs at 10 ns.

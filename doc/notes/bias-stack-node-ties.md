@@ -37,4 +37,11 @@ Two nodes of the same kind stay as they are. xa and xb, under the level shifter'
 
 A first mend put a minimum kit junction diode (`dantenna`, 0.78 um square) on each node, since the kit models it as SPICE diodes, which carry ngspice's gmin. It made the runs worse. With diodes on xa and xb the steps deck at fs, 3.0 V, 85 C stopped 0.736 us in, as the first unit switched, with the diode's internal series-resistance node failing to converge at every retry (also with `pivrel=0.1` and with the Sparse solver). Without those two, it stopped 0.767 us in, and at tt and ss_cold the same deck stopped 3.737 us in, as the range changed, on the internal node of the diode at lo_b. The kit's antenna diodes carry 0.17 to 1.7 Mohm of series resistance per um and a 0.7 us transit time, fitted for reverse bias only, and their internal nodes do not converge when their cathode switches. The diodes were dropped for the ties above.
 
-The stop at 0.767 us was the KLU pivot order. Copies of that run to 0.9 us ran through it with `abstol=1e-13`, with the Sparse solver and with KLU at `pivrel=0.1`, and stopped at the same instant with the bench LED's step control on. ngspice's KLU keeps the order of its last full factorisation and re-pivots only on an exactly zero pivot, so a pivot that has become tiny gives a nan solution at every retry, and the LED is named only because its convergence test is the first to see it (the start-up deck met the same stop, doc/notes/bench-led-junction.md). The decks that bench/sequences.tcl writes (dac_steps and the four dac_sweep segments) now set `pivrel=0.1`.
+The stop at 0.767 us was the KLU pivot order. Copies of that run to 0.9 us ran through it with `abstol=1e-13`, with the Sparse solver and with KLU at `pivrel=0.1`, and stopped at the same instant with the bench LED's step control on. ngspice's KLU keeps the order of its last full factorisation and re-pivots only on an exactly zero pivot, so a pivot that has become tiny gives a nan solution at every retry, and the LED is named only because its convergence test is the first to see it (the start-up deck met the same stop, doc/notes/bench-led-junction.md). With the ties in place of the diodes, dac_steps at fs, 3.6 V, -20 C stopped 0.763 us in, the bench LED named, with `pivrel=0.1` as with the default, and with the LED's step control on; copies with `abstol=1e-13` as well ran through. The decks that bench/sequences.tcl writes (dac_steps and the four dac_sweep segments) now set `pivrel=0.1 abstol=1e-13`, and dac_steps finished at all twelve corners with function_steps met (`signoff sim bench/crossings/crossings.toml dac_steps --corner ... --samples 0`, twelve corners).
+
+## What the ties moved
+
+With the ties in, no operating point of `make corners` warned of a singular matrix, and dac_steps finished at all twelve corners with function_steps met. Two decks that had finished before then failed at CI corners, the kind of shift a change of the matrix's structure brings to this circuit:
+
+- The stability deck's operating point at ff_cold failed (dynamic and true gmin stepping and source stepping) with the Sparse solver. Copies of that run: without any one of the three range_bias ties it converged, and with all three it converged with KLU, with Sparse at `pivrel=0.1`, or without the 1 Tohm shunts, each giving a low-range phase margin of 82.26 to 82.91 deg and a high-range one of 83.40 deg. The deck now sets `pivrel=0.1`, as the start-up, range-change and sequence decks do.
+- The start-up deck's AVDD-first run stopped 1.951 us in at ss_cold and 1.653 us in at fs, 3.6 V, -20 C, with AVDD near 1.2 V and DVDD at 0, the window of the earlier stop that the review reported. Copies of that run alone to 3 us stopped at the same instants and ran through with the step-control sine's period halved in the first window (steps of 7 to 12 ns), with the default abstol, or with 20 fF in place of 10 fF on every node. The deck halves the period in the first window (doc/notes/bench-startup-crossings.md).
