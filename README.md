@@ -66,13 +66,12 @@ The unit array is drawn in Magic (`make layout`, from `layout/unit_array.tcl`) a
 Every bench runs the unit array from its extracted layout, with the fingers of each device merged, and the other blocks from their schematics with the estimated wire loads (the netlist column, "extracted array"). Only the unit array is drawn, so no figure is from a fully extracted DAC. The model's rows are the real-number model's, with the parameters that the model bench measured on these netlists at the same corner. Each figure names its run:
 
 - CI: the clean-clone `bash .ci/run` of commit b5704f9, held to two cores (`taskset -c 0,1`), with an empty HOME; it ended SIGNOFF PASS for kohl_sink (50 of 50 spec items, 3 of 3 planted faults caught) and for unit_array, exit 0, in 3,758 s. The design's netlists are those of commit b5c073f, whose CI gave the same figures.
-- corners: `make corners` on the present design with the step deck's earlier 1 ns limit and no step control on the LED current, the same benches and netlists without mismatch at the five CI corners and at the seven crossings, in `doc/corners.md`.
-- profile: `make profile` on the present design, 200 mismatch samples at tt with CI's seeds and three other seed sets, and at ff_cold with CI's seeds, and `make profile-order`, the CI set swept in a permuted switching order (`doc/unit_sizing.md`).
-- avss-return: `make avss-return` on the present design at tt, with the same bench at the other CI corners (`doc/notes/bias-avss-return.md`).
+- corners: `make corners` on the present design, every bench that the table names without mismatch at the five CI corners and at the seven crossings, with startup and stability run again after their deck changes and pulse after its 10 ns limit, in `doc/corners.md`.
+- profile: `make profile` on the design before the stack-node tie transistors (commit 6731cf7), not rerun since, 200 mismatch samples at tt with CI's seeds and three other seed sets, and at ff_cold with CI's seeds, and `make profile-order`, the CI set swept in a permuted switching order (`doc/unit_sizing.md`).
+- avss-return: `make avss-return` on the design before the stack-node tie transistors, at tt, with the same bench at the other CI corners (`doc/notes/bias-avss-return.md`).
 - unit_array run: `signoff run signoff/unit_array.toml`, part of CI, SIGNOFF PASS.
-- inl-yield: `make inl-yield`, 1000 draws of the model at tt and ff_cold from the unit sigma of CI's 40 transistor samples (`doc/inl_yield.md`).
-- range-recovery: `make range-recovery`, a range change at code 63 at the five CI corners (`doc/notes/bias-vcas-range-recovery.md`).
-- range-change: `signoff sim signoff/kohl_sink.toml range_change` at the five CI corners, and `signoff sim bench/crossings/crossings.toml range_change --samples 0` at the crossings ff_hot_low and ss_cold_high, the plain range-change deck on the driven core at a 0.25 ns step limit (`doc/notes/bench-range-change-deck.md`).
+- inl-yield: `make inl-yield` on the design before the stack-node tie transistors, 1000 draws of the model at tt and ff_cold from the unit sigma of CI's 40 transistor samples (`doc/inl_yield.md`).
+- range-recovery: `make range-recovery` on the design before the stack-node tie transistors, a range change at code 63 at the five CI corners (`doc/notes/bias-vcas-range-recovery.md`).
 
 Worst over the five CI corners unless a row says otherwise.
 
@@ -97,17 +96,17 @@ Worst over the five CI corners unless a row says otherwise.
 | settle_low, settle_high | 1 us | 0.043 us, 0.105 us | ss_hot, ff_cold | extracted array | CI | met (stretch) |
 | vcas_kick_low, vcas_kick_high (own rows) | 20 mV | 4.2 mV, 17.6 mV (19.8 mV at the crossing ff, 3.0 V, 85 C) | ff_cold | extracted array | CI, corners | met |
 | vbn_kick_low, vbn_kick_high (own rows) | 20 mV | 2.3 mV, 14.2 mV | ff_cold | extracted array | CI | met |
-| up_peak_low, up_peak_high (own rows, LED peak on 0 to 63 over the final level) | 10 % | 0.70 %, 2.17 % | ff_cold | extracted array | CI | met |
-| pulse_peak_low, pulse_peak_high (own rows, LED peak over the final level on pulses from code 0 to 8 and 40, from the operating point and after 2 us at code 0) | 10 % | 0.54 %, 0.75 % | ss_cold, ff_cold | extracted array | CI | met |
+| up_peak_low, up_peak_high (own rows, LED peak on 0 to 63 over the final level) | 10 % | 0.77 %, 2.19 % | ff_cold | extracted array | CI | met |
+| pulse_peak_low, pulse_peak_high (own rows, LED peak over the final level on pulses from code 0 to 8 and 40, from the operating point and after 2 us at code 0) | 10 % | 0.54 %, 0.77 % | ss_cold, ff_cold | extracted array | CI | met |
 | pulse_settle_low, pulse_settle_high (own rows, to 0.5 LSB) | 1 us | 0.277 us, 0.031 us | ss_hot | extracted array | CI | met |
-| down_peak_low, down_peak_high (own rows, LED peak on 63 to 0 over the old level) | 10 % | 0.25 %, 0.24 % | ss_cold, ff_cold | extracted array | CI | met |
+| down_peak_low, down_peak_high (own rows, LED peak on 63 to 0 over the old level) | 10 % | 0.26 %, 0.24 % | ss_cold, ff_cold | extracted array | CI | met |
 | tail_swing_low, tail_swing_high (own rows) | 0.2 V | 0.030 V, 0.087 V | ss_hot | extracted array | CI | met |
 | function_sweep, tt | 0 codes | 0 (worst code 0.21 LSB) | tt | extracted array | CI | met |
 | static_core_difference, tt (own row) | 0.05 LSB | 0.025 LSB | tt | extracted array | CI | met |
-| function_steps | 0 codes | 0 | every corner | extracted array | CI | met |
-| range_change_peak (own row, from the code-63 low operating point) | 1.7 mA | 1.675 mA (1.607 to 1.675 mA); 1.749 mA at the crossing ss, 3.6 V, -20 C | sf_cold | extracted array | range-change | met at the CI corners, missed at that crossing |
-| range_settle (own row, to 0.5 LSB of code 16 high after code 63 low) | 1 us | 0.129 us (0.040 to 0.129 us) | ss_hot | extracted array | range-change | met |
-| startup, led_unpowered, startup_reference | 0.5 LSB, 1 uA, +/-5 % | 3.4e-4 LSB, 1.7e-7 uA, -0.995 % | ss_hot, sf_cold, ss_hot | extracted array | CI | met |
+| function_steps | 0 codes | 0 | every corner, and at the seven crossings (corners) | extracted array | CI, corners | met |
+| range_change_peak (own row, from the code-63 low operating point, range_change deck) | 1.7 mA | 1.674 mA (1.607 to 1.674 mA); 1.754 mA at the crossing ss, 3.6 V, -20 C | sf_cold | extracted array | CI, corners | met at the CI corners; missed at that crossing (pending) |
+| range_settle (own row, to 0.5 LSB of code 16 high after code 63 low) | 1 us | 0.130 us (0.041 to 0.130 us) | ss_hot | extracted array | CI | met |
+| startup, led_unpowered (over every power-up run until its reset release), startup_reference | 0.5 LSB, 1 uA, +/-5 % | 3.4e-4 LSB, 1.5e-4 uA, -0.995 % | ss_hot, ff_cold, ss_hot | extracted array | CI | met at the CI corners; not measured at the crossing ss, 3.6 V, -20 C, where the run stops (pending) |
 | range change at code 63, to 0.5 LSB of the level 4.6 us later (record, against range_settle's limit) | 1 us | 0.845 us (0.452 to 0.845 us) | ss_hot | extracted array | range-recovery | met |
 | model_fs (model against the whole circuit, full scale at the bench LED, worse range) | 1 % | 0.061 % (0.037 to 0.061 %) | ff_cold | model; extracted array | CI | met |
 | model_inl_low, model_inl_high (own rows, the model's sweeps) | 0.5 LSB | 2.0e-5 LSB, 1.1e-5 LSB | ff_cold | model | CI | met |
@@ -123,7 +122,9 @@ Worst over the five CI corners unless a row says otherwise.
 | flow_setup_slack, flow_hold_slack (slow and fast Liberty corners, 5 % derate) | 0 ns | 20.870 ns, 0.330 ns | slow | routed code_logic, the flow's extraction | CI | met |
 | planted fault: the decoder one unit early | caught by logic_bench | caught, 6835 failed checks | | model with code_logic RTL | CI | met |
 
-The glitch of a full-scale step, printed by the step bench (corners), is in `doc/corners.md`. A range change from code 63 low to code 16 high settles to 0.5 LSB of the new level in 0.040 to 0.129 us, and the LED dips to 0.74 to 0.93 mA on the way (range-change). At the crossing ss, 3.6 V, -20 C the LED peaks at 1.749 mA 3 ns after the drivers' edge, over the row's 1.7 mA, which is open. The range_change deck runs the drivers without XSPICE at the default trtol, with the bench LED's step control and a 0.25 ns step limit. The rows were read from dac_steps before, whose loose trtol cancels that control (`doc/notes/bench-range-change-deck.md`).
+The glitch of a full-scale step, printed by the step bench (corners), is in `doc/corners.md`. A range change from code 63 low to code 16 high settles to 0.5 LSB of the new level in 0.041 to 0.130 us, and the LED dips to 0.74 to 0.92 mA on the way (CI). The range_change deck runs the drivers without XSPICE at the default trtol, with the bench LED's step control, and holds 0.25 ns steps for 300 ns around the change, against which a 0.25 ns limit throughout gives the same figures (`doc/notes/bench-range-change-deck.md`). At the crossing ss, 3.6 V, -20 C the LED peaks at 1.754 mA 3 ns after the drivers' edge, over the row's 1.7 mA: the range latch leads the drivers' level shifters by about 1 ns, and the SUM gates of the 47 units that dump fall together while the range edge has already lifted VBN. That row stands on the pending list.
+
+Every whole-circuit transient bench also runs at the seven crossings in `make corners` (`doc/corners.md`). Each node that floated between two off devices of a stack now has a tie transistor (`doc/notes/bias-stack-node-ties.md`), and the decks pivot at a relative threshold of 0.1, where ngspice's KLU had kept a stale pivot order. The start-up bench's DVDD-first run still stops at the crossing ss, 3.6 V, -20 C (pending).
 
 A resistance in AVSS that the array's sources share with the master diode's source moves full scale by -1.62 %/ohm (low range) and -3.63 %/ohm (high range) and the range ratio by -0.082/ohm at tt, while INL stays put (avss-return, `doc/avss_return_tt.txt`). The floor plan returns the master's source through a sense line to the array's AVSS grid and allows the integration 0.08 ohm there (`doc/unit_array_layout.md`).
 

@@ -179,3 +179,11 @@ figure script, started an hour later on the same machine and took 5,450 s, the s
 itself was slower, not the order of the runs: start-up 6.24 minutes, step 4.73, pulse 4.38,
 dac_steps 4.62, model 1.53, model_units 0.18, dac_sweep 18.6, flow 1.51, logic 0.88,
 stability 1.28, supply 1.03, fullscale 0.13 and compliance 0.08.
+
+## Benches at every legal operating point
+
+The repairs for the twelve corners add a bench and density: the range-change rows run in a deck of their own (bench/range_change.sp) with 0.25 ns steps for 300 ns around the change, the pulse deck runs at 10 ns in place of 20 ns, and the start-up deck halves its step-control period from 0 to 6 us. Against that, the step and pulse decks seed the high range's operating point from the low range's (doc/notes/bench-step-pulse-cost.md), and the dac_sweep segments run at 20 ns. The clean-clone CI of commit 8218dc5, held to two cores (`taskset -c 0,1`) with an empty HOME and nothing else running, took CITIME, with these medians of a run from the run folders' file times (two runs share the two cores):
+
+BENCHTABLE
+
+The machine ran slow that day, as in the run of af81e42 (linearity 0.18 minutes a run against 0.12 in the run of b5704f9). The run is over the 75 minutes aimed at and under CI's 120.
