@@ -65,7 +65,7 @@ The unit array is drawn in Magic (`make layout`, from `layout/unit_array.tcl`) a
 
 Every bench runs the unit array from its extracted layout, with the fingers of each device merged, and the other blocks from their schematics with the estimated wire loads (the netlist column, "extracted array"). Only the unit array is drawn, so no figure is from a fully extracted DAC. The model's rows are the real-number model's, with the parameters that the model bench measured on these netlists at the same corner. Each figure names its run:
 
-- CI: the clean-clone `bash .ci/run` of commit b5704f9, held to two cores (`taskset -c 0,1`), with an empty HOME; it ended SIGNOFF PASS for kohl_sink (50 of 50 spec items, 3 of 3 planted faults caught) and for unit_array, exit 0, in 3,758 s. The design's netlists are those of commit b5c073f, whose CI gave the same figures.
+- CI: the clean-clone `bash .ci/run` of commit 8218dc5, held to two cores (`taskset -c 0,1`), with an empty HOME and nothing else running; it ended SIGNOFF PASS for kohl_sink (50 of 50 spec items, 3 of 3 planted faults caught) and for unit_array, exit 0, in 5,495 s. Later commits change only documents.
 - corners: `make corners` on the present design, every bench that the table names without mismatch at the five CI corners and at the seven crossings, with startup and stability run again after their deck changes and pulse after its 10 ns limit, in `doc/corners.md`.
 - profile: `make profile` on the design before the stack-node tie transistors (commit 6731cf7), not rerun since, 200 mismatch samples at tt with CI's seeds and three other seed sets, and at ff_cold with CI's seeds, and `make profile-order`, the CI set swept in a permuted switching order (`doc/unit_sizing.md`).
 - avss-return: `make avss-return` on the design before the stack-node tie transistors, at tt, with the same bench at the other CI corners (`doc/notes/bias-avss-return.md`).
@@ -130,7 +130,7 @@ A resistance in AVSS that the array's sources share with the master diode's sour
 
 The unit array itself (`signoff run signoff/unit_array.toml`, part of CI) ended SIGNOFF PASS, with DRC, LVS, extraction and its array bench (full scale within 0.1 % of 63 replica units at every corner), and the project's rule script finds LU.b at 12.8 um at worst against 20 um and no wide-metal spacing under its limit (`doc/unit_array_layout.md`).
 
-The CI run took 3,758 s on two cores, the spec check 3,624 s and the planted faults 64 s. Per bench, from the file times of its run folders (two runs share the two cores at a time): linearity 200 runs of 0.12 minutes (median), start-up 5 of 3.85, step 5 of 3.55, pulse 5 of 3.35, dac_steps 5 of 2.82, model 5 of 0.96, model_units 5 of 0.11, dac_sweep one of 14.4 (four segments and the static core side by side), flow one of 1.02, logic one of 0.63, stability 5 of 0.76, supply 0.66, fullscale 5 of 0.11 and compliance 5 of 0.04 minutes (`doc/notes/ci-time.md`).
+The CI run took 5,495 s on two cores (over the 75 minutes aimed at), the spec check 5,317 s and the planted faults 93 s. Per bench, from the file times of its run folders (two runs share the two cores at a time): linearity 200 runs of 0.18 minutes (median), start-up 5 of 6.64, range_change 5 of 3.80, pulse 5 of 3.22, dac_steps 5 of 3.20, step 5 of 3.00, model 5 of 1.27, model_units 5 of 0.15, dac_sweep one of 15.5 (four segments and the static core side by side), flow one of 1.08, logic one of 0.63, stability 5 of 1.04, supply 1.04, fullscale 5 of 0.13 and compliance 5 of 0.05 minutes (`doc/notes/ci-time.md`).
 
 ![Transfer curves at tt](doc/transfer_tt.png)
 

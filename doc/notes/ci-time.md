@@ -182,8 +182,21 @@ stability 1.28, supply 1.03, fullscale 0.13 and compliance 0.08.
 
 ## Benches at every legal operating point
 
-The repairs for the twelve corners add a bench and density: the range-change rows run in a deck of their own (bench/range_change.sp) with 0.25 ns steps for 300 ns around the change, the pulse deck runs at 10 ns in place of 20 ns, and the start-up deck halves its step-control period from 0 to 6 us. Against that, the step and pulse decks seed the high range's operating point from the low range's (doc/notes/bench-step-pulse-cost.md), and the dac_sweep segments run at 20 ns. The clean-clone CI of commit 8218dc5, held to two cores (`taskset -c 0,1`) with an empty HOME and nothing else running, took CITIME, with these medians of a run from the run folders' file times (two runs share the two cores):
+The repairs for the twelve corners add a bench and density: the range-change rows run in a deck of their own (bench/range_change.sp) with 0.25 ns steps for 300 ns around the change, the pulse deck runs at 10 ns in place of 20 ns, and the start-up deck halves its step-control period from 0 to 6 us. Against that, the step and pulse decks seed the high range's operating point from the low range's (doc/notes/bench-step-pulse-cost.md), and the dac_sweep segments run at 20 ns. The clean-clone CI of commit 8218dc5, held to two cores (`taskset -c 0,1`) with an empty HOME and nothing else running, took 5,495 s (91.6 minutes), the spec check 5,317 s and the planted faults 93 s, SIGNOFF PASS for both configurations, with these medians of a run from the run folders' file times (two runs share the two cores):
 
-BENCHTABLE
+| bench | runs | median minutes a run | sum |
+|---|---|---|---|
+| linearity | 200 | 0.18 | 38.2 |
+| startup | 5 | 6.64 | 33.0 |
+| range_change | 5 | 3.80 | 19.0 |
+| dac_steps | 5 | 3.20 | 18.3 |
+| pulse | 5 | 3.22 | 16.9 |
+| dac_sweep | 1 | 15.5 (four segments and the static core) | 15.5 |
+| step | 5 | 3.00 | 15.2 |
+| model | 5 | 1.27 | 8.4 |
+| stability | 5 | 1.04 | 6.0 |
+| flow, supply, model_units, fullscale, logic, compliance | 1, 1, 5, 5, 1, 5 | 1.08, 1.04, 0.15, 0.13, 0.63, 0.05 | 4.5 |
+
+The sums count a run's wall time; dac_sweep runs five decks side by side, so its CPU time is larger than its sum.
 
 The machine ran slow that day, as in the run of af81e42 (linearity 0.18 minutes a run against 0.12 in the run of b5704f9). The run is over the 75 minutes aimed at and under CI's 120.
