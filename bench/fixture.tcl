@@ -104,11 +104,13 @@ line ".ends binary_source"
 line ""
 
 # DRIVEN CORE
-# dac_core behind the thermometer source, with both grounds at node 0.
+# dac_core behind the thermometer source, with both grounds at node 0. The dump line
+# returns to AVDD through vdump, which reads the dump current apart from the rest.
 line "* DRIVEN CORE"
 line ".subckt driven_core code range clock reset iout iref avdd dvdd gb gc"
 line "xsrc code range clock reset dvdd [join $pins] range_pin clk_pin rst_n_pin therm_source"
-line "xcore iout iref range_pin clk_pin rst_n_pin avdd 0 dvdd 0 gb gc [join $pins] dac_core"
+line "xcore iout iref range_pin clk_pin rst_n_pin avdd dump 0 dvdd 0 gb gc [join $pins] dac_core"
+line "vdump avdd dump 0"
 line ".ends driven_core"
 
 line ""
@@ -138,8 +140,9 @@ proc static_core {name order grounds analog extra} {
         line "boff$bit noff$bit 0 v = 'v(vgoff) * (1 - $share)'"
         line "ron$bit non$bit gon$bit 1k"
         line "roff$bit noff$bit goff$bit 1k"
-        line "xpair$bit gon$bit goff$bit tail$bit sum avdd 0 steer_pair"
+        line "xpair$bit gon$bit goff$bit tail$bit sum dump 0 steer_pair"
     }
+    line "vdump avdd dump 0"
     line ".ends $name"
 }
 set thermometer {}

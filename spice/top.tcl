@@ -59,8 +59,8 @@ set core [list $banner "" \
     ".include dac_analog.spice" \
     ".include driver_bank.spice" \
     "" \
-    ".subckt dac_core iout iref range clk rst_n avdd avss dvdd dvss gb gc [bits therm]" \
-    "xbank clk rst_n range hold vgoff sum rng rng_b avdd dvdd dvss avss on0 off0 [bits therm] [bits tail] driver_bank" \
+    ".subckt dac_core iout iref range clk rst_n avdd dump avss dvdd dvss gb gc [bits therm]" \
+    "xbank clk rst_n range hold vgoff sum dump rng rng_b avdd dvdd dvss avss on0 off0 [bits therm] [bits tail] driver_bank" \
     "xanalog iout iref rng rng_b hold vgoff sum gb gc avdd avss dvdd dvss on0 off0 [bits tail] dac_analog" \
     ".ends dac_core"]
 write_file [file join $here dac_core.spice] $core
@@ -95,7 +95,7 @@ set top [list $banner "" \
     "" \
     ".subckt kohl_sink iout iref code0 code1 code2 code3 code4 code5 range clk rst_n avdd avss dvdd dvss" \
     "xlogic clk rst_n code0 code1 code2 code3 code4 code5 range [bits therm] range_q dvdd dvss logic_cosim" \
-    "* The booster output and the cascode gate join here." \
-    "xcore iout iref range_q clk rst_n avdd avss dvdd dvss gate gate [bits therm] dac_core" \
+    "* The booster output and the cascode gate join here, and the dump line returns to AVDD." \
+    "xcore iout iref range_q clk rst_n avdd avdd avss dvdd dvss gate gate [bits therm] dac_core" \
     ".ends kohl_sink"]
 write_file [file join $here kohl_sink.spice] $top

@@ -10,7 +10,7 @@ C {ipin.sym} -200 -200 0 0 {name=p1 lab=gon}
 C {ipin.sym} -200 -170 0 0 {name=p2 lab=goff}
 C {iopin.sym} -200 -140 0 0 {name=p3 lab=tail}
 C {iopin.sym} -200 -110 0 0 {name=p4 lab=sum}
-C {iopin.sym} -200 -80 0 0 {name=p5 lab=avdd}
+C {iopin.sym} -200 -80 0 0 {name=p5 lab=dump}
 C {iopin.sym} -200 -50 0 0 {name=p6 lab=avss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Ms
 l=0.5u
@@ -32,7 +32,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 -30 0 1 {name=l5 lab=avdd}
+C {lab_pin.sym} 260 -30 0 1 {name=l5 lab=dump}
 C {lab_pin.sym} 220 0 0 0 {name=l6 lab=goff}
 C {lab_pin.sym} 260 30 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 260 0 0 1 {name=l8 lab=avss}
