@@ -104,14 +104,24 @@ line ".ends binary_source"
 line ""
 
 # DRIVEN CORE
-# dac_core behind the thermometer source, with both grounds at node 0. The dump line
-# returns to AVDD through vdump, which reads the dump current apart from the rest.
+# dac_core behind the thermometer source, with both grounds at node 0. In the metered
+# copy the dump line returns to AVDD through vdump, which reads the dump current apart
+# from the rest of AVDD. The other decks leave vdump out: with it in the matrix KLU keeps
+# a stale pivot order and the step deck ran several times slower.
+proc driven_core {name dump extra} {
+    line ".subckt $name code range clock reset iout iref avdd dvdd gb gc"
+    line "xsrc code range clock reset dvdd [join $::pins] range_pin clk_pin rst_n_pin therm_source"
+    line "xcore iout iref range_pin clk_pin rst_n_pin avdd $dump 0 dvdd 0 gb gc [join $::pins] dac_core"
+    foreach text $extra {
+        line $text
+    }
+    line ".ends $name"
+}
 line "* DRIVEN CORE"
-line ".subckt driven_core code range clock reset iout iref avdd dvdd gb gc"
-line "xsrc code range clock reset dvdd [join $pins] range_pin clk_pin rst_n_pin therm_source"
-line "xcore iout iref range_pin clk_pin rst_n_pin avdd dump 0 dvdd 0 gb gc [join $pins] dac_core"
-line "vdump avdd dump 0"
-line ".ends driven_core"
+driven_core driven_core avdd {}
+line ""
+line "* METERED DRIVEN CORE"
+driven_core driven_core_metered dump {"vdump avdd dump 0"}
 
 line ""
 
@@ -130,7 +140,7 @@ proc static_core {name order grounds analog extra} {
     line ".subckt $name code range iout iref avdd dvdd gb gc"
     line "brng rng 0 v = 'v(avdd) * (v(range) > 0.5 ? 1 : 0)'"
     line "brngb rng_b 0 v = 'v(avdd) * (v(range) > 0.5 ? 0 : 1)'"
-    line "xanalog iout iref rng rng_b hold vgoff sum gb gc avdd $grounds dvdd 0 gon0 goff0 [join $::tails] $analog"
+    line "xanalog iout iref rng rng_b hold vgoff sum gb gc avdd avdd $grounds dvdd 0 gon0 goff0 rep [join $::tails] $analog"
     foreach text $extra {
         line $text
     }
@@ -140,9 +150,8 @@ proc static_core {name order grounds analog extra} {
         line "boff$bit noff$bit 0 v = 'v(vgoff) * (1 - $share)'"
         line "ron$bit non$bit gon$bit 1k"
         line "roff$bit noff$bit goff$bit 1k"
-        line "xpair$bit gon$bit goff$bit tail$bit sum dump 0 steer_pair"
+        line "xpair$bit gon$bit goff$bit tail$bit sum [expr {$bit == 0 ? "rep" : "avdd"}] 0 steer_pair"
     }
-    line "vdump avdd dump 0"
     line ".ends $name"
 }
 set thermometer {}

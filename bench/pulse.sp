@@ -151,6 +151,7 @@ print peak_40_stay_low_pct
 alterparam seed_hold = $&v(xdut.xcore.hold)[0]
 alterparam seed_off0 = $&v(xdut.xcore.off0)[0]
 alterparam seed_on0 = $&v(xdut.xcore.on0)[0]
+alterparam seed_rep = $&v(xdut.xcore.rep)[0]
 alterparam seed_rng = $&v(xdut.xcore.rng)[0]
 alterparam seed_rng_b = $&v(xdut.xcore.rng_b)[0]
 alterparam seed_sum = $&v(xdut.xcore.sum)[0]
@@ -200,9 +201,6 @@ alterparam seed_xout_nc = $&v(xdut.xcore.xanalog.xout.nc)[0]
 alterparam seed_xout_pb = $&v(xdut.xcore.xanalog.xout.pb)[0]
 alterparam seed_xout_pc = $&v(xdut.xcore.xanalog.xout.pc)[0]
 alterparam seed_xout_rd = $&v(xdut.xcore.xanalog.xout.rd)[0]
-alterparam seed_xout_rep = $&v(xdut.xcore.xanalog.xout.rep)[0]
-alterparam seed_xout_rmid = $&v(xdut.xcore.xanalog.xout.rmid)[0]
-alterparam seed_xout_rtail = $&v(xdut.xcore.xanalog.xout.rtail)[0]
 alterparam seed_xout_sense = $&v(xdut.xcore.xanalog.xout.sense)[0]
 alterparam seed_xout_tail = $&v(xdut.xcore.xanalog.xout.tail)[0]
 alterparam seed_xout_x = $&v(xdut.xcore.xanalog.xout.x)[0]

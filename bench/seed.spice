@@ -3,11 +3,13 @@
 * low-range run before they rebuild the circuit for the high range, and the nodeset adds
 * the step between the ranges at tt. Plain Newton then finds the high range in about 100
 * iterations instead of some 1,700 of gmin stepping. The defaults are the low-range levels
-* at tt. ngspice ignores a nodeset on a node that the netlist no longer has, with a
-* warning, so a renamed node costs time but no figure (doc/notes/bench-step-pulse-cost.md).
+* at tt. ngspice only warns of a nodeset on a node that the netlist does not have at the
+* first parse, but stops the run on it once alterparam rebuilds the circuit, so this list
+* must follow the netlist (doc/notes/bench-step-pulse-cost.md).
 .param seed_hold=0.000
 .param seed_off0=1.392
 .param seed_on0=0.000
+.param seed_rep=0.471
 .param seed_rng=0.000
 .param seed_rng_b=3.300
 .param seed_sum=1.148
@@ -57,9 +59,6 @@
 .param seed_xout_pb=2.352
 .param seed_xout_pc=1.915
 .param seed_xout_rd=2.250
-.param seed_xout_rep=0.471
-.param seed_xout_rmid=0.244
-.param seed_xout_rtail=0.381
 .param seed_xout_sense=0.471
 .param seed_xout_tail=1.795
 .param seed_xout_x=2.380
@@ -71,6 +70,7 @@
 .nodeset v(xdut.xcore.hold)={seed_hold}
 .nodeset v(xdut.xcore.off0)={seed_off0+0.361*rangebit}
 .nodeset v(xdut.xcore.on0)={seed_on0}
+.nodeset v(xdut.xcore.rep)={seed_rep+0.121*rangebit}
 .nodeset v(xdut.xcore.rng)={seed_rng+3.300*rangebit}
 .nodeset v(xdut.xcore.rng_b)={seed_rng_b-3.300*rangebit}
 .nodeset v(xdut.xcore.sum)={seed_sum+0.238*rangebit}
@@ -120,9 +120,6 @@
 .nodeset v(xdut.xcore.xanalog.xout.pb)={seed_xout_pb}
 .nodeset v(xdut.xcore.xanalog.xout.pc)={seed_xout_pc}
 .nodeset v(xdut.xcore.xanalog.xout.rd)={seed_xout_rd-0.421*rangebit}
-.nodeset v(xdut.xcore.xanalog.xout.rep)={seed_xout_rep+0.121*rangebit}
-.nodeset v(xdut.xcore.xanalog.xout.rmid)={seed_xout_rmid+0.070*rangebit}
-.nodeset v(xdut.xcore.xanalog.xout.rtail)={seed_xout_rtail+0.051*rangebit}
 .nodeset v(xdut.xcore.xanalog.xout.sense)={seed_xout_sense+0.121*rangebit}
 .nodeset v(xdut.xcore.xanalog.xout.tail)={seed_xout_tail+0.091*rangebit}
 .nodeset v(xdut.xcore.xanalog.xout.x)={seed_xout_x}

@@ -19,7 +19,7 @@ vcode code 0 pwl(0 0 3u 0 3.0001u 63)
 vrange range 0 pwl(0 0 200n 0 200.1n 1)
 vclock clock 0 pwl(0 0 210n 0 210.1n 1 235n 1 235.1n 0 3.01u 0 3.0101u 1 3.035u 1 3.0351u 0)
 
-xdut code range clock reset iout iref avdd dvdd gate gate driven_core
+xdut code range clock reset iout iref avdd dvdd gate gate driven_core_metered
 
 .tran 1n 5u 0 50n
 .control

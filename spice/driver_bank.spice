@@ -1,7 +1,7 @@
 .include ../build/xschem/switch_driver.spice
 .include ../build/xschem/range_latch.spice
 
-.subckt driver_bank clk rst_n range hold vgoff sum dump rng rng_b avdd dvdd dvss avss on0 off0
+.subckt driver_bank clk rst_n range hold vgoff sum dump rng rng_b avdd dvdd dvss avss on0 off0 rep
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 therm31 therm32 therm33 therm34 therm35 therm36 therm37 therm38 therm39 therm40 therm41 therm42 therm43 therm44 therm45 therm46 therm47 therm48 therm49 therm50 therm51 therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60 therm61 therm62
 + tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail8 tail9 tail10 tail11 tail12 tail13 tail14 tail15 tail16 tail17 tail18 tail19 tail20 tail21 tail22 tail23 tail24 tail25 tail26 tail27 tail28 tail29 tail30 tail31 tail32 tail33 tail34 tail35 tail36 tail37 tail38 tail39 tail40 tail41 tail42 tail43 tail44 tail45 tail46 tail47 tail48 tail49 tail50 tail51 tail52 tail53 tail54 tail55 tail56 tail57 tail58 tail59 tail60 tail61 tail62
 
@@ -27,8 +27,8 @@ xrng range ck ckb rst_n hold rng rng_b avdd dvdd dvss avss range_latch
 
 * SWITCH DRIVERS
 * The gates of driver 0 are low on the SUM side exactly at code 0; the output stage
-* switches its booster to the replica with them.
-xdrv0 therm0 ck ckb rst_n hold vgoff tail0 sum dump avdd dvdd dvss avss on0 off0 switch_driver
+* switches its booster to the replica with them, and unit 0 dumps through the replica.
+xdrv0 therm0 ck ckb rst_n hold vgoff tail0 sum rep avdd dvdd dvss avss on0 off0 switch_driver
 xdrv1 therm1 ck ckb rst_n hold vgoff tail1 sum dump avdd dvdd dvss avss gon1 goff1 switch_driver
 xdrv2 therm2 ck ckb rst_n hold vgoff tail2 sum dump avdd dvdd dvss avss gon2 goff2 switch_driver
 xdrv3 therm3 ck ckb rst_n hold vgoff tail3 sum dump avdd dvdd dvss avss gon3 goff3 switch_driver

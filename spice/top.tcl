@@ -26,10 +26,10 @@ set analog [list $banner "" \
     ".include ../build/xschem/out_stage.spice" \
     ".include unit_array.spice" \
     "" \
-    ".subckt dac_analog iout iref rng rng_b hold vgoff sum gb gc avdd avss dvdd dvss on0 off0 [bits tail]" \
+    ".subckt dac_analog iout iref rng rng_b hold vgoff sum gb gc avdd dump avss dvdd dvss on0 off0 rep [bits tail]" \
     "xarray vbn vcas avss [bits tail] unit_array" \
     "xbias iref rng rng_b dvdd dvss hold vbn vcas vsum vgoff ibo avdd avss range_bias" \
-    "xout sum iout vsum ibo gb gc avdd avss vbn vcas on0 off0 out_stage" \
+    "xout sum iout vsum ibo gb gc avdd avss rep dump on0 off0 out_stage" \
     "" \
     "* WIRE LOAD ESTIMATES" \
     "* Routes between the blocks (about 250 um of Metal2 at 0.2 fF/um on the shared nets), not" \
@@ -38,6 +38,7 @@ set analog [list $banner "" \
     "xcw_vbn vbn avss cparasitic c=100f" \
     "xcw_vcas vcas avss cparasitic c=100f" \
     "xcw_vgoff vgoff avss cparasitic c=100f" \
+    "xcw_rep rep avss cparasitic c=100f" \
     "xcw_iout iout avss cparasitic c=200f" \
     "* The reference sink lies outside the block; its output device and the route to IREF" \
     "* are taken as 10 pF until the top level is drawn." \
@@ -60,8 +61,8 @@ set core [list $banner "" \
     ".include driver_bank.spice" \
     "" \
     ".subckt dac_core iout iref range clk rst_n avdd dump avss dvdd dvss gb gc [bits therm]" \
-    "xbank clk rst_n range hold vgoff sum dump rng rng_b avdd dvdd dvss avss on0 off0 [bits therm] [bits tail] driver_bank" \
-    "xanalog iout iref rng rng_b hold vgoff sum gb gc avdd avss dvdd dvss on0 off0 [bits tail] dac_analog" \
+    "xbank clk rst_n range hold vgoff sum dump rng rng_b avdd dvdd dvss avss on0 off0 rep [bits therm] [bits tail] driver_bank" \
+    "xanalog iout iref rng rng_b hold vgoff sum gb gc avdd dump avss dvdd dvss on0 off0 rep [bits tail] dac_analog" \
     ".ends dac_core"]
 write_file [file join $here dac_core.spice] $core
 

@@ -12,8 +12,8 @@ C {opin.sym} -400 -240 0 0 {name=p5 lab=gb}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=gc}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=avdd}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=avss}
-C {ipin.sym} -400 -80 0 0 {name=p9 lab=vbn}
-C {ipin.sym} -400 -40 0 0 {name=p10 lab=vcas}
+C {iopin.sym} -400 -80 0 0 {name=p9 lab=rep}
+C {iopin.sym} -400 -40 0 0 {name=p10 lab=dump}
 C {ipin.sym} -400 0 0 0 {name=p11 lab=on}
 C {ipin.sym} -400 40 0 0 {name=p12 lab=off}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3500 0 0 0 {name=MC
@@ -316,46 +316,7 @@ C {lab_pin.sym} 1520 1070 0 1 {name=l87 lab=rd}
 C {lab_pin.sym} 1480 1100 0 0 {name=l88 lab=gc}
 C {lab_pin.sym} 1520 1130 0 1 {name=l89 lab=rep}
 C {lab_pin.sym} 1520 1100 0 1 {name=l90 lab=avss}
-T {MC over 63: one LSB gives it the full-scale gate voltage} 1540 1080 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2250 1100 0 0 {name=MRon
-l=0.5u
-w=4u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2270 1070 0 1 {name=l91 lab=rep}
-C {lab_pin.sym} 2230 1100 0 0 {name=l92 lab=off}
-C {lab_pin.sym} 2270 1130 0 1 {name=l93 lab=rtail}
-C {lab_pin.sym} 2270 1100 0 1 {name=l94 lab=avss}
-T {steers the replica unit into MR at code 0 and leaves it idle otherwise, so it draws no AVDD current in use} 2290 1080 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3750 1100 0 0 {name=MRc
-l=0.5u
-w=40u
-ng=10
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 3770 1070 0 1 {name=l99 lab=rtail}
-C {lab_pin.sym} 3730 1100 0 0 {name=l100 lab=vcas}
-C {lab_pin.sym} 3770 1130 0 1 {name=l101 lab=rmid}
-C {lab_pin.sym} 3770 1100 0 1 {name=l102 lab=avss}
-T {replica unit cascode} 3790 1080 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4500 1100 0 0 {name=MRs
-l=1.2u
-w=24u
-ng=4
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 4520 1070 0 1 {name=l103 lab=rmid}
-C {lab_pin.sym} 4480 1100 0 0 {name=l104 lab=vbn}
-C {lab_pin.sym} 4520 1130 0 1 {name=l105 lab=avss}
-C {lab_pin.sym} 4520 1100 0 1 {name=l106 lab=avss}
-T {replica unit source, one LSB of the range} 4540 1080 0 0 0 0.2 0.2 {}
+T {MC over 63: unit 0, dumped into rep at code 0, gives it the full-scale gate voltage} 1540 1080 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1100 0 0 {name=MRd
 l=1u
 w=10u
@@ -364,8 +325,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3020 1070 0 1 {name=l95 lab=avdd}
+C {lab_pin.sym} 3020 1070 0 1 {name=l95 lab=dump}
 C {lab_pin.sym} 2980 1100 0 0 {name=l96 lab=rd}
 C {lab_pin.sym} 3020 1130 0 1 {name=l97 lab=rd}
-C {lab_pin.sym} 3020 1100 0 1 {name=l98 lab=avdd}
-T {diode load: MR drain near 2.25 V low, 1.83 V high, as MC's at IOUT = 2.3 V; with MR's drain at AVDD the held gate sat 26 to 29 mV low} 3040 1080 0 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3020 1100 0 1 {name=l98 lab=dump}
+T {diode load on the dump line: MR drain near 2.25 V low, 1.83 V high, as MC's at IOUT = 2.3 V; with MR's drain at AVDD the held gate sat 26 to 29 mV low} 3040 1080 0 0 0 0.2 0.2 {}

@@ -35,12 +35,12 @@ T {avdd} 95 14 0 1 0.2 0.2 {}
 B 5 117.5 57.5 122.5 62.5 {name=avss dir=inout}
 L 7 100 60 120 60 {}
 T {avss} 95 54 0 1 0.2 0.2 {}
-B 5 -122.5 97.5 -117.5 102.5 {name=vbn dir=in}
+B 5 -122.5 97.5 -117.5 102.5 {name=rep dir=inout}
 L 7 -120 100 -100 100 {}
-T {vbn} -95 94 0 0 0.2 0.2 {}
-B 5 -122.5 137.5 -117.5 142.5 {name=vcas dir=in}
+T {rep} -95 94 0 0 0.2 0.2 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=dump dir=inout}
 L 7 -120 140 -100 140 {}
-T {vcas} -95 134 0 0 0.2 0.2 {}
+T {dump} -95 134 0 0 0.2 0.2 {}
 B 5 -122.5 177.5 -117.5 182.5 {name=on dir=in}
 L 7 -120 180 -100 180 {}
 T {on} -95 174 0 0 0.2 0.2 {}
