@@ -10,7 +10,7 @@ set here [file dirname [file normalize [info script]]]
 # cascode gate back up at about 3 V/us. A change of range within a sequence is held for
 # 2 us too, because VCAS recovers on its holding capacitor over microseconds after it
 # (doc/notes/bias-vcas-range-recovery.md) and the codes are judged against settled levels.
-proc deck {path title period steps {parked_reset 0} {root ..} {limit 10n}} {
+proc deck {path title period steps {parked_reset 0} {root ..} {limit 10n} {abstol 1e-13}} {
     set recovery 2e-6
     set change_hold 2e-6
     set start 200e-9
@@ -57,8 +57,13 @@ proc deck {path title period steps {parked_reset 0} {root ..} {limit 10n}} {
         ".param vddl=1.2" \
         "* The first unit's switching stopped runs at two crossings with \"timestep too small\"," \
         "* the bench LED named while it carried femtoamperes; a relative pivot threshold of 0.1" \
-        "* and an abstol of 0.1 pA let them through (doc/notes/bias-stack-node-ties.md)." \
-        ".option method=gear reltol=1e-3 klu pivrel=0.1 abstol=1e-13" \
+        "* and an abstol of 0.1 pA let them through (doc/notes/bias-stack-node-ties.md)."]
+    if {$abstol != 1e-13} {
+        lappend lines "* Since unit 0 dumps through the output stage's replica, this deck stopped there again" \
+            "* at fs, 3.6 V, -20 C with 0.1 pA, and finishes at all twelve corners of make corners" \
+            "* with an abstol of $abstol A (doc/notes/out-code-zero-supply.md)."
+    }
+    lappend lines ".option method=gear reltol=1e-3 klu pivrel=0.1 abstol=$abstol" \
         "" \
         "* SUPPLIES AND LOAD" \
         "vavdd avdd 0 {vdd}" \
@@ -90,7 +95,7 @@ proc deck {path title period steps {parked_reset 0} {root ..} {limit 10n}} {
         "* DAC has stopped sinking, so the comparison with the static core reads the pin." \
         "let sink = -i(v.xled.vled)" \
         "echo \"# range code current\" > samples.txt" \
-        "echo \"# range code current\" > samples_pin.txt"]
+        "echo \"# range code current\" > samples_pin.txt"
     foreach sample $samples {
         lassign $sample range code at
         lappend lines "meas tran sample find led at=[format %.9g $at]" \
@@ -129,4 +134,4 @@ foreach range {low high} {
 # measured by bench/range_change.sp.
 set steps {{low 0} {low 1} {low 32} {low 63} {high 16} {high 63} {high 1} {high 40} {high 63}}
 deck [file join $here dac_steps.sp] \
-    "kohl-sink whole circuit: short code sequence, range change and parked-clock reset" 500e-9 $steps 1
+    "kohl-sink whole circuit: short code sequence, range change and parked-clock reset" 500e-9 $steps 1 .. 10n 1e-12

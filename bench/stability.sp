@@ -3,11 +3,11 @@ kohl-sink booster stability: loop gain by Tian's method at codes 1, 8 and 63 in 
 .include fixture.spice
 * A 1 Tohm shunt on every node lets the operating point converge at code 0, where SUM
 * floats and the booster rails; it moves the output by less than 1e-7 LSB.
-* The Sparse solver, not KLU: with KLU the operating point at code 1 of the low range
-* failed at ff_cold (gmin and source stepping both), and Sparse finds it. With the
-* stack-node ties in range_bias Sparse failed there too, and a relative pivot threshold
-* of 0.1 in place of 1e-3 finds it (doc/notes/bias-stack-node-ties.md).
-.option rshunt=1e12 sparse pivrel=0.1
+* The operating point at code 1 of the low range has failed at one cold corner or another
+* with each solver setting as the circuit changed (doc/notes/bench-stability-klu.md).
+* KLU without the first plain Newton attempt, as the linearity deck runs, finds it at all
+* twelve corners of make corners since unit 0 dumps through the output stage's replica.
+.option rshunt=1e12 klu noopiter
 .param vddl=1.2 rangebit=0 codev=1 u=1
 
 * SUPPLIES AND LOAD

@@ -57,17 +57,17 @@ xdut code range clock reset iout iref avdd dvdd gate gate driven_core
 * The power-up runs stopped with "timestep too small" when the step could grow past about
 * 20 ns while the supplies or the reference ramp and as the LED turns on after them
 * (doc/notes/bench-led-junction.md), but the wait before the output is read needs no such
-* step. This capacitor carries a sine from 0 to 6 us and from 10 us to 20 us, and 0
-* elsewhere. Its truncation error holds the step to 7 to 12 ns in the first window, with
-* a period of 83 ns, and to 14 to 25 ns in the second, with 167 ns, and the power-up runs'
-* 500 ns limit applies outside them. With the stack-node ties, the AVDD-first run stopped
-* at 1.65 us (fs, 3.6 V, -20 C) and 1.95 us (ss_cold) with 167 ns in the first window too
-* (doc/notes/bench-startup-crossings.md). Each window starts and ends on a zero of the
-* sine, and the source draws nothing from the circuit. The reference run keeps the
-* window at 0.
-bstep stepctl 0 v = 'window * (time < first_end ? sin(2 * pi * time / first_period) : time > second_from && time < quiet_from ? sin(2 * pi * time / period) : 0)'
+* step. This capacitor carries a sine with a period of 83 ns from 0 to 6 us and from 10 us
+* to 20 us, and 0 elsewhere. Its truncation error holds the step to 7 to 12 ns in both
+* windows, and the power-up runs' 500 ns limit applies outside them. With a period of
+* 167 ns, the AVDD-first run stopped at 1.65 us (fs, 3.6 V, -20 C) and 1.95 us (ss_cold)
+* in the first window, and the DVDD-first run at 11.40 us (ff_cold) in the second, once
+* unit 0 dumped through the output stage's replica (doc/notes/bench-startup-crossings.md).
+* Each window starts and ends on a zero of the sine, and the source draws nothing from the
+* circuit. The reference run keeps the window at 0.
+bstep stepctl 0 v = 'window * (time < first_end || (time > second_from && time < quiet_from) ? sin(2 * pi * time / period) : 0)'
 cstep stepctl 0 1p
-.param window=0 first_end=6u second_from=10u quiet_from=20u first_period={1u / 12} period={1u / 6}
+.param window=0 first_end=6u second_from=10u quiet_from=20u period={1u / 12}
 
 * RUNS
 * The step is held to 10 ns in the reference run, as in the step bench. With a plain

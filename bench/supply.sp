@@ -21,7 +21,9 @@ vclock clock 0 pwl(0 0 210n 0 210.1n 1 235n 1 235.1n 0 3.01u 0 3.0101u 1 3.035u 
 
 xdut code range clock reset iout iref avdd dvdd gate gate driven_core_metered
 
-.tran 1n 5u 0 50n
+* The LED turns on from dark at the code-63 load. With a 50 ns limit the run stopped
+* there with "timestep too small" at sf_cold and at fs, 3.6 V, -20 C.
+.tran 1n 5u 0 10n
 .control
 save vavdd#branch v.xdut.vdump#branch v.xled.vdiode#branch
 run

@@ -330,3 +330,16 @@ C {lab_pin.sym} 2980 1100 0 0 {name=l96 lab=rd}
 C {lab_pin.sym} 3020 1130 0 1 {name=l97 lab=rd}
 C {lab_pin.sym} 3020 1100 0 1 {name=l98 lab=dump}
 T {diode load on the dump line: MR drain near 2.25 V low, 1.83 V high, as MC's at IOUT = 2.3 V; with MR's drain at AVDD the held gate sat 26 to 29 mV low} 3040 1080 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3750 1100 0 0 {name=MLk
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3770 1070 0 1 {name=l91 lab=rep}
+C {lab_pin.sym} 3730 1100 0 0 {name=l92 lab=avss}
+C {lab_pin.sym} 3770 1130 0 1 {name=l93 lab=avss}
+C {lab_pin.sym} 3770 1100 0 1 {name=l94 lab=avss}
+T {always off: its leakage holds rep while both replica switches are off, where the models leave it almost floating} 3790 1080 0 0 0 0.2 0.2 {}

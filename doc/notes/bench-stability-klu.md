@@ -11,3 +11,7 @@ A solver effect, not a circuit one: the same deck with the Sparse solver in plac
 ## Fix
 
 The stability deck runs on Sparse (`.option rshunt=1e12 sparse`), which leaves the circuit as it is. The bench then gave 82.3 to 83.6 degrees in the low range and 83.4 to 84.7 in the high range at the five CI corners; it takes about 0.9 minutes a corner in CI against 0.75 with KLU.
+
+## Later settings
+
+The stack-node ties made Sparse fail at ff_cold as well, and a pivot threshold of 0.1 found the point again (doc/notes/bias-stack-node-ties.md). Once unit 0 dumped through the output stage's replica, Sparse at 0.1 failed at fs, 3.6 V, -20 C, and KLU at 0.1 and Sparse at 1 at ff_cold. The deck now runs KLU with `noopiter`, as the linearity deck does, which finds every operating point at the twelve corners of `make corners` (doc/notes/out-code-zero-supply.md).

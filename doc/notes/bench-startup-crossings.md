@@ -90,3 +90,7 @@ The tie transistors on the stack nodes (doc/notes/bias-stack-node-ties.md) chang
 | fs, 3.6 V, -20 C | -5.4 to 15.7 pA | rising to 1.51 V at 2.1 us | a at least 1.01 V, b at most 22 mV | 1.8 mV at most |
 
 The LED stays dark and every level shifter in its reset state, so the bench was mended. Copies of the same run to 3 us at the deck's settings stopped at the same instants with KLU and with the Sparse solver, and ran through with the step-control sine's period halved in the first window (steps of 7 to 12 ns), with the default abstol of 1 pA, and with 20 fF in place of 10 fF on every node. The default abstol had let the late-reference run stop at ss_cold before, and 20 fF the whole bench at sf_cold (doc/notes/bench-led-junction.md), so the deck halves the period of the first window, from 0 to 6 us, and keeps 167 ns in the second.
+
+## With unit 0 through the replica
+
+Once unit 0 dumped through the output stage's replica (doc/notes/out-code-zero-supply.md), the DVDD-first run stopped at ff_cold 11.403 us in, in the second window, at the instant of the reference-run trial above. Copies of that run alone to 12.5 us ran through with the second window's period halved to 83 ns, with 20 fF on every node or with the default abstol, and stopped at the same instant with a pivot threshold of 0.5. The deck now runs both windows at 83 ns. In `make corners` every power-up run then finished at all twelve corners, the DVDD-first run at ss, 3.6 V, -20 C among them.

@@ -21,6 +21,9 @@ Raising gc raises SUM, because the array current is fixed and the cascode source
 | ibo | in | 10 uA bias current from range_bias |
 | gb | out | OTA output |
 | gc | in | gate of MC |
+| rep | inout | source of the code-0 replica MR, where driver 0 dumps unit 0 |
+| dump | inout | dump line, return of the replica's diode MRd |
+| on, off | in | driver 0's SUM and dump gates, which move the OTA input from the replica to SUM |
 | avdd, avss | supply | analog supply |
 
 ## Results
@@ -35,4 +38,4 @@ Their values at the CI corners are in the README results table, from the CI run,
 
 ## Code 0 and the full-scale step
 
-At code 0 no current flows through MC, so SUM floats up to 0.7 to 0.9 V and the OTA drives gb to within 10 mV of AVSS. On a step to full scale the array pulls SUM to ground within a nanosecond and the units' cascodes leave saturation until gc has slewed back to about 1.6 V at 10 uA into the gb capacitance. SUM stays below 0.1 V for 140 to 180 ns of the 260 to 320 ns settling time. The step testbench should watch the VCAS and VBN kick during that interval. A clamp on gb that would have shortened it cost too much loop gain, as the note on the low clamp on gb explains.
+At code 0 no current flows through MC. The OTA then senses the source of MR, a replica of MC at 1/63 of its width that carries unit 0, and holds gc at its full-scale level, so a step to full scale does not wait for gc to slew up from AVSS (the notes on the SUM collapse and on the AVDD overhead at code 0). A clamp on gb would also have spared that slew, but it cost too much loop gain, as the note on the low clamp on gb explains.

@@ -17,13 +17,13 @@ and their gate-drain capacitance pulls VCAS (and, through the unit sources, VBN)
 ## Fix
 
 While the code is 0 the booster's inverting input is switched from SUM to the source of
-a replica of the output cascode (MR, 800 um / 63 at the same length) fed by a replica
-unit, so the booster holds the cascode gate at its full-scale level in its own loop and
-nothing switches on the gate itself. Driver 0's two gates steer the replica unit and the
-input switches, because their SUM gate is low exactly at code 0. The replica unit is
-idle at other codes, so it adds nothing to the supply current row. A first cut dumped it
-into AVDD instead, which would have added one LSB (101.6 uA in the high range) to that
-row.
+a replica of the output cascode (MR, 800 um / 63 at the same length), so the booster
+holds the cascode gate at its full-scale level in its own loop and nothing switches on
+the gate itself. Driver 0's two gates switch the booster's input, because their SUM gate
+is low exactly at code 0, and driver 0 dumps unit 0 into MR's source, so the replica
+carries one unit's current at code 0 and nothing at other codes. A replica unit of its
+own would add one LSB to the supply current at code 0 (the note on the AVDD overhead at
+code 0).
 
 With MR's drain at AVDD the held gate sat 26 to 29 mV below its full-scale level at tt,
 because MR saw about 1 V more drain voltage than the output cascode. A diode-connected
