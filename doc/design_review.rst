@@ -409,8 +409,8 @@ the proposed repairs and of the plan beyond the specification, worked by hand.
        the LED stays dark there, and the deck now halves the step-control
        period of its first window (doc/notes/bench-startup-crossings.md).
      - startup in make corners (doc/corners.md)
-     - met at every CI corner; the DVDD-first run stops at the crossing ss,
-       3.6 V, -20 C (open, startup_stop_crossing)
+     - met at every CI corner and crossing since both windows run at
+       83 ns (doc/notes/bench-startup-crossings.md)
    * - 2
      - At another corner the step and pulse benches were void: the step
        control's seventh power of the LED current overflowed on a wild
@@ -513,3 +513,27 @@ the proposed repairs and of the plan beyond the specification, worked by hand.
      - the clean-clone CI held to two cores
      - open: 91.6 minutes on two cores, under 120 and over the 75 aimed at
        (doc/notes/ci-time.md)
+
+Sixth round
+-----------
+
+A read of the supply row at every code, with probe runs of the analog core at
+the CI corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 16 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - 1
+     - At code 0 a replica unit drew one more LSB from AVDD: 229 uA against
+       170 uA, high range, tt.
+     - serious
+     - Driver 0 dumps unit 0 through the replica.
+     - supply: codes 0 and 63, dump current apart
+     - met

@@ -41,8 +41,8 @@ Sixty-three equal sg13_hv cascoded unit sinks are steered by NMOS differential p
 | steer_pair | xschem | the two 4 um / 0.5 um sg13_hv steering switches, shared by switch_driver and the DC testbenches |
 | switch_driver | xschem, typed out by `xschem/switch_driver.tcl` | falling-edge static master-slave register in thin oxide (transmission gates, long-channel keepers, asynchronous clear to dump), level shifter to AVDD that powers up in its reset state (40 fF from b to AVSS, and a transistor that the power guard turns on), output stage that crosses the two gates high, a dummy switch on SUM (2 um / 1.0 um, both ends on SUM) that takes back the SUM-side switch's channel charge, and minimum tie transistors on the stack nodes that would float between two off devices (`doc/notes/bias-stack-node-ties.md`); 36 transistors and a capacitor with its steering pair |
 | range_latch | xschem, typed out by `xschem/range_latch.tcl` | the same register and level shifter for the range bit, forced to the low range by reset or the power guard |
-| driver_bank | SPICE | 63 switch_driver, the range_latch and the DVDD clock buffer that gives all 64 registers their two clock phases |
-| out_stage | xschem | 800 um / 0.45 um output cascode and its folded-cascode booster (PMOS input pair, 1 pF compensation), 37 uA from AVDD; at code 0 the booster senses a one-LSB replica of the cascode instead of SUM, so the gate stays at its full-scale level |
+| driver_bank | SPICE | 63 switch_driver, the range_latch and the DVDD clock buffer that gives all 64 registers their two clock phases; the steering pairs' drains leave on a dump line of their own, which kohl_sink returns to AVDD, except driver 0's, which goes to the output stage's replica |
+| out_stage | xschem | 800 um / 0.45 um output cascode and its folded-cascode booster (PMOS input pair, 1 pF compensation), 37 uA from AVDD; at code 0 the booster senses a one-LSB replica of the cascode instead of SUM, so the gate stays at its full-scale level, and driver 0 dumps unit 0 through that replica, so code 0 draws no more AVDD current than the unit and dump currents |
 | code_logic | SystemVerilog | code and range register on CLK rising with asynchronous reset, binary-to-thermometer decoder |
 
 `dac_analog`, `dac_core` and `kohl_sink` in `spice/` join the blocks; `spice/top.tcl` types them out, with estimated wire loads (kit `cparasitic`) on SUM, VBN, VCAS, VGOFF, IOUT, IREF (10 pF for the reference sink and its route) and each tail (30 fF from the array to the driver bank); `spice/driver_bank.spice` adds them on the two clock phases. `switch_driver` and `range_latch` are typed out from device tables by `xschem/switch_driver.tcl` and `xschem/range_latch.tcl` (with `xschem/place.tcl`), and `make generated` checks that the committed schematics match them. The other leaf schematics were first placed from device tables by short scripts that are not kept; those schematics are the sources.
@@ -66,12 +66,12 @@ The unit array is drawn in Magic (`make layout`, from `layout/unit_array.tcl`) a
 Every bench runs the unit array from its extracted layout, with the fingers of each device merged, and the other blocks from their schematics with the estimated wire loads (the netlist column, "extracted array"). Only the unit array is drawn, so no figure is from a fully extracted DAC. The model's rows are the real-number model's, with the parameters that the model bench measured on these netlists at the same corner. Each figure names its run:
 
 - CI: the clean-clone `bash .ci/run` of commit 8218dc5, held to two cores (`taskset -c 0,1`), with an empty HOME and nothing else running; it ended SIGNOFF PASS for kohl_sink (50 of 50 spec items, 3 of 3 planted faults caught) and for unit_array, exit 0, in 5,495 s. Later commits change only documents.
-- corners: `make corners` on the present design, every bench that the table names without mismatch at the five CI corners and at the seven crossings, with startup and stability run again after their deck changes and pulse after its 10 ns limit, in `doc/corners.md`.
-- profile: `make profile` on the design before the stack-node tie transistors (commit 6731cf7), not rerun since, 200 mismatch samples at tt with CI's seeds and three other seed sets, and at ff_cold with CI's seeds, and `make profile-order`, the CI set swept in a permuted switching order (`doc/unit_sizing.md`).
-- avss-return: `make avss-return` on the design before the stack-node tie transistors, at tt, with the same bench at the other CI corners (`doc/notes/bias-avss-return.md`).
+- corners: `make corners` on the present design, every bench that the table names without mismatch at the five CI corners and at the seven crossings, with stability and dac_steps run again after their deck changes, in `doc/corners.md`.
+- profile: `make profile` on the design before the stack-node tie transistors (commit 6731cf7) and before unit 0 fed the output stage's replica, not rerun since, 200 mismatch samples at tt with CI's seeds and three other seed sets, and at ff_cold with CI's seeds, and `make profile-order`, the CI set swept in a permuted switching order (`doc/unit_sizing.md`).
+- avss-return: `make avss-return` on the design before the stack-node tie transistors and before unit 0 fed the output stage's replica, at tt, with the same bench at the other CI corners (`doc/notes/bias-avss-return.md`).
 - unit_array run: `signoff run signoff/unit_array.toml`, part of CI, SIGNOFF PASS.
-- inl-yield: `make inl-yield` on the design before the stack-node tie transistors, 1000 draws of the model at tt and ff_cold from the unit sigma of CI's 40 transistor samples (`doc/inl_yield.md`).
-- range-recovery: `make range-recovery` on the design before the stack-node tie transistors, a range change at code 63 at the five CI corners (`doc/notes/bias-vcas-range-recovery.md`).
+- inl-yield: `make inl-yield` on the design before the stack-node tie transistors and before unit 0 fed the output stage's replica, 1000 draws of the model at tt and ff_cold from the unit sigma of CI's 40 transistor samples (`doc/inl_yield.md`).
+- range-recovery: `make range-recovery` on the design before the stack-node tie transistors and before unit 0 fed the output stage's replica, a range change at code 63 at the five CI corners (`doc/notes/bias-vcas-range-recovery.md`).
 
 Worst over the five CI corners unless a row says otherwise.
 
@@ -104,9 +104,9 @@ Worst over the five CI corners unless a row says otherwise.
 | function_sweep, tt | 0 codes | 0 (worst code 0.21 LSB) | tt | extracted array | CI | met |
 | static_core_difference, tt (own row) | 0.05 LSB | 0.025 LSB | tt | extracted array | CI | met |
 | function_steps | 0 codes | 0 | every corner, and at the seven crossings (corners) | extracted array | CI, corners | met |
-| range_change_peak (own row, from the code-63 low operating point, range_change deck) | 1.7 mA | 1.674 mA (1.607 to 1.674 mA); 1.754 mA at the crossing ss, 3.6 V, -20 C | sf_cold | extracted array | CI, corners | met at the CI corners; missed at that crossing (pending) |
+| range_change_peak (own row, from the code-63 low operating point, range_change deck) | 1.7 mA | 1.674 mA (1.607 to 1.674 mA); 1.756 mA at the crossing ss, 3.6 V, -20 C (corners) | sf_cold | extracted array | CI, corners | met at the CI corners; missed at that crossing (pending) |
 | range_settle (own row, to 0.5 LSB of code 16 high after code 63 low) | 1 us | 0.130 us (0.041 to 0.130 us) | ss_hot | extracted array | CI | met |
-| startup, led_unpowered (over every power-up run until its reset release), startup_reference | 0.5 LSB, 1 uA, +/-5 % | 3.4e-4 LSB, 1.5e-4 uA, -0.995 % | ss_hot, ff_cold, ss_hot | extracted array | CI | met at the CI corners; not measured at the crossing ss, 3.6 V, -20 C, where the run stops (pending) |
+| startup, led_unpowered (over every power-up run until its reset release), startup_reference | 0.5 LSB, 1 uA, +/-5 % | 3.4e-4 LSB, 1.5e-4 uA, -0.995 % | ss_hot, ff_cold, ss_hot | extracted array | CI | met, at the seven crossings too (corners) |
 | range change at code 63, to 0.5 LSB of the level 4.6 us later (record, against range_settle's limit) | 1 us | 0.845 us (0.452 to 0.845 us) | ss_hot | extracted array | range-recovery | met |
 | model_fs (model against the whole circuit, full scale at the bench LED, worse range) | 1 % | 0.061 % (0.037 to 0.061 %) | ff_cold | model; extracted array | CI | met |
 | model_inl_low, model_inl_high (own rows, the model's sweeps) | 0.5 LSB | 2.0e-5 LSB, 1.1e-5 LSB | ff_cold | model | CI | met |
@@ -122,9 +122,9 @@ Worst over the five CI corners unless a row says otherwise.
 | flow_setup_slack, flow_hold_slack (slow and fast Liberty corners, 5 % derate) | 0 ns | 20.870 ns, 0.330 ns | slow | routed code_logic, the flow's extraction | CI | met |
 | planted fault: the decoder one unit early | caught by logic_bench | caught, 6835 failed checks | | model with code_logic RTL | CI | met |
 
-The glitch of a full-scale step, printed by the step bench (corners), is in `doc/corners.md`. A range change from code 63 low to code 16 high settles to 0.5 LSB of the new level in 0.041 to 0.130 us, and the LED dips to 0.74 to 0.92 mA on the way (CI). The range_change deck runs the drivers without XSPICE at the default trtol, with the bench LED's step control, and holds 0.25 ns steps for 300 ns around the change, against which a 0.25 ns limit throughout gives the same figures (`doc/notes/bench-range-change-deck.md`). At the crossing ss, 3.6 V, -20 C the LED peaks at 1.754 mA 3 ns after the drivers' edge, over the row's 1.7 mA: the range latch leads the drivers' level shifters by about 1 ns, and the SUM gates of the 47 units that dump fall together while the range edge has already lifted VBN. That row stands on the pending list.
+The glitch of a full-scale step, printed by the step bench (corners), is in `doc/corners.md`. A range change from code 63 low to code 16 high settles to 0.5 LSB of the new level in 0.041 to 0.130 us, and the LED dips to 0.74 to 0.92 mA on the way (CI). The range_change deck runs the drivers without XSPICE at the default trtol, with the bench LED's step control, and holds 0.25 ns steps for 300 ns around the change, against which a 0.25 ns limit throughout gives the same figures (`doc/notes/bench-range-change-deck.md`). At the crossing ss, 3.6 V, -20 C the LED peaks at 1.756 mA (corners), over the row's 1.7 mA. A probe of the design before unit 0 fed the output stage's replica, which peaked at 1.754 mA 3 ns after the drivers' edge, shows the cause: the range latch leads the drivers' level shifters by about 1 ns, and the SUM gates of the 47 units that dump fall together while the range edge has already lifted VBN. That row stands on the pending list.
 
-Every whole-circuit transient bench also runs at the seven crossings in `make corners` (`doc/corners.md`). Each node that floated between two off devices of a stack now has a tie transistor (`doc/notes/bias-stack-node-ties.md`), and the decks pivot at a relative threshold of 0.1, where ngspice's KLU had kept a stale pivot order. The start-up bench's DVDD-first run still stops at the crossing ss, 3.6 V, -20 C (pending).
+Every whole-circuit transient bench also runs at the seven crossings in `make corners` (`doc/corners.md`), and every run there finishes. Each node that floated between two off devices of a stack now has a tie transistor (`doc/notes/bias-stack-node-ties.md`), the replica's source rep is held by an always-off transistor's leakage, and the decks pivot at a relative threshold of 0.1, where ngspice's KLU had kept a stale pivot order. The solver settings that the change to the output stage called for are in `doc/notes/out-code-zero-supply.md`.
 
 A resistance in AVSS that the array's sources share with the master diode's source moves full scale by -1.62 %/ohm (low range) and -3.63 %/ohm (high range) and the range ratio by -0.082/ohm at tt, while INL stays put (avss-return, `doc/avss_return_tt.txt`). The floor plan returns the master's source through a sense line to the array's AVSS grid and allows the integration 0.08 ohm there (`doc/unit_array_layout.md`).
 
