@@ -31,6 +31,8 @@ Sixty-three equal sg13_hv cascoded unit sinks are steered by NMOS differential p
 | AVDD, AVSS | supply | 3.0 to 3.6 V | analog supply; dump current returns to AVDD |
 | DVDD, DVSS | supply | 1.08 to 1.32 V | logic and driver registers |
 
+The output holds its code from 50 us after the last of AVDD, DVDD and the reference is up, which is where the start-up bench reads it (code 63, high range). A code loaded before then can drive the LED well above or below its coded current while the bias starts, so RST_N should be held low until then where that matters. In every power-up order of the start-up bench the LED current stays under 1 uA until RST_N is released (led_unpowered).
+
 ## Design
 
 | block | view | what sets its size |
@@ -106,7 +108,7 @@ Worst over the five CI corners unless a row says otherwise.
 | function_steps | 0 codes | 0 | every corner, and at the seven crossings (corners) | extracted array | CI, corners | met |
 | range_change_peak (own row, from the code-63 low operating point, range_change deck) | 1.7 mA | 1.674 mA (1.607 to 1.674 mA); 1.756 mA at the crossing ss, 3.6 V, -20 C (corners) | sf_cold | extracted array | CI, corners | met at the CI corners; missed at that crossing (pending) |
 | range_settle (own row, to 0.5 LSB of code 16 high after code 63 low) | 1 us | 0.130 us (0.041 to 0.130 us) | ss_hot | extracted array | CI | met |
-| startup, led_unpowered (over every power-up run until its reset release), startup_reference | 0.5 LSB, 1 uA, +/-5 % | 3.4e-4 LSB, 1.5e-4 uA, -0.995 % | ss_hot, ff_cold, ss_hot | extracted array | CI | met, at the seven crossings too (corners) |
+| startup (code 63 high range, read 50 us after the last supply or the reference is up), led_unpowered (over every power-up run until its reset release), startup_reference | 0.5 LSB, 1 uA, +/-5 % | 3.4e-4 LSB, 1.5e-4 uA, -0.995 % | ss_hot, ff_cold, ss_hot | extracted array | CI | met, at the seven crossings too (corners) |
 | range change at code 63, to 0.5 LSB of the level 4.6 us later (record, against range_settle's limit) | 1 us | 0.845 us (0.452 to 0.845 us) | ss_hot | extracted array | range-recovery | met |
 | model_fs (model against the whole circuit, full scale at the bench LED, worse range) | 1 % | 0.061 % (0.037 to 0.061 %) | ff_cold | model; extracted array | CI | met |
 | model_inl_low, model_inl_high (own rows, the model's sweeps) | 0.5 LSB | 2.0e-5 LSB, 1.1e-5 LSB | ff_cold | model | CI | met |
