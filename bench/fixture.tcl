@@ -106,8 +106,8 @@ line ""
 # DRIVEN CORE
 # dac_core behind the thermometer source, with both grounds at node 0. In the metered
 # copy the dump line returns to AVDD through vdump, which reads the dump current apart
-# from the rest of AVDD. The other decks leave vdump out: with it in the matrix KLU keeps
-# a stale pivot order and the step deck ran several times slower.
+# from the rest of AVDD. The other decks leave vdump out: with it in the matrix the supply
+# deck ran over four times slower under KLU until it pivoted at a threshold of 0.1.
 proc driven_core {name dump extra} {
     line ".subckt $name code range clock reset iout iref avdd dvdd gb gc"
     line "xsrc code range clock reset dvdd [join $::pins] range_pin clk_pin rst_n_pin therm_source"

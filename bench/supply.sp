@@ -11,9 +11,10 @@ xled iout led_load
 xref iref ref_sink
 
 * SEQUENCE
-* Reset until 100 ns, then code 0 of the high range, then code 63. The unit currents
-* leave AVDD only through the dump line (vdump in the core) or through IOUT, so AVDD
-* less the dump current is what the bias, the booster and the drivers draw.
+* Reset until 100 ns, then code 0 of the high range, then code 63. The units draw from
+* AVDD only through the dump line (vdump in the core), and the LED current comes from its
+* own supply, so AVDD less the dump current is what the bias, the booster and the
+* drivers draw.
 vreset reset 0 pwl(0 1 100n 1 100.1n 0)
 vcode code 0 pwl(0 0 3u 0 3.0001u 63)
 vrange range 0 pwl(0 0 200n 0 200.1n 1)

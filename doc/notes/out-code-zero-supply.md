@@ -19,7 +19,7 @@ The unit that is dumped at code 0 anyway now feeds the replica. Driver 0's dump 
 
 At every other code rep sits between MR, which then carries no current, and two off switches (driver 0's dump switch and the booster's input switch MXr). MRon's leakage into the replica unit had held it before. Without a leakage path the models give rep almost no conductance, and the stability deck's operating point at ff_cold failed. MLk, a minimum hv NMOS that is always off, now holds rep by its leakage, as the junctions of a drawn rep would.
 
-The steering pairs' drains now leave the drivers on a dump line of their own, which kohl_sink returns to AVDD. The supply deck runs a metered copy of the driven core whose dump line passes through a 0 V source, reads AVDD less the dump current at code 0 and at code 63 of the high range, and gives the worse as the figure of supply_current. That copy is kept to the supply deck. With the source in the matrix KLU kept a stale pivot order and the step deck ran several times slower, and the supply deck pivots at 0.1 for the same reason.
+The steering pairs' drains now leave the drivers on a dump line of their own, which kohl_sink returns to AVDD. The supply deck runs a metered copy of the driven core whose dump line passes through a 0 V source, reads AVDD less the dump current at code 0 and at code 63 of the high range, and gives the worse as the figure of supply_current. That copy is kept to the supply deck. With the source in the matrix the supply deck ran over four times slower under KLU until it pivoted at a relative threshold of 0.1, which it now does, and the step deck, which does not, had not finished after twice its usual time.
 
 ## Results
 
@@ -32,7 +32,17 @@ The steering pairs' drains now leave the drivers on a dump line of their own, wh
 
 Over the twelve corners of `make corners` (doc/corners.md) the supply deck reads 128.3 to 129.6 uA at code 0 and 128.4 to 129.6 uA at code 63.
 
-Unit 0's tail now dumps through a triode switch into rep, which the booster holds at VSUM, instead of through a saturated switch into the dump line. It sits below its steered level, so the step bench's tail swing (read on unit 0) grows from 0.014 to 0.029 V to 0.081 to 0.090 V (low range) and from 0.045 to 0.087 V to 0.105 to 0.117 V (high range) over the twelve corners, against a 0.2 V limit. The LED peak on a step from code 0 to 63 grows from 0.28 to 0.77 % to 0.62 to 1.24 % (low) and from 0.71 to 2.19 % to 0.91 to 2.42 % (high), and the pulse peaks from 0.38 to 0.54 % to 0.70 to 1.15 % (low) and from 0.19 to 0.77 % to 0.33 to 1.04 % (high), all against 10 %. VCAS and VBN kick slightly less (vcas_kick_high 8.5 to 19.3 mV against 8.8 to 19.8 mV). The figures before the change are the doc/corners.md of the commit before it, and those after are from the present one.
+Unit 0's tail now dumps through a triode switch into rep, which the booster holds at VSUM, instead of through a saturated switch into the dump line. It sits below its steered level, so the step bench's tail swing, read on unit 0, grows. The LED peaks grow a little, and VCAS and VBN kick slightly less. Over the twelve corners of `make corners`, before the change (doc/corners.md of the commit before it) and after:
+
+| row | before | after | limit |
+|---|---|---|---|
+| tail_swing_low | 0.014 to 0.029 V | 0.081 to 0.090 V | 0.2 V |
+| tail_swing_high | 0.045 to 0.087 V | 0.105 to 0.117 V | 0.2 V |
+| up_peak_low | 0.28 to 0.77 % | 0.62 to 1.24 % | 10 % |
+| up_peak_high | 0.71 to 2.19 % | 0.91 to 2.42 % | 10 % |
+| pulse_peak_low | 0.38 to 0.54 % | 0.70 to 1.15 % | 10 % |
+| pulse_peak_high | 0.19 to 0.77 % | 0.33 to 1.04 % | 10 % |
+| vcas_kick_high | 8.8 to 19.8 mV | 8.5 to 19.3 mV | 20 mV |
 
 ## What the change moved
 
