@@ -511,7 +511,7 @@ the proposed repairs and of the plan beyond the specification, worked by hand.
        the low range's; the range-change deck takes fine steps only near the
        change. Each bench's CPU time is in doc/notes/ci-time.md.
      - the clean-clone CI held to two cores
-     - open: 91.6 minutes on two cores, under 120 and over the 75 aimed at
+     - open: 98.8 minutes on two cores, under 120 and over the 75 aimed at
        (doc/notes/ci-time.md)
 
 Sixth round

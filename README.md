@@ -67,7 +67,7 @@ The unit array is drawn in Magic (`make layout`, from `layout/unit_array.tcl`) a
 
 Every bench runs the unit array from its extracted layout, with the fingers of each device merged, and the other blocks from their schematics with the estimated wire loads (the netlist column, "extracted array"). Only the unit array is drawn, so no figure is from a fully extracted DAC. The model's rows are the real-number model's, with the parameters that the model bench measured on these netlists at the same corner. Each figure names its run:
 
-- CI: the clean-clone `bash .ci/run` of commit 8218dc5, held to two cores (`taskset -c 0,1`), with an empty HOME and nothing else running; it ended SIGNOFF PASS for kohl_sink (50 of 50 spec items, 3 of 3 planted faults caught) and for unit_array, exit 0, in 5,495 s. Later commits change only documents.
+- CI: the clean-clone `bash .ci/run` of commit 9f8ff44, held to two cores (`taskset -c 0,1`), with an empty HOME and nothing else running; it ended SIGNOFF PASS for kohl_sink (50 of 50 spec items, 3 of 3 planted faults caught) and for unit_array, exit 0, in 5,929 s. Later commits change only comments and documents.
 - corners: `make corners` on the present design, every bench that the table names without mismatch at the five CI corners and at the seven crossings, with stability and dac_steps run again after their deck changes, in `doc/corners.md`.
 - profile: `make profile` on the design before the stack-node tie transistors (commit 6731cf7) and before unit 0 fed the output stage's replica, not rerun since, 200 mismatch samples at tt with CI's seeds and three other seed sets, and at ff_cold with CI's seeds, and `make profile-order`, the CI set swept in a permuted switching order (`doc/unit_sizing.md`).
 - avss-return: `make avss-return` on the design before the stack-node tie transistors and before unit 0 fed the output stage's replica, at tt, with the same bench at the other CI corners (`doc/notes/bias-avss-return.md`).
@@ -94,23 +94,23 @@ Worst over the five CI corners unless a row says otherwise.
 | fs_change | 0.5 % | 0.079 % | ff_cold | extracted array | CI | met |
 | unit_margin (own row, the smaller device margin at IOUT = 1.0 V) | above 0 | 42.6 mV (13.8 mV at ff, 3.0 V, 85 C) | ss_hot | extracted array | CI, corners | met |
 | booster_pm_low, booster_pm_high | 55 deg | 82.3 deg, 83.4 deg | ff_cold | extracted array | CI | met |
-| supply_current, tt | 170 uA | 128.9 uA | tt | extracted array | CI | met |
-| settle_low, settle_high | 1 us | 0.043 us, 0.105 us | ss_hot, ff_cold | extracted array | CI | met (stretch) |
-| vcas_kick_low, vcas_kick_high (own rows) | 20 mV | 4.2 mV, 17.6 mV (19.8 mV at the crossing ff, 3.0 V, 85 C) | ff_cold | extracted array | CI, corners | met |
-| vbn_kick_low, vbn_kick_high (own rows) | 20 mV | 2.3 mV, 14.2 mV | ff_cold | extracted array | CI | met |
-| up_peak_low, up_peak_high (own rows, LED peak on 0 to 63 over the final level) | 10 % | 0.77 %, 2.19 % | ff_cold | extracted array | CI | met |
-| pulse_peak_low, pulse_peak_high (own rows, LED peak over the final level on pulses from code 0 to 8 and 40, from the operating point and after 2 us at code 0) | 10 % | 0.54 %, 0.77 % | ss_cold, ff_cold | extracted array | CI | met |
-| pulse_settle_low, pulse_settle_high (own rows, to 0.5 LSB) | 1 us | 0.277 us, 0.031 us | ss_hot | extracted array | CI | met |
+| supply_current, tt (worse of codes 0 and 63, high range, dump current apart) | 170 uA | 128.9 uA (128.86 uA at code 0) | tt | extracted array | CI | met |
+| settle_low, settle_high | 1 us | 0.091 us, 0.108 us | ff_cold | extracted array | CI | met (stretch) |
+| vcas_kick_low, vcas_kick_high (own rows) | 20 mV | 4.3 mV, 17.1 mV (19.3 mV at the crossing ff, 3.0 V, 85 C) | ff_cold | extracted array | CI, corners | met |
+| vbn_kick_low, vbn_kick_high (own rows) | 20 mV | 2.4 mV, 13.6 mV | ff_cold | extracted array | CI | met |
+| up_peak_low, up_peak_high (own rows, LED peak on 0 to 63 over the final level) | 10 % | 1.24 %, 2.42 % | ff_cold | extracted array | CI | met |
+| pulse_peak_low, pulse_peak_high (own rows, LED peak over the final level on pulses from code 0 to 8 and 40, from the operating point and after 2 us at code 0) | 10 % | 1.15 %, 1.04 % | ff_cold | extracted array | CI | met |
+| pulse_settle_low, pulse_settle_high (own rows, to 0.5 LSB) | 1 us | 0.275 us, 0.028 us | ss_hot | extracted array | CI | met |
 | down_peak_low, down_peak_high (own rows, LED peak on 63 to 0 over the old level) | 10 % | 0.26 %, 0.24 % | ss_cold, ff_cold | extracted array | CI | met |
-| tail_swing_low, tail_swing_high (own rows) | 0.2 V | 0.030 V, 0.087 V | ss_hot | extracted array | CI | met |
+| tail_swing_low, tail_swing_high (own rows) | 0.2 V | 0.090 V, 0.114 V | ss_hot, tt | extracted array | CI | met |
 | function_sweep, tt | 0 codes | 0 (worst code 0.21 LSB) | tt | extracted array | CI | met |
 | static_core_difference, tt (own row) | 0.05 LSB | 0.025 LSB | tt | extracted array | CI | met |
 | function_steps | 0 codes | 0 | every corner, and at the seven crossings (corners) | extracted array | CI, corners | met |
-| range_change_peak (own row, from the code-63 low operating point, range_change deck) | 1.7 mA | 1.674 mA (1.607 to 1.674 mA); 1.756 mA at the crossing ss, 3.6 V, -20 C (corners) | sf_cold | extracted array | CI, corners | met at the CI corners; missed at that crossing (pending) |
-| range_settle (own row, to 0.5 LSB of code 16 high after code 63 low) | 1 us | 0.130 us (0.041 to 0.130 us) | ss_hot | extracted array | CI | met |
-| startup (code 63 high range, read 50 us after the last supply or the reference is up), led_unpowered (over every power-up run until its reset release), startup_reference | 0.5 LSB, 1 uA, +/-5 % | 3.4e-4 LSB, 1.5e-4 uA, -0.995 % | ss_hot, ff_cold, ss_hot | extracted array | CI | met, at the seven crossings too (corners) |
+| range_change_peak (own row, from the code-63 low operating point, range_change deck) | 1.7 mA | 1.678 mA (1.607 to 1.678 mA); 1.756 mA at the crossing ss, 3.6 V, -20 C (corners) | sf_cold | extracted array | CI, corners | met at the CI corners; missed at that crossing (pending) |
+| range_settle (own row, to 0.5 LSB of code 16 high after code 63 low) | 1 us | 0.127 us (0.039 to 0.127 us) | ss_hot | extracted array | CI | met |
+| startup (code 63 high range, read 50 us after the last supply or the reference is up), led_unpowered (over every power-up run until its reset release), startup_reference | 0.5 LSB, 1 uA, +/-5 % | 3.3e-4 LSB, 1.4e-4 uA, -0.995 % | ss_hot, sf_cold, ss_hot | extracted array | CI | met, at the seven crossings too (corners) |
 | range change at code 63, to 0.5 LSB of the level 4.6 us later (record, against range_settle's limit) | 1 us | 0.845 us (0.452 to 0.845 us) | ss_hot | extracted array | range-recovery | met |
-| model_fs (model against the whole circuit, full scale at the bench LED, worse range) | 1 % | 0.061 % (0.037 to 0.061 %) | ff_cold | model; extracted array | CI | met |
+| model_fs (model against the whole circuit, full scale at the bench LED, worse range) | 1 % | 0.085 % (0.054 to 0.085 %) | ff_cold | model; extracted array | CI | met |
 | model_inl_low, model_inl_high (own rows, the model's sweeps) | 0.5 LSB | 2.0e-5 LSB, 1.1e-5 LSB | ff_cold | model | CI | met |
 | model_dnl_low, model_dnl_high (own rows) | 0.3 LSB | 2.1e-6 LSB, 1.4e-6 LSB | ff_cold | model | CI | met |
 | model_timing (own row, the model's register timing in Icarus) | 0 | 0 | every corner | model | CI | met |
@@ -124,7 +124,7 @@ Worst over the five CI corners unless a row says otherwise.
 | flow_setup_slack, flow_hold_slack (slow and fast Liberty corners, 5 % derate) | 0 ns | 20.870 ns, 0.330 ns | slow | routed code_logic, the flow's extraction | CI | met |
 | planted fault: the decoder one unit early | caught by logic_bench | caught, 6835 failed checks | | model with code_logic RTL | CI | met |
 
-The glitch of a full-scale step, printed by the step bench (corners), is in `doc/corners.md`. A range change from code 63 low to code 16 high settles to 0.5 LSB of the new level in 0.041 to 0.130 us, and the LED dips to 0.74 to 0.92 mA on the way (CI). The range_change deck runs the drivers without XSPICE at the default trtol, with the bench LED's step control, and holds 0.25 ns steps for 300 ns around the change, against which a 0.25 ns limit throughout gives the same figures (`doc/notes/bench-range-change-deck.md`). At the crossing ss, 3.6 V, -20 C the LED peaks at 1.756 mA (corners), over the row's 1.7 mA. A probe of the design before unit 0 fed the output stage's replica, which peaked at 1.754 mA 3 ns after the drivers' edge, shows the cause: the range latch leads the drivers' level shifters by about 1 ns, and the SUM gates of the 47 units that dump fall together while the range edge has already lifted VBN. That row stands on the pending list.
+The glitch of a full-scale step, printed by the step bench (corners), is in `doc/corners.md`. A range change from code 63 low to code 16 high settles to 0.5 LSB of the new level in 0.039 to 0.127 us, and the LED dips to 0.74 to 0.93 mA on the way (CI). The range_change deck runs the drivers without XSPICE at the default trtol, with the bench LED's step control, and holds 0.25 ns steps for 300 ns around the change, against which a 0.25 ns limit throughout gives the same figures (`doc/notes/bench-range-change-deck.md`). At the crossing ss, 3.6 V, -20 C the LED peaks at 1.756 mA (corners), over the row's 1.7 mA. A probe of the design before unit 0 fed the output stage's replica, which peaked at 1.754 mA 3 ns after the drivers' edge, shows the cause: the range latch leads the drivers' level shifters by about 1 ns, and the SUM gates of the 47 units that dump fall together while the range edge has already lifted VBN. That row stands on the pending list.
 
 Every whole-circuit transient bench also runs at the seven crossings in `make corners` (`doc/corners.md`), and every run there finishes. Each node that floated between two off devices of a stack now has a tie transistor (`doc/notes/bias-stack-node-ties.md`), the replica's source rep is held by an always-off transistor's leakage, and the decks pivot at a relative threshold of 0.1, where ngspice's KLU had kept a stale pivot order. The solver settings that the change to the output stage called for are in `doc/notes/out-code-zero-supply.md`.
 
@@ -132,11 +132,11 @@ A resistance in AVSS that the array's sources share with the master diode's sour
 
 The unit array itself (`signoff run signoff/unit_array.toml`, part of CI) ended SIGNOFF PASS, with DRC, LVS, extraction and its array bench (full scale within 0.1 % of 63 replica units at every corner), and the project's rule script finds LU.b at 12.8 um at worst against 20 um and no wide-metal spacing under its limit (`doc/unit_array_layout.md`).
 
-The CI run took 5,495 s on two cores (over the 75 minutes aimed at), the spec check 5,317 s and the planted faults 93 s. Per bench, from the file times of its run folders (two runs share the two cores at a time): linearity 200 runs of 0.18 minutes (median), start-up 5 of 6.64, range_change 5 of 3.80, pulse 5 of 3.22, dac_steps 5 of 3.20, step 5 of 3.00, model 5 of 1.27, model_units 5 of 0.15, dac_sweep one of 15.5 (four segments and the static core side by side), flow one of 1.08, logic one of 0.63, stability 5 of 1.04, supply 1.04, fullscale 5 of 0.13 and compliance 5 of 0.05 minutes (`doc/notes/ci-time.md`).
+The CI run took 5,929 s on two cores (over the 75 minutes aimed at), the spec check 5,742 s and the planted faults 103 s. Per bench, from the file times of its run folders (two runs share the two cores at a time): linearity 200 runs of 0.21 minutes (median), start-up 5 of 7.28, pulse 5 of 4.26, range_change 5 of 3.87, dac_steps 5 of 3.17, step 5 of 3.10, model 5 of 1.28, model_units 5 of 0.30, dac_sweep one of 15.3 (four segments and the static core side by side), flow one of 1.20, logic one of 0.73, stability 5 of 0.68, supply 1.99, fullscale 5 of 0.13 and compliance 5 of 0.05 minutes (`doc/notes/ci-time.md`).
 
 ![Transfer curves at tt](doc/transfer_tt.png)
 
-The transfer curves above are the whole circuit with its logic at tt, the unit array extracted and the other blocks from their schematics: every code up and down in both ranges, through the RANGE and CODE pins and the logic in d_cosim, from the `make dac` run of the present design (`signoff sim signoff/kohl_sink.toml dac_sweep --corner tt`: 0 code errors, worst code 0.21 LSB from the run's own full scale; the worst is code 0 after code 1, where the bench LED's junction goes on discharging its capacitor). `make dac` draws the same plot from a fresh run.
+The transfer curves above are the whole circuit with its logic at tt, the unit array extracted and the other blocks from their schematics: every code up and down in both ranges, through the RANGE and CODE pins and the logic in d_cosim, from the dac_sweep run at tt of the CI run above, drawn by `scripts/plot_transfer.tcl` as `make dac` draws it (0 code errors, worst code 0.21 LSB from the run's own full scale; the worst is code 0 after code 1, where the bench LED's junction goes on discharging its capacitor). `make dac` draws the same plot from a fresh run.
 
 
 ## Running it

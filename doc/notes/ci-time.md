@@ -200,3 +200,22 @@ The repairs for the twelve corners add a bench and density: the range-change row
 The sums count a run's wall time; dac_sweep runs five decks side by side, so its CPU time is larger than its sum.
 
 The machine ran slow that day, as in the run of af81e42 (linearity 0.18 minutes a run against 0.12 in the run of b5704f9). The run is over the 75 minutes aimed at and under CI's 120.
+
+## Unit 0 through the replica
+
+The supply deck now reads codes 0 and 63 with a 10 ns step limit, the start-up deck runs both step-control windows at 83 ns, and the stability deck runs on KLU (doc/notes/out-code-zero-supply.md). The clean-clone CI of commit 9f8ff44, held to two cores (`taskset -c 0,1`) with an empty HOME and nothing else running, took 5,929 s (98.8 minutes), the spec check 5,742 s and the planted faults 103 s, SIGNOFF PASS for both configurations, with these medians of a run from the run folders' file times (two runs share the two cores):
+
+| bench | runs | median minutes a run | sum |
+|---|---|---|---|
+| linearity | 200 | 0.21 | 44.0 |
+| startup | 5 | 7.28 | 36.7 |
+| pulse | 5 | 4.26 | 21.9 |
+| range_change | 5 | 3.87 | 21.9 |
+| dac_steps | 5 | 3.17 | 16.3 |
+| step | 5 | 3.10 | 15.9 |
+| dac_sweep | 1 | 15.3 (four segments and the static core) | 15.3 |
+| model | 5 | 1.28 | 7.8 |
+| stability | 5 | 0.68 | 3.5 |
+| supply, model_units, flow, logic, fullscale, compliance | 1, 5, 1, 1, 5, 5 | 1.99, 0.30, 1.20, 0.73, 0.13, 0.05 | 5.9 |
+
+Against the run of 8218dc5, start-up took 10 % longer a run and pulse 32 %, while dac_steps, step and range_change took about what they did, and stability less on KLU. The supply deck reads two codes over 5 us where it read one over 3 us, and took 1.99 minutes against 1.04. The whole run is 7 minutes longer, still under CI's 120 minutes and over the 75 aimed at.

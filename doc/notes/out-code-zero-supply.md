@@ -51,4 +51,4 @@ The change of the matrix moved where ngspice stops on this circuit, as the stack
 - The stability deck's operating point failed at ff_cold without MLk. With MLk, the deck's Sparse solver at a pivot threshold of 0.1 failed at fs, 3.6 V, -20 C, and KLU at 0.1 and Sparse at 1 failed at ff_cold. KLU with `noopiter`, the setting of the linearity deck, found every operating point at all twelve corners, with the same phase margins where both settings converged (82.27 deg low and 83.41 deg high at ff_cold).
 - dac_steps stopped at fs, 3.6 V, -20 C 0.763 us in, as unit 0 switched to SUM, the bench LED named. Copies of that run to 1 us ran through with the LED's step control on, with 10 fF on every node, with a pivot threshold of 1, with the default abstol of 1 pA in place of 0.1 pA, or with a 2 ns step limit. Over the twelve corners, 10 fF on every node stopped at ff_cold (0.766 us), and a pivot threshold of 1 at ff, 3.0 V, 85 C (0.767 us) and at fs, 3.6 V, -20 C (7.802 us). The LED's step control and the default abstol finished at all twelve, the latter in 7 % less time, so dac_steps now runs at an abstol of 1 pA. The dac_sweep decks keep 0.1 pA.
 - The start-up deck's DVDD-first run stopped at ff_cold 11.403 us in (AVDD at 1.0 V, code 63 loaded), the bench LED named, in the second step-control window. Copies of that run alone to 12.5 us ran through with the window's period halved to 83 ns (as in the first window), with 20 fF on every node or with the default abstol. The deck now uses 83 ns in both windows. With it every power-up run finished at all twelve corners, at ss, 3.6 V, -20 C too, where the DVDD-first run had stopped 11.575 us in before the change.
-- The supply deck, which now loads code 63 after 3 us at code 0, stopped as the LED turned on at sf_cold and at fs, 3.6 V, -20 C under its 50 ns step limit. A 10 ns limit lets it finish at both, and the run takes about a minute at tt instead of 2.4.
+- The supply deck, which now loads code 63 after 3 us at code 0, stopped as the LED turned on at sf_cold and at fs, 3.6 V, -20 C under its 50 ns step limit. A 10 ns limit lets it finish at both.
